@@ -1,0 +1,72 @@
+* ----------------------------------------------------------------------------
+* channel.inc   Bench sources, sensing cell and loads of the channel
+* ----------------------------------------------------------------------------
+
+* ============================================================================
+* Supplies and references
+* ============================================================================
+vvdd   vdd     0  pwl(0 0 2u {vdd})
+vvr    vr_src  0  0.9
+rvr    vr_src  vr  50
+vvrefp vrefp_src 0 0.9
+rvrefp vrefp_src vrefp 50
+vvrefn vrefn_src 0 0
+rvrefn vrefn_src vrefn 50
+iibias vdd ibias 5u
+
+* ============================================================================
+* Clock and controls
+* ============================================================================
+* The first rising edge of CLK comes at 2.5 us; RST_N releases the logic
+* after the supply ramp and START is held for two clock periods.
+vclk   clk_src   0  pulse(0 {vdd} 2.5u 5n 5n 2.495u 5u)
+rclk   clk_src   clk  50
+vrstn  rstn_src  0  pwl(0 0 6u 0 6.005u {vdd})
+rrstn  rstn_src  rst_n  50
+vstart start_src 0  pwl(0 0 14u 0 14.005u {vdd} 29u {vdd} 29.005u 0)
+rstart start_src start  50
+vrange range_src 0  {range_level*vdd}
+rrange range_src range  50
+
+* ============================================================================
+* Sensing cell
+* ============================================================================
+rtx    tx   txc  1k
+c1     txc  apc  {c1val}
+c2     txc  anc  {c2val}
+cp1    apc  0    {cpval}
+cp2    anc  0    {cpval}
+rap    apc  ap   1k
+ran    anc  an   1k
+
+* ============================================================================
+* Channel and its loads
+* ============================================================================
+xdut vdd 0 vr vrefp vrefn ibias clk rst_n start range tx ap an
++ done code7 code6 code5 code4 code3 code2 code1 code0
++ noocel
+cdone  done   0  50f
+ccode7 code7  0  50f
+ccode6 code6  0  50f
+ccode5 code5  0  50f
+ccode4 code4  0  50f
+ccode3 code3  0  50f
+ccode2 code2  0  50f
+ccode1 code1  0  50f
+ccode0 code0  0  50f
+
+* ============================================================================
+* C_D replica
+* ============================================================================
+* One unit of C_D, ramped by 1 V in 1 us, so its current in uA reads as its
+* capacitance in pF.
+xcdrep crep 0 sky130_fd_pr__cap_mim_m3_1 w={cd_unit_w} l={cd_unit_l}
+vcdrep crep 0 pwl(0 0 4u 0 5u 1)
+
+* ============================================================================
+* Simulator
+* ============================================================================
+* XSPICE drops trtol to 1 whenever a co-simulated block is present, which
+* triples the run time of a conversion; each deck sets xtrtol back to the
+* analog default in its control block.
+.options klu

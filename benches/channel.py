@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# channel.py   Whole-channel conversions and their figures
+# ----------------------------------------------------------------------------
+"""Runs whole-channel conversions in ngspice and prints the bench figures.
+
+The co-simulated SAR logic cannot be restarted inside one ngspice process, so
+every conversion is a run of its own.
+"""
+
+import concurrent.futures
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+VR = 0.9
+LSB = 2 * VR / 256
+UNTOUCHED = 24.4e-15
+CD_UNITS = {0: 1, 1: 5}
+
+# name: (C1, C2, CP, RANGE)
+BENCHES = {
+    "convert": {
+        "pos": (64.4e-15, UNTOUCHED, 100e-12, 0),
+        "neg": (UNTOUCHED, 64.4e-15, 100e-12, 0),
+        "pos_10p": (64.4e-15, UNTOUCHED, 10e-12, 0),
+    },
+    "range1": {
+        "high": (213.1e-15, UNTOUCHED, 100e-12, 1),
+        "low": (144.8e-15, UNTOUCHED, 100e-12, 1),
+    },
+    "fullscale": {
+        "range0_pos": (UNTOUCHED + 170e-15, UNTOUCHED, 100e-12, 0),
+        "range0_neg": (UNTOUCHED, UNTOUCHED + 170e-15, 100e-12, 0),
+        "range1_pos": (UNTOUCHED + 850e-15, UNTOUCHED, 100e-12, 1),
+        "range1_neg": (UNTOUCHED, UNTOUCHED + 850e-15, 100e-12, 1),
+    },
+}
+
+CONTROL = """
+.control
+set xtrtol=7
+tran 100n 260u
+let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran icdrep avg i(vcdrep) from=4.2u to=4.8u
+meas tran tsample when v(xdut.sample)=$&vhalf fall=1
+let theld = tsample - 20n
+meas tran vop find v(xdut.outp) at=$&theld
+meas tran von find v(xdut.outn) at=$&theld
+meas tran tdone when v(done)=$&vhalf rise=1
+let tread = tdone + 500n
+let tstart = tdone - 210u
+foreach bit 7 6 5 4 3 2 1 0
+  meas tran bit$bit find v(code$bit) at=$&tread
+end
+meas tran ivdd avg i(vvdd) from=$&tstart to=$&tdone
+meas tran ivr avg i(vvr) from=$&tstart to=$&tdone
+meas tran ivrefp avg i(vvrefp) from=$&tstart to=$&tdone
+let supply = 2 * vhalf
+print supply
+.endc
+"""
+
+NEEDED = ["icdrep", "vop", "von", "tdone", "ivdd", "ivr", "ivrefp", "supply"] + [f"bit{bit}" for bit in range(8)]
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
+
+
+class RunFailed(Exception):
+    pass
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def read_values(text):
+    """{name: value} of the 'name = number' lines of an ngspice log; the last one wins."""
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match[1].lower()] = float(match[2])
+    return values
+
+
+def conversion(values, units):
+    """Code, held output, C_D and power of one run, from its raw measures."""
+    missing = [name for name in NEEDED if name not in values]
+    if missing:
+        raise RunFailed(f"measures missing: {', '.join(missing)}")
+    supply = values["supply"]
+    code = sum(1 << bit for bit in range(8) if values[f"bit{bit}"] > supply / 2)
+    # The replica ramps by 1 V in 1 us, so its current in A times 1e-6 is its capacitance in F.
+    cd = -values["icdrep"] * 1e-6 * units
+    power = -(supply * values["ivdd"] + VR * values["ivr"] + VR * values["ivrefp"])
+    return {"code": code, "held": values["vop"] - values["von"], "cd": cd, "power": power}
+
+
+def ideal_code(c1, c2, cd):
+    """Code on the transition-referred ideal line, 127.5 + VR dC / (C_D LSB)."""
+    return 127.5 + VR * (c1 - c2) / (cd * LSB)
+
+
+def gain_error_pct(held_pos, held_neg, delta_c, cd):
+    """Held differential output against -VR dC / C_D, from +dC and -dC runs."""
+    ideal = -VR * delta_c / cd
+    return 100 * ((held_pos - held_neg) / (2 * ideal) - 1)
+
+
+def figures(bench, results):
+    """Figures of a bench as (name, value) pairs, from {case: conversion}."""
+    cases = BENCHES[bench]
+    lines = []
+    for case, result in results.items():
+        c1, c2, _, _ = cases[case]
+        lines += [(f"code_{case}", result["code"]), (f"ideal_{case}", ideal_code(c1, c2, result["cd"]))]
+    if bench == "convert":
+        pos, neg = results["pos"], results["neg"]
+        delta_c = cases["pos"][0] - cases["pos"][1]
+        lines += [("cd_ff", pos["cd"] * 1e15), ("held_pos_mv", pos["held"] * 1e3), ("held_neg_mv", neg["held"] * 1e3)]
+        lines.append(("gain_error_pct", gain_error_pct(pos["held"], neg["held"], delta_c, pos["cd"])))
+        for case in ("pos", "neg"):
+            c1, c2, _, _ = cases[case]
+            lines.append(("code_error_lsb", results[case]["code"] - ideal_code(c1, c2, results[case]["cd"])))
+        lines.append(("shift_lsb", results["pos"]["code"] - results["pos_10p"]["code"]))
+        lines.append(("power_uw", pos["power"] * 1e6))
+    else:
+        for case, result in results.items():
+            c1, c2, _, _ = cases[case]
+            lines.append(("code_error_lsb", result["code"] - ideal_code(c1, c2, result["cd"])))
+    return lines
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def deck(case, values, header, netlist, folder):
+    c1, c2, cp, range_level = values
+    logic = (ROOT / "spice/sar_digital.spice").read_text()
+    # ngspice lowers the case of sim_args, so the compiled logic is linked beside the deck.
+    logic = logic.replace("$ROOT/build/rtl/sar_cosim.vvp", "./sar_cosim.vvp")
+    (folder / "sar_digital.spice").write_text(logic)
+    return "\n".join([
+        f"* channel conversion {case}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/spice/osa_core.spice"',
+        f'.include "{folder}/sar_digital.spice"',
+        f'.include "{ROOT}/spice/noocel.spice"',
+        f".param c1val={c1} c2val={c2} cpval={cp} range_level={range_level}",
+        ".param cd_unit_w=9.34 cd_unit_l=9.34",
+        f'.include "{ROOT}/benches/channel.inc"',
+        CONTROL,
+        ".end",
+        "",
+    ])
+
+
+def run_case(case, values, header, netlist, base):
+    folder = base / case
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / "sar_cosim.vvp"
+    vvp.unlink(missing_ok=True)
+    vvp.symlink_to(ROOT / "build/rtl/sar_cosim.vvp")
+    (folder / "run.sp").write_text(deck(case, values, header, netlist, folder))
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
+    text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise RunFailed(f"{case}: ngspice exit {done.returncode}, see {folder}/run.log")
+    failed = re.findall(r"(?m)^Error.*$|^.*failed!$|Timestep too small.*$", text)
+    if failed:
+        raise RunFailed(f"{case}: {failed[0].strip()}, see {folder}/run.log")
+    try:
+        return conversion(read_values(text), CD_UNITS[values[3]])
+    except RunFailed as error:
+        raise RunFailed(f"{case}: {error}, see {folder}/run.log") from None
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: channel.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    try:
+        header, netlist, base = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as error:
+        print(f"channel.py: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    cases = BENCHES[bench]
+    with concurrent.futures.ThreadPoolExecutor(len(cases)) as pool:
+        futures = {case: pool.submit(run_case, case, values, header, netlist, pathlib.Path(base)) for case, values in cases.items()}
+        try:
+            results = {case: future.result() for case, future in futures.items()}
+        except (RunFailed, subprocess.TimeoutExpired) as error:
+            print(f"channel.py: {error}", file=sys.stderr)
+            return 1
+    for name, value in figures(bench, results):
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

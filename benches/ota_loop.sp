@@ -1,0 +1,102 @@
+differential loop gain of the OTA in the reset and hold configurations
+* ----------------------------------------------------------------------------
+* ota_loop.sp   OTA loop phase margin, reset and hold
+* ----------------------------------------------------------------------------
+
+* The core is wired here as in osa_core, with the loop broken at the OTA
+* inputs. Each input is fed from the network through 1 GH and driven from the
+* test source through 1 F, so the operating point stays closed-loop.
+
+* supply, bias and reference
+vdd   vdd   0 {vdd}
+iib   0     ibias 5u
+vvr   vrs   0 0.9
+rvr   vrs   vr 50
+
+* static switch states, set per analysis
+vrst  rsts  0 {vdd}
+vrstb rstbs 0 0
+vhi   hi    0 {vdd}
+vlo   lo    0 0
+rrst  rsts  rst   50
+rrstb rstbs rstb  50
+rph1  hi    ph1   50
+rph1b lo    ph1b  50
+rph2  lo    ph2   50
+rph2b hi    ph2b  50
+rph3  hi    ph3   50
+rph3b lo    ph3b  50
+rxon  hi    xon   50
+rxonb lo    xonb  50
+rtx   lo    tx_drv 50
+rrng  lo    range 50
+rcp1  hi    cph1  50
+rcp1b lo    cph1b 50
+rcp2  lo    cph2  50
+rcp2b hi    cph2b 50
+
+* bench cell, CP = 10 pF
+rtx1  tx    txc   1k
+c1    txc   apc   64.4f
+c2    txc   anc   24.4f
+cp1   apc   0     10p
+cp2   anc   0     10p
+rap   apc   ap    1k
+ran   anc   an    1k
+
+* CDAC top plates behind an open sampling switch
+xsp   outp  lo    topp  0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xspp  outp  hi    topp  hi  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xsn   outn  lo    topn  0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xsnp  outn  hi    topn  hi  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+ctp   topp  0     2.6p
+ctn   topn  0     2.6p
+
+* core with the differential break
+xota  vdd 0 ibn ibp outp outn cmfb vbn ibias ota
+xcmfb vdd 0 outp outn cmfb vbn vcm cph1 cph1b cph2 cph2b rst cmfb
+xnet  vdd 0 vr vcm tx_drv tx ap an bp bn outp outn range ph1 ph1b ph2 ph2b ph3 ph3b
++ xon xonb rst rstb osa_network
+lbp   bp    ibp   1G
+lbn   bn    ibn   1G
+cbp   ibp   injn  1
+cbn   ibn   injp  1
+vinjn injn  0     dc 0 ac 0.5
+vinjp injp  0     dc 0 ac -0.5
+
+* DC paths for nodes that only capacitors hold: BP to OUTP for the hold
+* configuration, and a common-mode servo on the CMFB node
+lhp   outp  bp    1G
+lhn   outn  bn    1G
+bsv   sv    0     v = v(vbn) + 30*((v(outp) + v(outn))/2 - v(vcm))
+lsv   sv    cmfb  1G
+
+.control
+set units=degrees
+op
+let vdd_level = v(vdd)
+set vdd_value = $&vdd_level
+
+* reset: unity gain through the rst and ph1 switches
+ac dec 40 1k 10G
+let loop = -(v(bn) - v(bp))/(v(ibn) - v(ibp))
+let loop_db = db(loop)
+let loop_ph = cph(loop)
+meas ac f_reset when loop_db=0 fall=1
+meas ac ph_reset find loop_ph at=f_reset
+let pm_reset = 180 + ph_reset
+echo pm_deg = $&pm_reset
+
+* hold: C_H feedback through the HP to BP switch
+alter vrst dc = 0
+alter vrstb dc = $vdd_value
+ac dec 40 1k 10G
+let loop = -(v(bn) - v(bp))/(v(ibn) - v(ibp))
+let loop_db = db(loop)
+let loop_ph = cph(loop)
+meas ac f_hold when loop_db=0 fall=1
+meas ac ph_hold find loop_ph at=f_hold
+let pm_hold = 180 + ph_hold
+echo pm_deg = $&pm_hold
+.endc
+.end

@@ -1,0 +1,176 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   Review findings of the channel plan
+.. ----------------------------------------------------------------------------
+
+=====================
+Noocel design review
+=====================
+
+1. Findings
+===========
+
+The channel plan was reviewed before design work by reviewers who had only the
+specification and the plan. They worked concrete cases through it by hand and
+with a behavioural model of the step equations, and reported faults that they
+could show. A second review of the plan added the cases R1 to R4. Each finding
+below gives the failing case, its severity, the fix now in the design, and the
+bench, row or run that covers it. "Open" means that the covering run does not
+exist yet, and the item is then listed in ``signoff/pending``.
+
+1.1 First review
+----------------
+
+The table below lists the findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - C_D reset to VCM in every ph3 makes each ph2 start by drawing
+       C_D x V_OD from the output. At CP = 100 pF the slow ph2 loop gives
+       back a quarter of it per step, so the gain settles near -15 %.
+     - Serious
+     - C_D stays connected. A replica C_X, driven from the opposite output
+       in ph1 and from VCM in ph2, returns the charge.
+     - ``convert.gain_error_pct`` at every corner; a run with C_X 1 % off
+       in the design notes.
+   * - DR2
+     - The stage inverts. BP on the wrong OTA input makes every loop
+       positive, and a CDAC fed the wrong way reads 99 for an ideal 156.
+     - Serious
+     - BP drives the OTA's inn and BN its inp. The CDAC takes vinp from
+       OUTN. Positive dC gives codes above 128.
+     - ``convert.code_error_lsb`` at +40 and -40 fF, which fails on a
+       wrong sign.
+   * - DR3
+     - TX taken as ph3b rises again in ph1 while AP floats, and the
+       excitation charge is lost through C_OSA and C_H.
+     - Serious
+     - clockgen has its own output tx_drv, rising inside ph2 and falling
+       inside ph3.
+     - ``convert`` codes; ``clockgen.guard_min_ns``.
+   * - DR4
+     - An SC CMFB with no sink-bias reference misses VCM by up to 0.11 V,
+       and with phases gated by the SAR it is not refreshed before START.
+     - Serious
+     - vbn port from the OTA bias; CMFB clocked by the free-running pair
+       cph1/cph2; CMFB node precharged in reset.
+     - ``startup.cm_settle_us`` and ``cmfb_loop.pm_deg`` at every corner.
+   * - DR5
+     - No reset of the logic: after the ramp the enables are arbitrary and
+       the reset short and a ph2 switch can close together.
+     - Serious
+     - RST_N pin, START through two flops as a restart, enables decoded
+       from one state, RANGE latched at START.
+     - Every channel bench drives RST_N after the ramp. The logic bench of
+       reset, restart and RANGE change is open.
+   * - DR6
+     - At 1.62 V and -40 C regular-Vt switches at VCM are nearly off; the
+       HP to BP switch at 40 kOhm leaves 34 deg of margin.
+     - Serious
+     - LVT transmission gates, sized for about 1 kOhm at VCM and ss_cold.
+     - ``ota_loop.pm_deg`` at ss_cold with the switches in the loop.
+   * - DR7
+     - osa_network had no vdd, so the PMOS of its output switches could
+       only be tied to VR and would forward-bias.
+     - Serious
+     - vdd port on osa_network.
+     - ``convert`` and ``range1`` at ss_cold.
+   * - DR8
+     - A .noise of the transfer phase alone prints about half of the real
+       figure. The term that counts is the noise frozen on BP when the
+       hold switch opens, times (CP + C1 + C_D) / C_D.
+     - Serious
+     - The noise bench estimates that term.
+     - ``noise.noise_ff`` (stretch row, an estimate).
+   * - DR9
+     - Separate benches and 20 mismatch samples came to 46 or more whole
+       conversions, over two hours on two cores.
+     - Serious
+     - One convert bench carries gain, codes, shift and power.
+     - CI wall time and the CPU time of one conversion, in the README.
+   * - DR10
+     - At CP = 1 nF the ph2 time constant is near 80 us and 32 steps leave
+       about a third of the signal missing.
+     - Minor
+     - The supported parasitic is stated; 1 nF is a make target.
+     - Open (model and make target).
+   * - DR11
+     - The common-mode charge gives an odd nonlinearity that grows as CP
+       falls.
+     - Minor
+     - INL is stated at 100 pF and plotted against CP.
+     - Open (``model.inl_lsb``).
+   * - DR12
+     - A monotonic SAR returns floor(128 + u), and C_D moves with the MIM
+       corner.
+     - Minor
+     - The ideal code is 127.5 + u with C_D measured on a replica in the
+       same deck.
+     - ``convert`` and ``range1`` decks.
+   * - DR13
+     - The hold phase passes the OTA offset to the output 1:1.
+     - Minor
+     - The OTA offset is in the offset budget.
+     - ``offset.offset_lsb`` over 20 seeds.
+   * - DR14
+     - A comparator pair sized for 2.5 mV sigma adds about 70 fF a side, so
+       10 fF units attenuate the DAC steps by 7 %.
+     - Minor
+     - Units of at least 20 fF, comparator counted in the 2 % budget.
+     - ``convert`` and ``range1`` codes.
+
+1.2 Second review
+-----------------
+
+The table below lists the cases of the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - C_X returns its charge at the pin AP, behind 1 kOhm from CP, while
+       TX's charge enters at the cell. The extra pulse at the OTA input,
+       of area q x 1 kOhm, costs about 1.4 % of the output per step, and
+       the slow ph2 loop at 100 pF settles near -4 %.
+     - Serious
+     - xon, which returns XP to VCM, falls about R x CP = 100 ns after
+       tx_drv rises, so the OTA integrates TX's step for that time and the
+       two areas cancel at 100 pF.
+     - ``convert.gain_error_pct``; ``clockgen.xon_lag_ns``; runs with the
+       lag at 0 and 100 ns in the design notes.
+   * - R2
+     - CMFB capacitors connected to the outputs in ph2 take charge that
+       nothing on C_OSA returns, so the held output settles low (2 % at
+       C_S = 20 fF).
+     - Serious
+     - The switched CMFB capacitors reach the outputs only in the cph1
+       window and are recharged from vcm and vbn in cph2.
+     - ``convert.gain_error_pct``.
+   * - R3
+     - No gating conversion uses more than about a quarter of full scale,
+       so an OTA that clips 0.3 V from VCM passes every row.
+     - Serious
+     - Conversions near both ends of each range as rows of the project's
+       own.
+     - Open.
+   * - R4
+     - The CMFB needs phases whenever CLK runs, while the OSA network needs
+       them gated; one phase pair cannot serve both.
+     - Serious
+     - clockgen has a free-running pair cph1/cph2 for the CMFB and gates
+       only ph1/ph2 of the OSA network.
+     - ``convert`` (clockgen in the loop); ``startup`` with cph1/cph2
+       running.

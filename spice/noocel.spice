@@ -1,0 +1,39 @@
+* ----------------------------------------------------------------------------
+* noocel.spice   Noocel channel, front end to SAR code
+* ----------------------------------------------------------------------------
+
+.subckt noocel vdd vss vr vrefp vrefn ibias clk rst_n start range tx ap an
++ done code7 code6 code5 code4 code3 code2 code1 code0
+
+* front end
+xcore vdd vss vr ibias tx ap an outp outn range_q
++ ph1 ph1b ph2 ph2b ph3 ph3b xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b
++ osa_core
+
+* clock generator
+xclock vdd vss clk en_rst en_osa en_sample en_sar
++ ph1 ph1b ph2 ph2b ph3 ph3b xon xonb tx_drv rst rstb sample sampleb cmp_clk
++ cph1 cph1b cph2 cph2b
++ clockgen
+
+* CDAC and comparator
+* The stage inverts, so the CDAC's positive input takes OUTN.
+xdac vdd vss outn outp topp topn sample sampleb
++ swp6 swp5 swp4 swp3 swp2 swp1 swp0 swn6 swn5 swn4 swn3 swn2 swn1 swn0
++ vrefp vrefn
++ cdac
+xcomp vdd vss topp topn cmp_clk comp compb comparator
+
+* SAR logic
+xsar vdd vss clk rst_n start range comp en_rst en_osa en_sample en_sar range_q
++ swp6 swp5 swp4 swp3 swp2 swp1 swp0 swn6 swn5 swn4 swn3 swn2 swn1 swn0
++ code7 code6 code5 code4 code3 code2 code1 code0 done
++ sar_digital
+
+* wire estimates
+cwire_outp  outp  vss 15f
+cwire_outn  outn  vss 15f
+cwire_topp  topp  vss 5f
+cwire_topn  topn  vss 5f
+
+.ends noocel
