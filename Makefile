@@ -38,7 +38,7 @@ build/rtl/sar_cosim.vvp: rtl/sar_logic.sv rtl/sar_cosim.sv
 # Runs
 # ----------------------------------------------------------------------------
 convert: all
-	signoff sim $(CONFIG) convert_one --corner tt
+	signoff sim $(CONFIG) one --corner tt
 
 signoff: all
 	signoff run $(CONFIG)

@@ -33,6 +33,12 @@ BENCHES = {
         "high": (213.1e-15, UNTOUCHED, 100e-12, 1),
         "low": (144.8e-15, UNTOUCHED, 100e-12, 1),
     },
+    "offset": {
+        "zero": (UNTOUCHED, UNTOUCHED, 10e-12, 0),
+    },
+    "one": {
+        "pos": (64.4e-15, UNTOUCHED, 100e-12, 0),
+    },
     "fullscale": {
         "range0_pos": (UNTOUCHED + 170e-15, UNTOUCHED, 100e-12, 0),
         "range0_neg": (UNTOUCHED, UNTOUCHED + 170e-15, 100e-12, 0),
@@ -128,7 +134,10 @@ def figures(bench, results):
             lines.append(("code_error_lsb", results[case]["code"] - ideal_code(c1, c2, results[case]["cd"])))
         lines.append(("shift_lsb", results["pos"]["code"] - results["pos_10p"]["code"]))
         lines.append(("power_uw", pos["power"] * 1e6))
-    else:
+    elif bench == "offset":
+        zero = results["zero"]
+        lines += [("held_offset_mv", -zero["held"] * 1e3), ("offset_lsb", zero["code"] - 127.5)]
+    elif bench != "one":
         for case, result in results.items():
             c1, c2, _, _ = cases[case]
             lines.append(("code_error_lsb", result["code"] - ideal_code(c1, c2, result["cd"])))

@@ -1,0 +1,169 @@
+# ----------------------------------------------------------------------------
+# test_channel.py   Figures of the whole-channel benches
+# ----------------------------------------------------------------------------
+
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import channel  # noqa: E402
+
+
+def log_for(code, supply=1.8, cd_current=-180e-9, vop=0.8, von=1.0):
+    """An ngspice log of one conversion that read the given code."""
+    lines = [f"icdrep              =  {cd_current:e} from=  4.2e-06 to=  4.8e-06",
+             f"vop                 =  {vop:e}",
+             f"von                 =  {von:e}",
+             "tdone               =  2.325e-04",
+             "ivdd                =  -7.0e-05 from=  2.2e-05 to=  2.3e-04",
+             "ivr                 =  -1.0e-08 from=  2.2e-05 to=  2.3e-04",
+             "ivrefp              =  -2.0e-08 from=  2.2e-05 to=  2.3e-04",
+             f"supply = {supply:e}"]
+    lines += [f"bit{bit}                =  {supply if code >> bit & 1 else 1e-6:e}" for bit in range(8)]
+    return "\n".join(lines)
+
+
+# ============================================================================
+# Known answers
+# ============================================================================
+
+def test_code_from_bits_msb_first():
+    result = channel.conversion(channel.read_values(log_for(0b10011100)), 1)
+    assert result["code"] == 156
+
+
+def test_code_is_not_bit_reversed():
+    result = channel.conversion(channel.read_values(log_for(0b00000001)), 1)
+    assert result["code"] == 1
+
+
+def test_bits_judged_at_half_of_the_corner_supply():
+    text = log_for(0).replace("bit7                =  1.000000e-06", "bit7                =  9.500000e-01")
+    assert channel.conversion(channel.read_values(text), 1)["code"] == 128
+    text_high_supply = text.replace("supply = 1.800000e+00", "supply = 1.980000e+00")
+    assert channel.conversion(channel.read_values(text_high_supply), 1)["code"] == 0
+
+
+def test_replica_current_reads_as_capacitance():
+    result = channel.conversion(channel.read_values(log_for(0)), 1)
+    assert result["cd"] == pytest.approx(180e-15)
+    assert channel.conversion(channel.read_values(log_for(0)), 5)["cd"] == pytest.approx(900e-15)
+
+
+def test_held_output_is_outp_minus_outn():
+    result = channel.conversion(channel.read_values(log_for(0, vop=0.8, von=1.0)), 1)
+    assert result["held"] == pytest.approx(-0.2)
+
+
+def test_power_from_all_three_sources():
+    result = channel.conversion(channel.read_values(log_for(0)), 1)
+    assert result["power"] == pytest.approx(1.8 * 70e-6 + 0.9 * 10e-9 + 0.9 * 20e-9)
+
+
+def test_ideal_code_at_5mv_per_ff():
+    assert channel.ideal_code(64.4e-15, 24.4e-15, 180e-15) == pytest.approx(155.944, abs=1e-3)
+    assert channel.ideal_code(24.4e-15, 64.4e-15, 180e-15) == pytest.approx(99.056, abs=1e-3)
+
+
+def test_ideal_code_of_range1_cells():
+    cd = 900e-15
+    assert channel.ideal_code(213.1e-15, 24.4e-15, cd) - 127.5 == pytest.approx(26.84, abs=0.01)
+    assert channel.ideal_code(144.8e-15, 24.4e-15, cd) - 127.5 == pytest.approx(17.12, abs=0.01)
+
+
+def test_gain_error_zero_on_ideal_output():
+    assert channel.gain_error_pct(-0.2, 0.2, 40e-15, 180e-15) == pytest.approx(0, abs=1e-9)
+
+
+def test_gain_error_low_output_is_negative():
+    assert channel.gain_error_pct(-0.198, 0.198, 40e-15, 180e-15) == pytest.approx(-1.0)
+
+
+def test_gain_error_ignores_offset():
+    assert channel.gain_error_pct(-0.19, 0.21, 40e-15, 180e-15) == pytest.approx(0, abs=1e-9)
+
+
+def test_gain_error_catches_a_wrong_sign():
+    assert channel.gain_error_pct(0.2, -0.2, 40e-15, 180e-15) == pytest.approx(-200)
+
+
+def test_convert_figures():
+    results = {"pos": {"code": 156, "held": -0.2, "cd": 180e-15, "power": 128e-6},
+               "neg": {"code": 99, "held": 0.2, "cd": 180e-15, "power": 128e-6},
+               "pos_10p": {"code": 155, "held": -0.2, "cd": 180e-15, "power": 128e-6}}
+    found = channel.figures("convert", results)
+    errors = [value for name, value in found if name == "code_error_lsb"]
+    assert errors == pytest.approx([156 - 155.944, 99 - 99.056], abs=1e-3)
+    assert dict(found)["shift_lsb"] == 1
+    assert dict(found)["power_uw"] == pytest.approx(128)
+
+
+def test_convert_figures_wrong_sign_is_far_off():
+    results = {"pos": {"code": 99, "held": 0.2, "cd": 180e-15, "power": 0},
+               "neg": {"code": 156, "held": -0.2, "cd": 180e-15, "power": 0},
+               "pos_10p": {"code": 99, "held": 0.2, "cd": 180e-15, "power": 0}}
+    errors = [value for name, value in channel.figures("convert", results) if name == "code_error_lsb"]
+    assert errors[0] < -50 and errors[1] > 50
+
+
+def test_offset_figures():
+    found = dict(channel.figures("offset", {"zero": {"code": 129, "held": -0.01, "cd": 180e-15, "power": 0}}))
+    assert found["offset_lsb"] == 1.5
+    assert found["held_offset_mv"] == pytest.approx(10)
+
+
+# ============================================================================
+# Missing and garbled input
+# ============================================================================
+
+def test_missing_measure_fails():
+    text = "\n".join(line for line in log_for(156).split("\n") if not line.startswith("vop"))
+    with pytest.raises(channel.RunFailed, match="vop"):
+        channel.conversion(channel.read_values(text), 1)
+
+
+def test_failed_measure_fails():
+    text = log_for(156).replace("tdone               =  2.325e-04", "tdone               =  failed")
+    with pytest.raises(channel.RunFailed, match="tdone"):
+        channel.conversion(channel.read_values(text), 1)
+
+
+def test_empty_log_fails():
+    with pytest.raises(channel.RunFailed):
+        channel.conversion(channel.read_values(""), 1)
+
+
+def test_usage_and_environment(monkeypatch, capsys):
+    assert channel.main(["channel.py"]) == 2
+    assert channel.main(["channel.py", "nobench"]) == 2
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert channel.main(["channel.py", "convert"]) == 2
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def fake_ngspice(log_text, returncode=0):
+    def run(command, cwd, stdout, stderr, timeout):
+        stdout.write(log_text)
+        return subprocess.CompletedProcess(command, returncode)
+    return run
+
+
+def test_run_with_error_line_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(channel.subprocess, "run", fake_ngspice(log_for(156) + "\nError: no such vector v(done)\n"))
+    with pytest.raises(channel.RunFailed, match="no such vector"):
+        channel.run_case("pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", tmp_path)
+
+
+def test_run_with_nonzero_exit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(channel.subprocess, "run", fake_ngspice(log_for(156), returncode=1))
+    with pytest.raises(channel.RunFailed, match="exit 1"):
+        channel.run_case("pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", tmp_path)
+
+
+def test_clean_run_gives_its_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(channel.subprocess, "run", fake_ngspice(log_for(156)))
+    assert channel.run_case("pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", tmp_path)["code"] == 156
