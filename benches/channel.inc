@@ -12,7 +12,7 @@ vvrefp vrefp_src 0 0.9
 rvrefp vrefp_src vrefp 50
 vvrefn vrefn_src 0 0
 rvrefn vrefn_src vrefn 50
-iibias vdd ibias 5u
+iibias vdd ibias pwl(0 0 2u 5u)
 
 * ============================================================================
 * Clock and controls
@@ -64,9 +64,19 @@ xcdrep crep 0 sky130_fd_pr__cap_mim_m3_1 w={cd_unit_w} l={cd_unit_l}
 vcdrep crep 0 pwl(0 0 4u 0 5u 1)
 
 * ============================================================================
+* Supply charge
+* ============================================================================
+* The supply current is integrated on a capacitor, so the charge comes from
+* the simulator's own integration; an average of the sampled current counts
+* every edge spike over the whole of its neighbouring steps.
+fqvdd  0     qvdd  vvdd  1
+cqvdd  qvdd  0     1n
+rqvdd  qvdd  0     1e15
+
+* ============================================================================
 * Simulator
 * ============================================================================
 * XSPICE drops trtol to 1 whenever a co-simulated block is present, which
 * triples the run time of a conversion; each deck sets xtrtol back to the
 * analog default in its control block.
-.options klu
+.options klu method=gear

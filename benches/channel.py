@@ -50,20 +50,25 @@ BENCHES = {
 CONTROL = """
 .control
 set xtrtol=7
-tran 100n 260u
+tran 100n 236u
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran icdrep avg i(vcdrep) from=4.2u to=4.8u
-meas tran tsample when v(xdut.sample)=$&vhalf fall=1
+meas tran tdone when v(done)=$&vhalf rise=1
+* the sampling switches open at the end of cycle 32, nine cycles before DONE
+let tlook = tdone - 60u
+meas tran tsample when v(xdut.sample)=$&vhalf fall=1 td=$&tlook
 let theld = tsample - 20n
 meas tran vop find v(xdut.outp) at=$&theld
 meas tran von find v(xdut.outn) at=$&theld
-meas tran tdone when v(done)=$&vhalf rise=1
 let tread = tdone + 500n
 let tstart = tdone - 210u
 foreach bit 7 6 5 4 3 2 1 0
   meas tran bit$bit find v(code$bit) at=$&tread
 end
-meas tran ivdd avg i(vvdd) from=$&tstart to=$&tdone
+meas tran qvdd_start find v(qvdd) at=$&tstart
+meas tran qvdd_end find v(qvdd) at=$&tdone
+let ivdd = (qvdd_end - qvdd_start) * 1n / (tdone - tstart)
+print ivdd
 meas tran ivr avg i(vvr) from=$&tstart to=$&tdone
 meas tran ivrefp avg i(vvrefp) from=$&tstart to=$&tdone
 let supply = 2 * vhalf
@@ -111,6 +116,11 @@ def ideal_code(c1, c2, cd):
     return 127.5 + VR * (c1 - c2) / (cd * LSB)
 
 
+def expected_code(c1, c2, cd):
+    """The ideal code limited to the code range: a full-scale input reads 0 or 255."""
+    return min(max(ideal_code(c1, c2, cd), 0.0), 255.0)
+
+
 def gain_error_pct(held_pos, held_neg, delta_c, cd):
     """Held differential output against -VR dC / C_D, from +dC and -dC runs."""
     ideal = -VR * delta_c / cd
@@ -137,6 +147,12 @@ def figures(bench, results):
     elif bench == "offset":
         zero = results["zero"]
         lines += [("held_offset_mv", -zero["held"] * 1e3), ("offset_lsb", zero["code"] - 127.5)]
+    elif bench == "fullscale":
+        # C_D moves with the MIM corner while the cell does not, so near full
+        # scale the ideal may pass a rail; the code must then sit on it.
+        for case, result in results.items():
+            c1, c2, _, _ = cases[case]
+            lines.append(("code_error_lsb", result["code"] - expected_code(c1, c2, result["cd"])))
     elif bench != "one":
         for case, result in results.items():
             c1, c2, _, _ = cases[case]

@@ -173,9 +173,10 @@ foreach s rst rstb sample sampleb
   let moves = (high[1, $&last] ne high[0, $&last - 1]) * (at ge 6u)
   let extra_edges = extra_edges + abs(nint(mean(moves) * last) - 2)
 end
+* cmp_clk also pulses in the reset cycles, falling at 7.5 and 12.5 us and rising at 40 us
 let high = v(cmp_clk) gt vh
 let moves = (high[1, $&last] ne high[0, $&last - 1]) * (at ge 6u)
-let extra_edges = extra_edges + abs(nint(mean(moves) * last) - 4)
+let extra_edges = extra_edges + abs(nint(mean(moves) * last) - 8)
 foreach s cph1 cph1b cph2 cph2b
   let high = v($s) gt vh
   let moves = (high[1, $&last] ne high[0, $&last - 1]) * (at ge 6u)

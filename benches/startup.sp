@@ -10,31 +10,26 @@ iib   0     ibias 5u
 vvr   vrs   0 0.9
 rvr   vrs   vr 50
 
-* reset configuration, static levels follow the ramp
+* Idle channel after RST_N: the logic holds en_rst high and the others low,
+* and the clock generator runs from CLK. The OSA network sits in its reset
+* state while the CMFB takes the free-running phases cph1 and cph2.
 vhi   hi    0 pwl(0 0 1u {vdd})
 vlo   lo    0 0
-rrst  hi    rst   50
-rrstb lo    rstb  50
-rph1  hi    ph1   50
-rph1b lo    ph1b  50
-rph2  lo    ph2   50
-rph2b hi    ph2b  50
-rph3  hi    ph3   50
-rph3b lo    ph3b  50
-rxon  hi    xon   50
-rxonb lo    xonb  50
-rtx   lo    tx_drv 50
+vclk  clks  0 pulse(0 {vdd} 2.5u 5n 5n 2.495u 5u)
+rclk  clks  clk 50
+renr  hi    en_rst    50
+reno  lo    en_osa    50
+rens  lo    en_sample 50
+rena  lo    en_sar    50
 rrng  lo    range 50
-
-* CMFB phases run from CLK: cph2 50 ns after the rise, cph1 35 ns after the fall
-vcp1  cp1s  0 pulse(0 {vdd} 2.535u 5n 5n 2.49u 5u)
-vcp1b cp1bs 0 pulse({vdd} 0 2.535u 5n 5n 2.49u 5u)
-vcp2  cp2s  0 pulse(0 {vdd} 50n 5n 5n 2.46u 5u)
-vcp2b cp2bs 0 pulse({vdd} 0 50n 5n 5n 2.46u 5u)
-rcp1  cp1s  cph1  50
-rcp1b cp1bs cph1b 50
-rcp2  cp2s  cph2  50
-rcp2b cp2bs cph2b 50
+xclock vdd 0 clk en_rst en_osa en_sample en_sar
++ ph1 ph1b ph2 ph2b ph3 ph3b xon xonb tx_drv rst rstb sample sampleb cmp_clk
++ cph1 cph1b cph2 cph2b
++ clockgen
+* loads of the clock generator outputs that the core does not take
+cl_sample  sample  0 300f
+cl_sampleb sampleb 0 300f
+cl_cmp     cmp_clk 0 50f
 
 * bench cell, CP = 100 pF
 rtx1  tx    txc   1k
@@ -56,7 +51,7 @@ ctn   topn  0     2.6p
 xdut  vdd 0 vr ibias tx ap an outp outn range ph1 ph1b ph2 ph2b ph3 ph3b
 + xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b osa_core
 
-.save v(outp) v(outn) v(vdd)
+.save v(outp) v(outn) v(vdd) v(ph2) v(rst)
 .tran 10n 60u
 
 .control
@@ -64,12 +59,23 @@ run
 let cm = (v(outp) + v(outn))/2 - v(vdd)/2
 meas tran cm_end find cm at=60u
 let cm_abs = abs(cm)
+* the OSA network must stay in reset with its ph2 switches open while idle
+let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran ph2_idle_max max v(ph2) from=2u to=60u
+meas tran rst_idle_min min v(rst) from=2u to=60u
+let ph2_idle_pulses = ph2_idle_max gt vhalf
+let rst_idle_gaps = rst_idle_min lt vhalf
+echo ph2_idle_pulses = $&ph2_idle_pulses
+echo rst_idle_gaps = $&rst_idle_gaps
 meas tran t_last when cm_abs=0.01 cross=last
-if abs(cm_end) < 0.01 and t_last < 40u
+* A common mode still outside the band at the end of the run has not
+* settled: its settling time is then at least the run, printed as 60 us.
+if abs(cm_end) < 0.01
   let settle = t_last*1e6
-  echo cm_settle_us = $&settle
 else
-  echo output common mode did not settle within 10 mV
+  echo output common mode is still outside 10 mV at 60 us
+  let settle = 60
 end
+echo cm_settle_us = $&settle
 .endc
 .end

@@ -1,0 +1,205 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst   Design failures met while building the channel
+.. ----------------------------------------------------------------------------
+
+====================
+Noocel design notes
+====================
+
+Each note gives the symptom, its cause, the fix and the run that showed it.
+Runs are ``signoff sim signoff/noocel.toml BENCH --corner C`` on the
+schematic unless a note says otherwise; block development runs used the
+same decks with one parameter changed by hand, and their decks are not kept.
+
+1. Front end (ota, cmfb, osa_network)
+=====================================
+
+The notes of this section and the next come from the development runs of
+each block, made with block decks that are not kept; the figure after each
+fix is from the bench named in its Run line.
+
+1.1 Fold-source mirror and finger width
+---------------------------------------
+Symptom: the fold-source currents missed their ratio to the bias diode.
+Cause: the diode and the fold sources had different finger widths, so the
+ratio was not the ratio of total widths.
+Fix: every device of the mirror uses 2 um fingers and the ratio is set by
+the finger count (ota.sch, M3, M4, MPB).
+Run: OTA operating point in the ota_loop deck at tt.
+
+1.2 vbn replica without its cascode
+-----------------------------------
+Symptom: the output common mode settled off VCM.
+Cause: the sink replica that sets the CMFB reference vbn had no cascode, so
+its drain sat at a different voltage from the real sinks.
+Fix: a replica branch with its own cascode (MNRC over MNRS, fed from MPRC).
+Run: startup at tt, common mode at the end of the run.
+
+1.3 Sinks in triode at ss_cold
+------------------------------
+Symptom: the OTA gain fell to 63 dB at ss_cold.
+Cause: too little drain headroom for the sinks at 1.62 V.
+Fix: L = 2 um sinks with a separate cascode bias (MNY over MNX); the gain
+is now near 71.5 dB at zero output and 57 dB at +/-0.45 V a side at ss_cold.
+Run: OTA operating point at ss_cold.
+
+1.4 PMOS cascodes at ss_cold
+----------------------------
+Symptom: the output swing at ss_cold fell short of VCM + 0.45 V.
+Cause: regular-Vt PMOS cascodes need too much headroom at 1.62 V.
+Fix: low-Vt PMOS cascodes (M5, M6) biased from MPY over MPX.
+Run: OTA operating point over the output swing at ss_cold.
+
+1.5 TX driver from VR
+---------------------
+Symptom: the TX driver's second stage, fed from VR = 0.9 V, was slow.
+Cause: regular-Vt devices with 0.9 V of gate drive.
+Fix: low-Vt devices in the second stage, well at VR.
+Run: TX edges in a front-end deck at ss_cold.
+
+1.6 CMFB sense pair opening with the hold switch
+------------------------------------------------
+Symptom: a step on the held output at the end of ph1.
+Cause: pair A of the CMFB (sense capacitors to the outputs) opened on the
+same edge as the HP to BP switch.
+Fix: pair A opens on ph1 delayed by about 3 ns (cmfb.sch, M7 to M14 with
+their delay loads).
+Run: front-end deck at tt.
+
+1.7 VCM divider current
+-----------------------
+Symptom: the VCM divider drew more than its share of the power budget.
+Cause: too short a divider.
+Fix: 2 x 400 kOhm of res_high_po (L = 400 um) with split MIM decoupling, so
+that VCM still follows the supply ramp.
+Run: startup at tt.
+
+1.8 Gain error of the replica return against the trace delay
+------------------------------------------------------------
+Symptom: with the front end alone, driven by bench phases, the gain error at
+CP = 100 pF was -7.6 % with xon returning at the same time as tx_drv rose,
+and -5.1 % with xon 100 ns later.
+Cause: C_X returns its charge at the pin AP, behind the 1 kOhm trace from
+CP, while TX's charge enters at the cell (case R1 of the review). The rest
+of the error was not traced in the front-end deck; with the clock generator
+in the loop it is gone.
+Fix: clockgen delays xon by about 100 ns after tx_drv rises (216 kOhm and
+713 fF, section "Replica return"). The whole channel reads -0.23 % at tt
+with the trapezoidal integrator and +0.38 % with Gear (note 3.3).
+Run: the front-end deck at tt with xon lags of 0 and 100 ns, and with C_X
+1 % larger, which moved the gain error by -0.93 %; convert at tt.
+
+2. Clock generator
+==================
+
+2.1 Net name collision
+----------------------
+Symptom: two phases that must differ moved together in the first netlist.
+Cause: two labels of the same name in different sections of the schematic.
+Fix: the internal nets of the CMFB section are named apart.
+Run: clockgen at tt.
+
+2.2 xon lag jitter
+------------------
+Symptom: the lag from tx_drv to xon varied from cycle to cycle.
+Cause: the deck's step was too coarse for an RC delay read by a slow
+inverter.
+Fix: the deck limits the step to 2 ns; the lag is read in three cycles and
+spreads over 73 to 126 ns across the corners and crossings.
+Run: clockgen at all corners.
+
+2.3 xon before ph3 in one step
+------------------------------
+Symptom: xon appeared to rise before ph3.
+Cause: the integrator's default truncation tolerance let both edges fall in
+one step; it was an artefact of the run.
+Fix: the clockgen deck sets trtol = 1.
+Run: clockgen at ff_hot.
+
+2.4 Idle leakage
+----------------
+Symptom: the idle current with CLK stopped was high at ff_hot.
+Cause: minimum-length logic devices.
+Fix: L = 0.18 um for the logic devices.
+Run: clockgen at ff_hot (idle_na).
+
+2.5 xon spread over corners
+---------------------------
+Symptom: the xon lag spread too far over the crossings.
+Cause: the delay's capacitance was mostly gate capacitance, which moves with
+the process.
+Fix: a 19 fF MIM capacitor on the sense node dominates it.
+Run: clockgen at the crossings.
+
+2.6 Enable latch flipping in the whole channel
+----------------------------------------------
+Symptom: at ss_cold one of three conversions read 159 for an ideal 152.5;
+with the trapezoidal integrator, another opened the sampling switches at
+22.5 us and never sampled at all.
+Cause: the latches that hold en_sample and en_sar past the CLK rise used a
+clocked transmission gate as feedback. In the whole channel the simulator
+takes steps of several ns, and in the step where ck_settle fell the solution
+jumped to the latch's other stable state, so sample rose again during the
+SAR cycles (at 212.5 us in the failing run) and reset the top plates. The
+clockgen deck, with its 2 ns steps, did not show it at ss_cold.
+Fix: the clocked feedback is replaced by an always-on weak keeper (L = 2 um)
+that the input gate overdrives; the hold no longer switches the feedback.
+Run: convert at ss_cold before the fix (code 159 at +40 fF and 100 pF) and after it (153 for an ideal 152.5), both with Gear.
+
+3. Back end and integration
+===========================
+
+3.1 START too soon after RST_N
+------------------------------
+Symptom: no conversion started.
+Cause: START arrived before the reset synchroniser had released the logic.
+Fix: the channel bench raises RST_N at 6 us and START at 14 us.
+Run: the back-end development deck at tt.
+
+3.2 Comparator kickback through weak drivers
+--------------------------------------------
+Symptom: wrong decisions in the back-end deck when the top plates were
+driven through weak bench sources.
+Cause: the regeneration edge kicked back into the top plates.
+Fix: the CDAC units are 39.6 fF, large against the comparator's input
+capacitance; the comparator offset is 1.98 mV sigma over 20 samples.
+Run: the back-end development deck at tt.
+
+3.3 Integrator and run time
+---------------------------
+Symptom: one conversion took 3.5 to 3.9 CPU minutes.
+Cause: XSPICE lowers the truncation tolerance to 1 when a d_cosim block is
+present.
+Fix: every channel deck sets xtrtol = 7 (the analog default) and uses KLU.
+With the trapezoidal integrator the channel then read 128 uW at tt and
+showed step-to-step ringing on the logic nodes; the channel decks now use
+Gear, which reads 86 uW for the same conversion. The ringing is the likely
+cause of the higher reading; it was not traced further. Gear with
+reltol = 1e-4 was tried and took 6.4 CPU minutes a conversion.
+Run: convert at tt with each setting.
+
+3.4 A co-simulated logic can't be restarted
+-------------------------------------------
+Symptom: a second ``tran`` in the same ngspice process stopped with "VVP
+simulation has already run".
+Cause: d_cosim starts Icarus once per process.
+Fix: benches/channel.py runs each conversion as its own ngspice process.
+Run: convert at tt.
+
+3.5 ngspice control language
+----------------------------
+Symptom: comparisons written with ``>`` in a control block wrote files named
+after the right-hand side; vectors of one analysis were missing in the next.
+Cause: ``>`` is output redirection in the control language, and ``let``
+vectors belong to the current plot.
+Fix: ``gt`` and ``lt`` in comparisons; values carried across plots as
+variables (``set x = $&v``).
+Run: noise at tt.
+
+3.6 First fall of sample at power-up
+------------------------------------
+Symptom: the held output read 0 mV at ss_cold.
+Cause: the measurement took the first fall of sample, which at ss_cold came
+from a power-up pulse at 2.5 us.
+Fix: the fall is searched from 60 us before DONE.
+Run: convert at ss_cold.
