@@ -17,13 +17,14 @@ iibias vdd ibias pwl(0 0 2u 5u)
 * ============================================================================
 * Clock and controls
 * ============================================================================
-* The first rising edge of CLK comes at 2.5 us; RST_N releases the logic
-* after the supply ramp and START is held for two clock periods.
+* The first rising edge of CLK comes at 2.5 us. RST_N releases the logic
+* after the supply ramp, and START, held for three clock periods, starts the
+* conversion at the CLK edge of 17.5 us.
 vclk   clk_src   0  pulse(0 {vdd} 2.5u 5n 5n 2.495u 5u)
 rclk   clk_src   clk  50
-vrstn  rstn_src  0  pwl(0 0 6u 0 6.005u {vdd})
+vrstn  rstn_src  0  pwl(0 0 2.2u 0 2.205u {vdd})
 rrstn  rstn_src  rst_n  50
-vstart start_src 0  pwl(0 0 14u 0 14.005u {vdd} 29u {vdd} 29.005u 0)
+vstart start_src 0  pwl(0 0 8u 0 8.005u {vdd} 23u {vdd} 23.005u 0)
 rstart start_src start  50
 vrange range_src 0  {range_level*vdd}
 rrange range_src range  50
@@ -78,5 +79,6 @@ rqvdd  qvdd  0     1e15
 * ============================================================================
 * XSPICE drops trtol to 1 whenever a co-simulated block is present, which
 * triples the run time of a conversion; each deck sets xtrtol back to the
-* analog default in its control block.
+* analog default in its control block. Gear damps the step-to-step ringing
+* of the trapezoidal rule on the logic nodes.
 .options klu method=gear

@@ -47,10 +47,15 @@ BENCHES = {
     },
 }
 
+# The held output of the gain runs must be good to 0.1 %: at the default
+# reltol of 1e-3 it scattered by up to 0.8 % of gain between runs.
+TIGHT = {("convert", "pos"), ("convert", "neg")}
+OPTIONS = {True: ".options reltol=1e-4", False: ""}
+
 CONTROL = """
 .control
 set xtrtol=7
-tran 100n 236u
+tran 100n 229u
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran icdrep avg i(vcdrep) from=4.2u to=4.8u
 meas tran tdone when v(done)=$&vhalf rise=1
@@ -164,7 +169,7 @@ def figures(bench, results):
 # Runs
 # ============================================================================
 
-def deck(case, values, header, netlist, folder):
+def deck(bench, case, values, header, netlist, folder):
     c1, c2, cp, range_level = values
     logic = (ROOT / "spice/sar_digital.spice").read_text()
     # ngspice lowers the case of sim_args, so the compiled logic is linked beside the deck.
@@ -180,19 +185,20 @@ def deck(case, values, header, netlist, folder):
         f".param c1val={c1} c2val={c2} cpval={cp} range_level={range_level}",
         ".param cd_unit_w=9.34 cd_unit_l=9.34",
         f'.include "{ROOT}/benches/channel.inc"',
+        OPTIONS[(bench, case) in TIGHT],
         CONTROL,
         ".end",
         "",
     ])
 
 
-def run_case(case, values, header, netlist, base):
+def run_case(bench, case, values, header, netlist, base):
     folder = base / case
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / "sar_cosim.vvp"
     vvp.unlink(missing_ok=True)
     vvp.symlink_to(ROOT / "build/rtl/sar_cosim.vvp")
-    (folder / "run.sp").write_text(deck(case, values, header, netlist, folder))
+    (folder / "run.sp").write_text(deck(bench, case, values, header, netlist, folder))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
     text = (folder / "run.log").read_text(errors="replace")
@@ -219,7 +225,7 @@ def main(argv):
         return 2
     cases = BENCHES[bench]
     with concurrent.futures.ThreadPoolExecutor(len(cases)) as pool:
-        futures = {case: pool.submit(run_case, case, values, header, netlist, pathlib.Path(base)) for case, values in cases.items()}
+        futures = {case: pool.submit(run_case, bench, case, values, header, netlist, pathlib.Path(base)) for case, values in cases.items()}
         try:
             results = {case: future.result() for case, future in futures.items()}
         except (RunFailed, subprocess.TimeoutExpired) as error:

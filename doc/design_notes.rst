@@ -146,6 +146,23 @@ Fix: the clocked feedback is replaced by an always-on weak keeper (L = 2 um)
 that the input gate overdrives; the hold no longer switches the feedback.
 Run: convert at ss_cold before the fix (code 159 at +40 fF and 100 pF) and after it (153 for an ideal 152.5), both with Gear.
 
+2.7 Comparator output latch balanced at power-up
+------------------------------------------------
+Symptom: the supply current at tt read 71 uA in some runs and 47 uA in
+others, with the same netlist and the same codes; the extra 28 uA lasted
+from the supply ramp until the third SAR cycle.
+Cause: the NAND SR latch at the comparator output is symmetric and was only
+clocked in the SAR cycles. From a supply ramp with no initial conditions the
+simulator could leave it on its balanced point, both outputs near 0.84 V,
+with both NAND stacks conducting. Implicit integration with steps of many
+ns damps the growth that would tip it over in silicon.
+Fix: clockgen also clocks the comparator in every reset cycle
+(cmp_clk = ckb and (en_sar or en_rst)), so the latch is decided before each
+conversion. The logic reads no decision outside the SAR cycles.
+Run: convert at tt, 127.95 uW before and 86.0 uW after; a 20 us run of the
+same deck with and without xtrtol = 7, which left the latch balanced and
+decided.
+
 3. Back end and integration
 ===========================
 
@@ -153,7 +170,9 @@ Run: convert at ss_cold before the fix (code 159 at +40 fF and 100 pF) and after
 ------------------------------
 Symptom: no conversion started.
 Cause: START arrived before the reset synchroniser had released the logic.
-Fix: the channel bench raises RST_N at 6 us and START at 14 us.
+Fix: the channel bench releases RST_N two CLK edges before START is
+sampled (RST_N at 2.2 us, START from 8 us), so a conversion starts at
+17.5 us.
 Run: the back-end development deck at tt.
 
 3.2 Comparator kickback through weak drivers
@@ -170,13 +189,17 @@ Run: the back-end development deck at tt.
 Symptom: one conversion took 3.5 to 3.9 CPU minutes.
 Cause: XSPICE lowers the truncation tolerance to 1 when a d_cosim block is
 present.
-Fix: every channel deck sets xtrtol = 7 (the analog default) and uses KLU.
-With the trapezoidal integrator the channel then read 128 uW at tt and
-showed step-to-step ringing on the logic nodes; the channel decks now use
-Gear, which reads 86 uW for the same conversion. The ringing is the likely
-cause of the higher reading; it was not traced further. Gear with
-reltol = 1e-4 was tried and took 6.4 CPU minutes a conversion.
-Run: convert at tt with each setting.
+Fix: every channel deck sets xtrtol = 7 (the analog default), uses KLU and
+integrates with Gear, which damps the step-to-step ringing that the
+trapezoidal rule showed on the logic nodes. Gear with reltol = 1e-4 was
+tried and took 6.4 CPU minutes a conversion. The power of 128 uW that the
+first trapezoidal runs read at tt came from the balanced latch of 2.7.
+A conversion at tt still takes 2.1 to 2.5 CPU minutes, against a target of
+2. Starting the conversion 5 us earlier saved about 3 % of the run; device
+bypass (note 3.7) and abstol = 1e-10 or a 200 ns step limit (no change
+beyond the 20 % scatter of the run time between runs) did not serve.
+Run: convert and one at tt with each setting; 60 us runs of the one bench
+for abstol and the step limit.
 
 3.4 A co-simulated logic can't be restarted
 -------------------------------------------
@@ -203,3 +226,21 @@ Cause: the measurement took the first fall of sample, which at ss_cold came
 from a power-up pulse at 2.5 us.
 Fix: the fall is searched from 60 us before DONE.
 Run: convert at ss_cold.
+
+
+3.7 Held output and the simulator's tolerance
+---------------------------------------------
+Symptom: the gain error at tt read +0.33 %, +0.38 % and +0.66 % in runs
+whose front end was the same, while the codes did not move.
+Cause: at the default reltol of 1e-3 a node near 0.9 V converges only to
+about 1 mV, which is 0.5 % of a 200 mV held output, and the error builds
+over 32 steps.
+Fix: the two gain conversions of the convert bench run at reltol = 1e-4.
+The same deck then reads -199.54 and +199.59 mV, a gain error of -0.15 %,
+at 5.3 CPU minutes a conversion. The other conversions keep the default
+tolerance, because their codes did not change. Device bypass (bypass = 1)
+was tried to save run time: it cut a 60 us run from 43 to 26 CPU seconds,
+but moved the held output by 1 mV at reltol = 1e-4 and by 12 mV at the
+default (code 154 for an ideal 155.9), so it is not used.
+Run: convert pos and neg at tt with reltol = 1e-4, with and without
+bypass; one at tt with bypass.

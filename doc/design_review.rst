@@ -88,13 +88,17 @@ The table below lists the findings of the first review.
        hold switch opens, times (CP + C1 + C_D) / C_D.
      - Serious
      - The noise bench estimates that term.
-     - ``noise.noise_ff`` (stretch row, an estimate).
+     - ``noise.noise_ff`` (stretch row, an estimate). It reads 1.3 to
+       1.7 fF over the corners, above the 0.5 fF goal; a larger C_OSA or a
+       narrower hold loop has not been tried yet.
    * - DR9
      - Separate benches and 20 mismatch samples came to 46 or more whole
        conversions, over two hours on two cores.
      - Serious
      - One convert bench carries gain, codes, shift and power.
-     - CI wall time and the CPU time of one conversion, in the README.
+     - CI wall time and the CPU time of one conversion, in the README. The
+       two gain conversions run at a tighter tolerance and take about 5
+       CPU minutes each.
    * - DR10
      - At CP = 1 nF the ph2 time constant is near 80 us and 32 steps leave
        about a third of the signal missing.
@@ -163,14 +167,37 @@ The table below lists the cases of the second review.
      - No gating conversion uses more than about a quarter of full scale,
        so an OTA that clips 0.3 V from VCM passes every row.
      - Serious
-     - Conversions near both ends of each range as rows of the project's
-       own.
-     - Open.
+     - Conversions at +/-170 fF on range 0 and +/-850 fF on range 1, at
+       CP = 100 pF and every corner, with the ideal limited to the code
+       range because C_D moves with the MIM corner.
+     - ``fullscale.code_error_lsb`` (row ``fullscale_codes``).
    * - R4
      - The CMFB needs phases whenever CLK runs, while the OSA network needs
        them gated; one phase pair cannot serve both.
      - Serious
      - clockgen has a free-running pair cph1/cph2 for the CMFB and gates
        only ph1/ph2 of the OSA network.
-     - ``convert`` (clockgen in the loop); ``startup`` with cph1/cph2
-       running.
+     - ``convert`` (clockgen in the loop); ``startup``, which now runs
+       the clock generator from CLK with the logic idle in reset, and its
+       rows ``idle_ph2`` and ``idle_reset``.
+
+2. Resolution of the second review
+==================================
+
+Each case of the second review was run on the blocks that it concerns.
+The list below gives its outcome.
+
+- R1 fixed. The xon delay of the clock generator (``clockgen.xon_lag_ns``,
+  73 to 126 ns over the corners) lets TX's step pass the trace before C_X
+  returns its charge. The front end alone read -7.6 % with no lag; the whole
+  channel reads within the 1 % limit of ``convert.gain_error_pct`` at every
+  corner of CI.
+- R2 already handled. The CMFB sense capacitors reach the outputs only in
+  cph1, which runs with ph1, and are recharged from vcm and vbn in cph2; the
+  reset pair reaches the outputs in ph2 only while rst is high.
+- R3 fixed. The conversions near full scale are the rows
+  ``fullscale_codes`` of the project's own configuration.
+- R4 fixed. The clock generator has the free-running pair cph1/cph2 for the
+  CMFB and gates only the OSA network's phases; the startup bench runs the
+  real clock generator with the logic idle, and the rows ``idle_ph2`` and
+  ``idle_reset`` hold ph2 open and the reset short closed while it idles.

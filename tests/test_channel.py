@@ -182,15 +182,23 @@ def fake_ngspice(log_text, returncode=0):
 def test_run_with_error_line_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(channel.subprocess, "run", fake_ngspice(log_for(156) + "\nError: no such vector v(done)\n"))
     with pytest.raises(channel.RunFailed, match="no such vector"):
-        channel.run_case("pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", tmp_path)
+        channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", tmp_path)
 
 
 def test_run_with_nonzero_exit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(channel.subprocess, "run", fake_ngspice(log_for(156), returncode=1))
     with pytest.raises(channel.RunFailed, match="exit 1"):
-        channel.run_case("pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", tmp_path)
+        channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", tmp_path)
+
+
+def test_gain_runs_use_the_tight_tolerance(tmp_path):
+    values = channel.BENCHES["convert"]["pos"]
+    assert "reltol=1e-4" in channel.deck("convert", "pos", values, "h.spice", "n.spice", tmp_path)
+    assert "reltol=1e-4" not in channel.deck("convert", "pos_10p", values, "h.spice", "n.spice", tmp_path)
+    assert "reltol=1e-4" not in channel.deck("one", "pos", values, "h.spice", "n.spice", tmp_path)
+    assert "reltol=1e-4" in channel.deck("convert", "neg", values, "h.spice", "n.spice", tmp_path)
 
 
 def test_clean_run_gives_its_code(tmp_path, monkeypatch):
     monkeypatch.setattr(channel.subprocess, "run", fake_ngspice(log_for(156)))
-    assert channel.run_case("pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", tmp_path)["code"] == 156
+    assert channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", tmp_path)["code"] == 156
