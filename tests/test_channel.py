@@ -124,23 +124,22 @@ def test_expected_code_saturates_at_both_rails():
     assert channel.expected_code(64.4e-15, 24.4e-15, 180e-15) == pytest.approx(155.944, abs=1e-3)
 
 
+def fullscale_errors(codes, cd_range0):
+    """Code errors of the fullscale bench for codes of its four cases, in order."""
+    units = {"range0": 1, "range1": 5}
+    results = {case: {"code": code, "held": 0, "cd": cd_range0 * units[case[:6]], "power": 0}
+               for case, code in zip(channel.BENCHES["fullscale"], codes)}
+    return [value for name, value in channel.figures("fullscale", results) if name == "code_error_lsb"]
+
+
 def test_fullscale_figures_catch_a_clipping_output():
     # An output that clips near 0.3 V a side reads about 213 where 248.4 is ideal.
-    results = {"range0_pos": {"code": 213, "held": 0, "cd": 180e-15, "power": 0},
-               "range0_neg": {"code": 7, "held": 0, "cd": 180e-15, "power": 0},
-               "range1_pos": {"code": 248, "held": 0, "cd": 900e-15, "power": 0},
-               "range1_neg": {"code": 6, "held": 0, "cd": 900e-15, "power": 0}}
-    errors = [value for name, value in channel.figures("fullscale", results) if name == "code_error_lsb"]
+    errors = fullscale_errors([213, 7, 248, 6], 180e-15)
     assert errors == pytest.approx([213 - 248.4, 7 - 6.6, 248 - 248.4, 6 - 6.6], abs=0.05)
 
 
 def test_fullscale_figures_accept_a_saturated_code():
-    results = {"range0_pos": {"code": 255, "held": 0, "cd": 157e-15, "power": 0},
-               "range0_neg": {"code": 0, "held": 0, "cd": 157e-15, "power": 0},
-               "range1_pos": {"code": 255, "held": 0, "cd": 785e-15, "power": 0},
-               "range1_neg": {"code": 0, "held": 0, "cd": 785e-15, "power": 0}}
-    errors = [value for name, value in channel.figures("fullscale", results) if name == "code_error_lsb"]
-    assert errors == [0, 0, 0, 0]
+    assert fullscale_errors([255, 0, 255, 0], 157e-15) == [0, 0, 0, 0]
 
 
 # ============================================================================

@@ -46,12 +46,37 @@ measured on a replica in each deck at its corner.
 
 ## 2. Results
 
-The table below gives the figures of the last whole run of
-`signoff run signoff/noocel.toml`. Every figure is from the schematic in
-ngspice 45 (no layout is drawn yet); the corner column names the corner of
-the worst value.
+The figures below come from the whole run of `signoff run
+signoff/noocel.toml` that `.ci/run` made on a fresh clone on 2026-12-22.
+Every figure is from the schematic in ngspice 45, since no layout is drawn
+yet; the specification asks for the first three rows on the extracted core,
+which is open. Each row gives the worst value over the corners tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V,
+105 C, low R and C) and the corner where it falls.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Corner | Other corners | Bench |
+|---|---|---|---|---|---|
+| Gain error, dC = +/-40 fF, CP = 100 pF | +/-1 % | -0.77 % | ff_hot | -0.15 % tt, +0.59 % ss_cold | convert |
+| Code shift, CP 10 to 100 pF | +/-1 LSB | -1 LSB | ff_hot | 0 at tt and ss_cold | convert |
+| Code error at 5 mV/fF, +/-40 fF (codes 156 and 99 at tt) | +/-3 LSB | 0.51 LSB | ss_cold | 0.07 tt, 0.09 ff_hot | convert |
+| Code error at 1 mV/fF, two cells | +/-3 LSB | 0.75 LSB | ff_hot | 0.68 tt, -0.54 ss_cold | range1 |
+| Offset, mean + 3 sigma of 20 samples | +/-4 LSB | 3.15 LSB | tt | held output 1.0 mV mean, 3.9 mV sigma | offset |
+| Power over a conversion | 150 uW | 86.0 uW | tt | 71.4 ss_cold, 111.4 ff_hot (not bound) | convert |
+| OTA phase margin, reset and hold | 55 deg | 87.7 deg | ss_cold | 89.0 tt, 88.5 ff_hot | ota_loop |
+| CMFB phase margin | 50 deg | 90.7 deg | ff_hot | 91.5 tt, 98.2 ss_cold | cmfb_loop |
+| Start-up, common mode within 10 mV | 20 us | 10.25 us | ss_cold | 10.15 tt, 10.10 ff_hot | startup |
+| Noise at CP = 10 pF, estimate (stretch, missed) | 0.5 fF | 1.67 fF | ff_hot | 1.47 tt, 1.28 ss_cold | noise |
+| Code error at +/-170 and +/-850 fF (own row) | +/-3 LSB | 1.29 LSB | ss_cold | 0.69 tt, 0 ff_hot (saturated) | fullscale |
+| Smallest phase guard (own row) | 10 ns | 17.3 ns | ff_hot | 20.5 tt, 28.6 ss_cold | clockgen |
+| xon lag after tx_drv (own row) | 70 to 130 ns | 72.8 ns | ff_hot | 88.2 tt, 126.0 ss_cold | clockgen |
+| ph2 pulses in SAR, extra phase edges, ph2 pulses and reset gaps while idle (own rows) | 0 | 0 | all | | clockgen, startup |
+
+C_D measured on the replica reads 180.1 fF at tt, 204.9 fF at ss_cold and
+157.1 fF at ff_hot, so at ff_hot the full scale of range 0 is +/-157 fF and
+the +/-170 fF conversions read 255 and 0, as they must. The noise row is a
+stretch goal and is missed by a factor of three; the model, INL and core
+area rows are not measured yet, and the SAR logic's own bench and flow are
+not built. Every open item is listed in `signoff/pending`.
 
 ## 3. Usage
 
@@ -72,7 +97,12 @@ which CI prints first; with those open, the verdict is `SIGNOFF OPEN`.
 
 ## 4. Run time
 
-RUN_TIME
+One conversion at tt (`make convert`) took 2 min 4 s, 2 min 23 s and
+2 min 32 s of CPU time on one thread in three runs on this machine, above
+the 2-minute target; the item is open in `signoff/pending`. The two gain
+conversions of the convert bench run at a tighter tolerance (reltol = 1e-4)
+and take about 5.3 CPU minutes each at tt. The whole CI run (`.ci/run` on a
+fresh clone, 8 cores) took 25 min 28 s of wall time and 191 CPU minutes.
 
 ## 5. Documents
 
