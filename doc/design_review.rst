@@ -193,8 +193,10 @@ The list below gives its outcome.
   channel reads within the 1 % limit of ``convert.gain_error_pct`` at every
   corner of CI.
 - R2 already handled. The CMFB sense capacitors reach the outputs only in
-  cph1, which runs with ph1, and are recharged from vcm and vbn in cph2; the
-  reset pair reaches the outputs in ph2 only while rst is high.
+  cph1, which runs with ph1, and are recharged from vcm and vbn in cph2.
+  A second pair reaches the outputs in cph2 only while rst is high, in the
+  reset cycle. With the CMFB in place the gain error at CP = 100 pF is
+  -0.15 % at tt, where the case predicts about -2 % for 20 fF.
 - R3 fixed. The conversions near full scale are the rows
   ``fullscale_codes`` of the project's own configuration.
 - R4 fixed. The clock generator has the free-running pair cph1/cph2 for the
