@@ -79,6 +79,5 @@ rqvdd  qvdd  0     1e15
 * ============================================================================
 * XSPICE drops trtol to 1 whenever a co-simulated block is present, which
 * triples the run time of a conversion; each deck sets xtrtol back to the
-* analog default in its control block. Gear damps the step-to-step ringing
-* of the trapezoidal rule on the logic nodes.
-.options klu method=gear
+* analog default in its control block.
+.options klu

@@ -48,9 +48,12 @@ BENCHES = {
 }
 
 # The held output of the gain runs must be good to 0.1 %: at the default
-# reltol of 1e-3 it scattered by up to 0.8 % of gain between runs.
+# reltol of 1e-3 it scattered by up to 0.8 % of gain between runs. These
+# runs also use Gear, which damps the step-to-step ringing of the
+# trapezoidal rule; the runs that only read a code keep the trapezoidal
+# rule, which takes half the iterations.
 TIGHT = {("convert", "pos"), ("convert", "neg")}
-OPTIONS = {True: ".options reltol=1e-4", False: ""}
+OPTIONS = {True: ".options reltol=1e-4 method=gear", False: ""}
 
 CONTROL = """
 .control

@@ -84,8 +84,8 @@ CP, while TX's charge enters at the cell (case R1 of the review). The rest
 of the error was not traced in the front-end deck; with the clock generator
 in the loop it is gone.
 Fix: clockgen delays xon by about 100 ns after tx_drv rises (216 kOhm and
-713 fF, section "Replica return"). The whole channel reads -0.23 % at tt
-with the trapezoidal integrator and +0.38 % with Gear (note 3.3).
+713 fF, section "Replica return"). The whole channel reads -0.15 % at tt
+in the gain runs of the convert bench (note 3.7).
 Run: the front-end deck at tt with xon lags of 0 and 100 ns, and with C_X
 1 % larger, which moved the gain error by -0.93 %; convert at tt.
 
@@ -189,17 +189,19 @@ Run: the back-end development deck at tt.
 Symptom: one conversion took 3.5 to 3.9 CPU minutes.
 Cause: XSPICE lowers the truncation tolerance to 1 when a d_cosim block is
 present.
-Fix: every channel deck sets xtrtol = 7 (the analog default), uses KLU and
-integrates with Gear, which damps the step-to-step ringing that the
-trapezoidal rule showed on the logic nodes. Gear with reltol = 1e-4 was
-tried and took 6.4 CPU minutes a conversion. The power of 128 uW that the
-first trapezoidal runs read at tt came from the balanced latch of 2.7.
-A conversion at tt still takes 2.1 to 2.5 CPU minutes, against a target of
-2. Starting the conversion 5 us earlier saved about 3 % of the run; device
-bypass (note 3.7) and abstol = 1e-10 or a 200 ns step limit (no change
-beyond the 20 % scatter of the run time between runs) did not serve.
-Run: convert and one at tt with each setting; 60 us runs of the one bench
-for abstol and the step limit.
+Fix: every channel deck sets xtrtol = 7 (the analog default) and uses KLU.
+Gear was tried for every conversion, to damp the step-to-step ringing of
+the trapezoidal rule on the logic nodes, and took 2.1 to 2.5 CPU minutes a
+conversion; a 60 us run showed that it needs twice the iterations and
+timepoints of the trapezoidal rule (27811 against 13552 iterations). The
+conversions that only read a code therefore keep the trapezoidal rule and
+take 1.25 CPU minutes at tt, and only the two gain conversions use Gear
+(note 3.7). Starting the conversion 5 us earlier saved about 3 % of the
+run. Device bypass (note 3.7), abstol = 1e-10, a 200 ns step limit and a
+larger itl4 did not serve. The power of 128 uW that the first runs read at
+tt came from the balanced latch of 2.7.
+Run: one and convert at tt with each setting; 60 us runs of the one bench
+with rusage for the iteration counts.
 
 3.4 A co-simulated logic can't be restarted
 -------------------------------------------
@@ -235,7 +237,8 @@ whose front end was the same, while the codes did not move.
 Cause: at the default reltol of 1e-3 a node near 0.9 V converges only to
 about 1 mV, which is 0.5 % of a 200 mV held output, and the error builds
 over 32 steps.
-Fix: the two gain conversions of the convert bench run at reltol = 1e-4.
+Fix: the two gain conversions of the convert bench run at reltol = 1e-4
+with Gear.
 The same deck then reads -199.54 and +199.59 mV, a gain error of -0.15 %,
 at 5.3 CPU minutes a conversion. The other conversions keep the default
 tolerance, because their codes did not change. Device bypass (bypass = 1)
