@@ -50,9 +50,10 @@ BENCHES = {
 # The held output of the gain runs must be good to 0.1 %: at the default
 # reltol of 1e-3 it scattered by up to 0.8 % of gain between runs. These
 # runs also use Gear, which damps the step-to-step ringing of the
-# trapezoidal rule; the runs that only read a code keep the trapezoidal
-# rule, which takes half the iterations.
-TIGHT = {("convert", "pos"), ("convert", "neg")}
+# trapezoidal rule. The 10 pF run is compared code for code with the 100 pF
+# one, so it runs in the same way. The other runs only read a code and keep
+# the trapezoidal rule, which takes half the iterations.
+TIGHT = {("convert", "pos"), ("convert", "neg"), ("convert", "pos_10p")}
 OPTIONS = {True: ".options reltol=1e-4 method=gear", False: ""}
 
 CONTROL = """
@@ -62,7 +63,7 @@ tran 100n 229u
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran icdrep avg i(vcdrep) from=4.2u to=4.8u
 meas tran tdone when v(done)=$&vhalf rise=1
-* the sampling switches open at the end of cycle 32, nine cycles before DONE
+* the sampling switches open at the end of cycle 32, 40 us before DONE
 let tlook = tdone - 60u
 meas tran tsample when v(xdut.sample)=$&vhalf fall=1 td=$&tlook
 let theld = tsample - 20n
@@ -73,6 +74,7 @@ let tstart = tdone - 210u
 foreach bit 7 6 5 4 3 2 1 0
   meas tran bit$bit find v(code$bit) at=$&tread
 end
+* supply charge on the 1 nF integrator of the bench
 meas tran qvdd_start find v(qvdd) at=$&tstart
 meas tran qvdd_end find v(qvdd) at=$&tdone
 let ivdd = (qvdd_end - qvdd_start) * 1n / (tdone - tstart)

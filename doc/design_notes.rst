@@ -195,7 +195,8 @@ the trapezoidal rule on the logic nodes, and took 2.1 to 2.5 CPU minutes a
 conversion; a 60 us run showed that it needs twice the iterations and
 timepoints of the trapezoidal rule (27811 against 13552 iterations). The
 conversions that only read a code therefore keep the trapezoidal rule and
-take 1.25 CPU minutes at tt, and only the two gain conversions use Gear
+take 1.25 CPU minutes at tt, and only the three conversions of the
+convert bench use Gear
 (note 3.7). Starting the conversion 5 us earlier saved about 3 % of the
 run. Device bypass (note 3.7), abstol = 1e-10, a 200 ns step limit and a
 larger itl4 did not serve. The power of 128 uW that the first runs read at
@@ -238,7 +239,10 @@ Cause: at the default reltol of 1e-3 a node near 0.9 V converges only to
 about 1 mV, which is 0.5 % of a 200 mV held output, and the error builds
 over 32 steps.
 Fix: the two gain conversions of the convert bench run at reltol = 1e-4
-with Gear.
+with Gear, and so does its 10 pF conversion, because the code shift
+compares it with the 100 pF one. With the 10 pF run at the default
+tolerance the shift read +1 at ss_cold, where the ideal code lies within
+0.01 LSB of a transition, and -1 at ff_hot.
 The same deck then reads -199.54 and +199.59 mV, a gain error of -0.15 %,
 at 5.3 CPU minutes a conversion. The other conversions keep the default
 tolerance, because their codes did not change. Device bypass (bypass = 1)

@@ -193,7 +193,8 @@ def test_run_with_nonzero_exit_fails(tmp_path, monkeypatch):
 def test_gain_runs_use_the_tight_tolerance(tmp_path):
     values = channel.BENCHES["convert"]["pos"]
     assert "reltol=1e-4" in channel.deck("convert", "pos", values, "h.spice", "n.spice", tmp_path)
-    assert "reltol=1e-4" not in channel.deck("convert", "pos_10p", values, "h.spice", "n.spice", tmp_path)
+    assert "reltol=1e-4" in channel.deck("convert", "pos_10p", values, "h.spice", "n.spice", tmp_path)
+    assert "reltol=1e-4" not in channel.deck("range1", "high", values, "h.spice", "n.spice", tmp_path)
     assert "reltol=1e-4" not in channel.deck("one", "pos", values, "h.spice", "n.spice", tmp_path)
     assert "reltol=1e-4" in channel.deck("convert", "neg", values, "h.spice", "n.spice", tmp_path)
 
