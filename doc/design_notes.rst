@@ -196,9 +196,8 @@ conversion; a 60 us run showed that it needs twice the iterations and
 timepoints of the trapezoidal rule (27811 against 13552 iterations). The
 conversions that only read a code therefore keep the trapezoidal rule and
 take 1.25 CPU minutes at tt, and only the three conversions of the
-convert bench use Gear
-(note 3.7). Starting the conversion 5 us earlier saved about 3 % of the
-run. Device bypass (note 3.7), abstol = 1e-10, a 200 ns step limit and a
+convert bench use Gear (note 3.7). Starting the conversion 5 us earlier
+saved about 3 % of the run. Device bypass (note 3.7), abstol = 1e-10, a 200 ns step limit and a
 larger itl4 did not serve. The power of 128 uW that the first runs read at
 tt came from the balanced latch of 2.7.
 Run: one and convert at tt with each setting; 60 us runs of the one bench

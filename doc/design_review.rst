@@ -97,8 +97,8 @@ The table below lists the findings of the first review.
      - Serious
      - One convert bench carries gain, codes, shift and power.
      - CI wall time and the CPU time of one conversion, in the README. The
-       two gain conversions run at a tighter tolerance and take about 5
-       CPU minutes each.
+       three conversions of the convert bench run at a tighter tolerance
+       and take about 5 CPU minutes each.
    * - DR10
      - At CP = 1 nF the ph2 time constant is near 80 us and 32 steps leave
        about a third of the signal missing.

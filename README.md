@@ -47,7 +47,7 @@ measured on a replica in each deck at its corner.
 ## 2. Results
 
 The figures below come from the whole run of `signoff run
-signoff/noocel.toml` that `.ci/run` made on a fresh clone on 2026-12-22.
+signoff/noocel.toml` that `.ci/run` made on a fresh clone on 2026-12-23.
 Every figure is from the schematic in ngspice 45, since no layout is drawn
 yet; the specification asks for the first three rows on the extracted core,
 which is open. Each row gives the worst value over the corners tt
@@ -57,10 +57,10 @@ which is open. Each row gives the worst value over the corners tt
 | Row | Limit | Worst | Corner | Other corners | Bench |
 |---|---|---|---|---|---|
 | Gain error, dC = +/-40 fF, CP = 100 pF | +/-1 % | -0.77 % | ff_hot | -0.15 % tt, +0.59 % ss_cold | convert |
-| Code shift, CP 10 to 100 pF | +/-1 LSB | -1 LSB | ff_hot | 0 at tt and ss_cold | convert |
+| Code shift, CP 10 to 100 pF | +/-1 LSB | 0 LSB | all | 0 at every corner | convert |
 | Code error at 5 mV/fF, +/-40 fF (codes 156 and 99 at tt) | +/-3 LSB | 0.51 LSB | ss_cold | 0.07 tt, 0.09 ff_hot | convert |
-| Code error at 1 mV/fF, two cells | +/-3 LSB | 0.75 LSB | ff_hot | 0.68 tt, -0.54 ss_cold | range1 |
-| Offset, mean + 3 sigma of 20 samples | +/-4 LSB | 3.15 LSB | tt | held output 1.0 mV mean, 3.9 mV sigma | offset |
+| Code error at 1 mV/fF, two cells | +/-3 LSB | 0.46 LSB | ss_cold | 0.39 tt, -0.25 ff_hot | range1 |
+| Offset, mean + 3 sigma of 20 samples | +/-4 LSB | 2.60 LSB | tt | code 0.20 LSB mean, 0.80 LSB sigma; held output 1.0 mV mean, 3.9 mV sigma | offset |
 | Power over a conversion | 150 uW | 86.0 uW | tt | 71.4 ss_cold, 111.4 ff_hot (not bound) | convert |
 | OTA phase margin, reset and hold | 55 deg | 87.7 deg | ss_cold | 89.0 tt, 88.5 ff_hot | ota_loop |
 | CMFB phase margin | 50 deg | 90.7 deg | ff_hot | 91.5 tt, 98.2 ss_cold | cmfb_loop |
@@ -97,12 +97,12 @@ which CI prints first; with those open, the verdict is `SIGNOFF OPEN`.
 
 ## 4. Run time
 
-One conversion at tt (`make convert`) took 2 min 4 s, 2 min 23 s and
-2 min 32 s of CPU time on one thread in three runs on this machine, above
-the 2-minute target; the item is open in `signoff/pending`. The two gain
-conversions of the convert bench run at a tighter tolerance (reltol = 1e-4)
-and take about 5.3 CPU minutes each at tt. The whole CI run (`.ci/run` on a
-fresh clone, 8 cores) took 25 min 28 s of wall time and 191 CPU minutes.
+One conversion at tt (`make convert`) takes 1 min 15 s of CPU time on one
+thread on this machine. The three conversions of the convert bench run at a
+tighter tolerance (reltol = 1e-4, Gear) for the held output and the code
+shift, and take about 5.3 CPU minutes each at tt. The whole CI run
+(`.ci/run` on a fresh clone, 8 cores) took 18 min 8 s of wall time and
+138 CPU minutes.
 
 ## 5. Documents
 
