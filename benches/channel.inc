@@ -32,13 +32,7 @@ rrange range_src range  50
 * ============================================================================
 * Sensing cell
 * ============================================================================
-rtx    tx   txc  1k
-c1     txc  apc  {c1val}
-c2     txc  anc  {c2val}
-cp1    apc  0    {cpval}
-cp2    anc  0    {cpval}
-rap    apc  ap   1k
-ran    anc  an   1k
+xcell  tx ap an sense_cell cplate1={c1val} cplate2={c2val} cpar={cpval}
 
 * ============================================================================
 * Channel and its loads

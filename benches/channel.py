@@ -189,6 +189,7 @@ def deck(bench, case, values, header, netlist, folder):
         f'.include "{ROOT}/spice/noocel.spice"',
         f".param c1val={c1} c2val={c2} cpval={cp} range_level={range_level}",
         ".param cd_unit_w=9.34 cd_unit_l=9.34",
+        f'.include "{ROOT}/benches/loads.inc"',
         f'.include "{ROOT}/benches/channel.inc"',
         OPTIONS[(bench, case) in TIGHT],
         CONTROL,

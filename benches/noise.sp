@@ -2,6 +2,7 @@ input-referred noise estimate of the held output at CP = 10 pF
 * ----------------------------------------------------------------------------
 * noise.sp   Noise frozen on BP at the end of ph1, referred to the input
 * ----------------------------------------------------------------------------
+.include loads.inc
 * ngspice has no periodic noise analysis and its devices are silent in
 * transient, so this is an estimate. The term that reaches the held output is
 * the noise on BP when the HP to BP switch opens at the end of ph1 (kT/C of
@@ -52,12 +53,7 @@ rap   apc   ap    1k noisy=0
 ran   anc   an    1k noisy=0
 
 * CDAC top plates behind an open sampling switch
-xsp   outp  lo    topp  0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xspp  outp  hi    topp  hi  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xsn   outn  lo    topn  0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xsnp  outn  hi    topn  hi  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-ctp   topp  0     2.6p
-ctn   topn  0     2.6p
+xtop  outp outn vdd topplates_open
 
 * core, wired as in osa_core: BP drives the OTA's inn and BN its inp
 xota  vdd 0 bn bp outp outn cmfb vbn ibias ota

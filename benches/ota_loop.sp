@@ -2,6 +2,7 @@ differential loop gain of the OTA in the reset and hold configurations
 * ----------------------------------------------------------------------------
 * ota_loop.sp   OTA loop phase margin, reset and hold
 * ----------------------------------------------------------------------------
+.include loads.inc
 
 * The core is wired here as in osa_core, with the loop broken at the OTA
 * inputs. Each input is fed from the network through 1 GH and driven from the
@@ -36,21 +37,10 @@ rcp2  lo    cph2  50
 rcp2b hi    cph2b 50
 
 * bench cell, CP = 10 pF
-rtx1  tx    txc   1k
-c1    txc   apc   64.4f
-c2    txc   anc   24.4f
-cp1   apc   0     10p
-cp2   anc   0     10p
-rap   apc   ap    1k
-ran   anc   an    1k
+xcell tx ap an sense_cell cpar=10p
 
 * CDAC top plates behind an open sampling switch
-xsp   outp  lo    topp  0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xspp  outp  hi    topp  hi  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xsn   outn  lo    topn  0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xsnp  outn  hi    topn  hi  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-ctp   topp  0     2.6p
-ctn   topn  0     2.6p
+xtop  outp outn vdd topplates_open
 
 * core with the differential break
 xota  vdd 0 ibn ibp outp outn cmfb vbn ibias ota

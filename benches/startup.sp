@@ -3,6 +3,7 @@ startup of the OSA core from a supply ramp
 * startup.sp   Output common-mode settling after the supply ramp
 * ----------------------------------------------------------------------------
 .include ../spice/osa_core.spice
+.include loads.inc
 
 * supply, bias and reference
 vdd   vdd   0 pwl(0 0 1u {vdd})
@@ -32,21 +33,10 @@ cl_sampleb sampleb 0 300f
 cl_cmp     cmp_clk 0 50f
 
 * bench cell, CP = 100 pF
-rtx1  tx    txc   1k
-c1    txc   apc   64.4f
-c2    txc   anc   24.4f
-cp1   apc   0     100p
-cp2   anc   0     100p
-rap   apc   ap    1k
-ran   anc   an    1k
+xcell tx ap an sense_cell cpar=100p
 
 * CDAC top plates behind an open sampling switch
-xsp   outp  lo    topp  0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xspp  outp  hi    topp  hi  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xsn   outn  lo    topn  0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xsnp  outn  hi    topn  hi  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-ctp   topp  0     2.6p
-ctn   topn  0     2.6p
+xtop  outp outn vdd topplates_open
 
 xdut  vdd 0 vr ibias tx ap an outp outn range ph1 ph1b ph2 ph2b ph3 ph3b
 + xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b osa_core
