@@ -250,3 +250,16 @@ but moved the held output by 1 mV at reltol = 1e-4 and by 12 mV at the
 default (code 154 for an ideal 155.9), so it is not used.
 Run: convert pos and neg at tt with reltol = 1e-4, with and without
 bypass; one at tt with bypass.
+
+3.8 Start-up bench with no figure
+---------------------------------
+Symptom: with the CMFB recharge switch labelled vcm in place of vbn, the
+output common mode settled 50 mV from its target, and the startup bench
+printed no settling time at all, so the row read as not measured instead of
+missed.
+Cause: the deck printed the figure only when the common mode ended inside
+the band.
+Fix: a common mode still outside 10 mV at the end of the run is printed as
+settling after 60 us, the length of the run, which misses the 20 us row.
+Run: startup at tt on a copy with that label changed, which is now the
+planted fault of the project.

@@ -75,7 +75,10 @@ The table below lists the findings of the first review.
        HP to BP switch at 40 kOhm leaves 34 deg of margin.
      - Serious
      - LVT transmission gates, sized for about 1 kOhm at VCM and ss_cold.
-     - ``ota_loop.pm_deg`` at ss_cold with the switches in the loop.
+     - ``ota_loop.pm_deg`` at ss_cold with the switches in the loop. A run
+       with regular-Vt hold switches of the same size still gave 66.6 deg
+       at ss_cold (schematic), so at these sizes the case is milder than
+       the review found.
    * - DR7
      - osa_network had no vdd, so the PMOS of its output switches could
        only be tied to VR and would forward-bias.
@@ -88,9 +91,10 @@ The table below lists the findings of the first review.
        hold switch opens, times (CP + C1 + C_D) / C_D.
      - Serious
      - The noise bench estimates that term.
-     - ``noise.noise_ff`` (stretch row, an estimate). It reads 1.3 to
-       1.7 fF over the corners, above the 0.5 fF goal; a larger C_OSA or a
-       narrower hold loop has not been tried yet.
+     - ``noise.noise_ff`` (stretch row, an estimate). In the CI run of
+       ``signoff run`` it reads 1.3 to 1.7 fF over the corners on the
+       schematic, above the 0.5 fF goal; a larger C_OSA or a narrower hold
+       loop has not been tried yet.
    * - DR9
      - Separate benches and 20 mismatch samples came to 46 or more whole
        conversions, over two hours on two cores.
@@ -189,14 +193,16 @@ The list below gives its outcome.
 
 - R1 fixed. The xon delay of the clock generator (``clockgen.xon_lag_ns``,
   73 to 126 ns over the corners) lets TX's step pass the trace before C_X
-  returns its charge. The front end alone read -7.6 % with no lag; the whole
-  channel reads within the 1 % limit of ``convert.gain_error_pct`` at every
-  corner of CI.
+  returns its charge. The front end alone read -7.6 % with no lag in a
+  development run; in the CI run of ``signoff run`` the whole channel reads
+  within the 1 % limit of ``convert.gain_error_pct`` at every corner, on the
+  schematic.
 - R2 already handled. The CMFB sense capacitors reach the outputs only in
   cph1, which runs with ph1, and are recharged from vcm and vbn in cph2.
   A second pair reaches the outputs in cph2 only while rst is high, in the
   reset cycle. With the CMFB in place the gain error at CP = 100 pF is
-  -0.15 % at tt, where the case predicts about -2 % for 20 fF.
+  -0.15 % at tt (schematic, CI run of ``signoff run``), where the case
+  predicts about -2 % for 20 fF.
 - R3 fixed. The conversions near full scale are the rows
   ``fullscale_codes`` of the project's own configuration.
 - R4 fixed. The clock generator has the free-running pair cph1/cph2 for the
