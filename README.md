@@ -64,7 +64,7 @@ which is open. Each row gives the worst value over the corners tt
 | Power over a conversion | 150 uW | 86.0 uW | tt | 71.4 ss_cold, 111.4 ff_hot (not bound) | convert |
 | OTA phase margin, reset and hold | 55 deg | 87.7 deg | ss_cold | 89.0 tt, 88.5 ff_hot | ota_loop |
 | CMFB phase margin | 50 deg | 90.7 deg | ff_hot | 91.5 tt, 98.2 ss_cold | cmfb_loop |
-| Start-up, common mode within 10 mV | 20 us | 10.25 us | ss_cold | 10.15 tt, 10.10 ff_hot | startup |
+| Start-up, common mode within 10 mV | 20 us | 10.25 us | ss_cold | 10.16 tt, 10.10 ff_hot | startup |
 | Noise at CP = 10 pF, estimate (stretch, missed) | 0.5 fF | 1.67 fF | ff_hot | 1.47 tt, 1.28 ss_cold | noise |
 | Code error at +/-170 and +/-850 fF (own row) | +/-3 LSB | 1.29 LSB | ss_cold | 0.69 tt, 0 ff_hot (saturated) | fullscale |
 | Smallest phase guard (own row) | 10 ns | 17.3 ns | ff_hot | 20.5 tt, 28.6 ss_cold | clockgen |
@@ -101,8 +101,8 @@ One conversion at tt (`make convert`) takes 1 min 15 s of CPU time on one
 thread on this machine. The three conversions of the convert bench run at a
 tighter tolerance (reltol = 1e-4, Gear) for the held output and the code
 shift, and take about 5.3 CPU minutes each at tt. The whole CI run
-(`.ci/run` on a fresh clone, 8 cores) took 18 min 8 s of wall time and
-138 CPU minutes.
+(`.ci/run` on a fresh clone, 8 cores) took 16 min 13 s of wall time and
+123 CPU minutes.
 
 ## 5. Documents
 
