@@ -45,7 +45,7 @@ C {devices/capa.sym} 300 -440 0 0 {name=CWP m=1 value=10f footprint=1206 device=
 C {devices/lab_pin.sym} 300 -470 0 1 {name=l9 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 300 -410 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {wire estimate} 340 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -760 0 0 {name=CP6 model=cap_mim_m3_1 W=4.3 L=4.3 MF=64 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -760 0 0 {name=CP6[63:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -790 0 1 {name=l11 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 700 -730 0 1 {name=l12 sig_type=std_logic lab=bp6}
 T {unit 39.6 fF, 128 a side} 760 -770 0 0 0.2 0.2 {}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 720 -290 0 1 {name=l26 sig_type=std_logic lab=bp6}
 C {devices/lab_pin.sym} 720 -350 0 1 {name=l27 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 720 -320 0 1 {name=l28 sig_type=std_logic lab=vrefp}
 T {wide: holds the plate against kickback} 760 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -760 0 0 {name=CP5 model=cap_mim_m3_1 W=4.3 L=4.3 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -760 0 0 {name=CP5[31:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -790 0 1 {name=l29 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 960 -730 0 1 {name=l30 sig_type=std_logic lab=bp5}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -640 0 0 {name=MIP5N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 940 -320 0 0 {name=l43 sig_type=std_logic lab=swp5b}
 C {devices/lab_pin.sym} 980 -290 0 1 {name=l44 sig_type=std_logic lab=bp5}
 C {devices/lab_pin.sym} 980 -350 0 1 {name=l45 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 980 -320 0 1 {name=l46 sig_type=std_logic lab=vrefp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -760 0 0 {name=CP4 model=cap_mim_m3_1 W=4.3 L=4.3 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -760 0 0 {name=CP4[15:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -790 0 1 {name=l47 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 1220 -730 0 1 {name=l48 sig_type=std_logic lab=bp4}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -640 0 0 {name=MIP4N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 1200 -320 0 0 {name=l61 sig_type=std_logic lab=swp4b}
 C {devices/lab_pin.sym} 1240 -290 0 1 {name=l62 sig_type=std_logic lab=bp4}
 C {devices/lab_pin.sym} 1240 -350 0 1 {name=l63 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 1240 -320 0 1 {name=l64 sig_type=std_logic lab=vrefp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -760 0 0 {name=CP3 model=cap_mim_m3_1 W=4.3 L=4.3 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -760 0 0 {name=CP3[7:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -790 0 1 {name=l65 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 1480 -730 0 1 {name=l66 sig_type=std_logic lab=bp3}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 -640 0 0 {name=MIP3N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1460 -320 0 0 {name=l79 sig_type=std_logic lab=swp3b}
 C {devices/lab_pin.sym} 1500 -290 0 1 {name=l80 sig_type=std_logic lab=bp3}
 C {devices/lab_pin.sym} 1500 -350 0 1 {name=l81 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 1500 -320 0 1 {name=l82 sig_type=std_logic lab=vrefp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -760 0 0 {name=CP2 model=cap_mim_m3_1 W=4.3 L=4.3 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -760 0 0 {name=CP2[3:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1740 -790 0 1 {name=l83 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 1740 -730 0 1 {name=l84 sig_type=std_logic lab=bp2}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -640 0 0 {name=MIP2N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 1720 -320 0 0 {name=l97 sig_type=std_logic lab=swp2b}
 C {devices/lab_pin.sym} 1760 -290 0 1 {name=l98 sig_type=std_logic lab=bp2}
 C {devices/lab_pin.sym} 1760 -350 0 1 {name=l99 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 1760 -320 0 1 {name=l100 sig_type=std_logic lab=vrefp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -760 0 0 {name=CP1 model=cap_mim_m3_1 W=4.3 L=4.3 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -760 0 0 {name=CP1[1:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -790 0 1 {name=l101 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 2000 -730 0 1 {name=l102 sig_type=std_logic lab=bp1}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -640 0 0 {name=MIP1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -230,7 +230,7 @@ C {devices/capa.sym} 300 160 0 0 {name=CWN m=1 value=10f footprint=1206 device="
 C {devices/lab_pin.sym} 300 130 0 1 {name=l147 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 300 190 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {wire estimate} 340 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -160 0 0 {name=CN6 model=cap_mim_m3_1 W=4.3 L=4.3 MF=64 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -160 0 0 {name=CN6[63:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -190 0 1 {name=l149 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l150 sig_type=std_logic lab=bn6}
 T {unit 39.6 fF, 128 a side} 760 -170 0 0 0.2 0.2 {}
@@ -257,7 +257,7 @@ C {devices/lab_pin.sym} 720 310 0 1 {name=l164 sig_type=std_logic lab=bn6}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l165 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 720 280 0 1 {name=l166 sig_type=std_logic lab=vrefp}
 T {wide: holds the plate against kickback} 760 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -160 0 0 {name=CN5 model=cap_mim_m3_1 W=4.3 L=4.3 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -160 0 0 {name=CN5[31:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -190 0 1 {name=l167 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 960 -130 0 1 {name=l168 sig_type=std_logic lab=bn5}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -40 0 0 {name=MIN5N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -280,7 +280,7 @@ C {devices/lab_pin.sym} 940 280 0 0 {name=l181 sig_type=std_logic lab=swn5b}
 C {devices/lab_pin.sym} 980 310 0 1 {name=l182 sig_type=std_logic lab=bn5}
 C {devices/lab_pin.sym} 980 250 0 1 {name=l183 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 980 280 0 1 {name=l184 sig_type=std_logic lab=vrefp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -160 0 0 {name=CN4 model=cap_mim_m3_1 W=4.3 L=4.3 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -160 0 0 {name=CN4[15:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -190 0 1 {name=l185 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=l186 sig_type=std_logic lab=bn4}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -40 0 0 {name=MIN4N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -303,7 +303,7 @@ C {devices/lab_pin.sym} 1200 280 0 0 {name=l199 sig_type=std_logic lab=swn4b}
 C {devices/lab_pin.sym} 1240 310 0 1 {name=l200 sig_type=std_logic lab=bn4}
 C {devices/lab_pin.sym} 1240 250 0 1 {name=l201 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 1240 280 0 1 {name=l202 sig_type=std_logic lab=vrefp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -160 0 0 {name=CN3 model=cap_mim_m3_1 W=4.3 L=4.3 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -160 0 0 {name=CN3[7:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -190 0 1 {name=l203 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 1480 -130 0 1 {name=l204 sig_type=std_logic lab=bn3}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 -40 0 0 {name=MIN3N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -326,7 +326,7 @@ C {devices/lab_pin.sym} 1460 280 0 0 {name=l217 sig_type=std_logic lab=swn3b}
 C {devices/lab_pin.sym} 1500 310 0 1 {name=l218 sig_type=std_logic lab=bn3}
 C {devices/lab_pin.sym} 1500 250 0 1 {name=l219 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 1500 280 0 1 {name=l220 sig_type=std_logic lab=vrefp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -160 0 0 {name=CN2 model=cap_mim_m3_1 W=4.3 L=4.3 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -160 0 0 {name=CN2[3:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1740 -190 0 1 {name=l221 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 1740 -130 0 1 {name=l222 sig_type=std_logic lab=bn2}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -40 0 0 {name=MIN2N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -349,7 +349,7 @@ C {devices/lab_pin.sym} 1720 280 0 0 {name=l235 sig_type=std_logic lab=swn2b}
 C {devices/lab_pin.sym} 1760 310 0 1 {name=l236 sig_type=std_logic lab=bn2}
 C {devices/lab_pin.sym} 1760 250 0 1 {name=l237 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 1760 280 0 1 {name=l238 sig_type=std_logic lab=vrefp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -160 0 0 {name=CN1 model=cap_mim_m3_1 W=4.3 L=4.3 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -160 0 0 {name=CN1[1:0] model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -190 0 1 {name=l239 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 2000 -130 0 1 {name=l240 sig_type=std_logic lab=bn1}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -40 0 0 {name=MIN1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -13,6 +13,16 @@ XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4
 .ends sar_buffer
 
 * ----------------------------------------------------------------------------
+* Logic input load
+* ----------------------------------------------------------------------------
+* One minimum inverter stands for the D input of a sky130_fd_sc_hd flip-flop
+* (about 2 fF).
+.subckt logic_input vdd vss in
+XMN1 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+XMP1 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
+.ends logic_input
+
+* ----------------------------------------------------------------------------
 * Co-simulated logic
 * ----------------------------------------------------------------------------
 .subckt sar_digital vdd vss clk rst_n start range comp
@@ -21,6 +31,13 @@ XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4
 + swn6 swn5 swn4 swn3 swn2 swn1 swn0
 + code7 code6 code5 code4 code3 code2 code1 code0 done
 + vlevel={vdd}
+
+* comparator load
+* The decision fans out to the code register and the switch register, two
+* flip-flop inputs and their wire.
+xload_comp1 vdd vss comp logic_input
+xload_comp2 vdd vss comp logic_input
+cwire_comp  comp vss 5f
 
 * input bridges
 * Both thresholds sit at VDD/2. A gap between them would pass 0 -> x -> 1 on
