@@ -125,7 +125,10 @@ module sar_logic (
     // --------------------------------------------------------------------------
     assign en_rst    = (phase == PHASE_RESET);
     assign en_osa    = phase[0];
-    assign en_sample = (phase == PHASE_SAMPLE);
+    // The CDAC also tracks the outputs in reset and while idle, when the
+    // OTA holds them at VCM, so the top plates come to cycle 32 precharged
+    // and sampling draws no common-mode step from the OTA.
+    assign en_sample = (phase == PHASE_SAMPLE) || (phase == PHASE_RESET);
     assign en_sar    = (phase == PHASE_SAR);
 
 endmodule
