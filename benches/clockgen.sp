@@ -26,7 +26,8 @@ rsar    sar_src   en_sar     50
 * Clock generator and its loads
 * ============================================================================
 xdut vdd 0 clk en_rst en_osa en_sample en_sar ph1 ph1b ph2 ph2b ph3 ph3b
-+ xon xonb tx_drv rst rstb sample sampleb cmp_clk cph1 cph1b cph2 cph2b clockgen
++ xon xonb tx_drv rst rstb sample sampleb cmp_clk cph1 cph1b cph2 cph2b
++ blank blankb clockgen
 
 cl_ph1      ph1      0  150f
 cl_ph1b     ph1b     0  150f
@@ -47,9 +48,18 @@ cl_cph1b    cph1b    0  50f
 cl_cph2     cph2     0  50f
 cl_cph2b    cph2b    0  50f
 
+* blank and blankb each take the gates of the two pin isolation switches
+vpin        pin      0  0.9
+xbl1        pin  blank   pin  0  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xbl2        pin  blank   pin  0  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xblb1       pin  blankb  pin  0  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xblb2       pin  blankb  pin  0  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+cw_blank    blank    0  30f
+cw_blankb   blankb   0  30f
+
 .save v(vdd) v(clk) v(ph1) v(ph1b) v(ph2) v(ph2b) v(ph3) v(ph3b) v(xon) v(xonb)
 + v(tx_drv) v(rst) v(rstb) v(sample) v(sampleb) v(cmp_clk) v(cph1) v(cph1b)
-+ v(cph2) v(cph2b) i(vsup)
++ v(cph2) v(cph2b) v(blank) v(blankb) i(vsup)
 
 * Sub-ns edges inside a 2 ns step otherwise blur the order of ph3 and xon.
 .options trtol=1
@@ -66,7 +76,7 @@ let vh = v(vdd)[length(v(vdd)) - 1] / 2
 * Each edge is the first crossing after its own CLK edge, so every window
 * starts inside the run whatever the corner. osa keeps the smallest of each
 * guard over the cycles, in the order of the compose below.
-let osa = vector(9) * 0 + 1
+let osa = vector(13) * 0 + 1
 foreach k 1 2 3
   let tr = 7.5u + $k * 5u
   let tf = tr + 2.5u
@@ -76,6 +86,8 @@ foreach k 1 2 3
   meas tran t_ph2_r  when v(ph2)=$&vh rise=1 td=$&tr
   meas tran t_tx_r   when v(tx_drv)=$&vh rise=1 td=$&tr
   meas tran t_xon_f  when v(xon)=$&vh fall=1 td=$&tr
+  meas tran t_bl_r   when v(blank)=$&vh rise=1 td=$&tr
+  meas tran t_bl_f   when v(blank)=$&vh fall=1 td=$&tr
   meas tran t_ph2_f  when v(ph2)=$&vh fall=1 td=$&tf
   meas tran t_ph1_r  when v(ph1)=$&vh rise=1 td=$&tf
   meas tran t_ph3_r  when v(ph3)=$&vh rise=1 td=$&tf
@@ -90,7 +102,12 @@ foreach k 1 2 3
   let g6 = t_tx_f - t_ph3_r
   let g7 = t_ph2_r - t_clk_r
   let g8 = t_xon_r - t_ph3_r
-  compose cycle values $&g0 $&g1 $&g2 $&g3 $&g4 $&g5 $&g6 $&g7 $&g8
+  let g9 = t_bl_r - t_ph1_f
+  let g10 = t_tx_r - t_bl_r
+  let g11 = t_ph2_f - t_bl_f
+  let g12 = t_bl_f - t_xon_f
+  compose cycle values $&g0 $&g1 $&g2 $&g3 $&g4 $&g5 $&g6 $&g7 $&g8 $&g9 $&g10
++ $&g11 $&g12
   let osa = osa - (osa - cycle) * (cycle lt osa)
   let xon_lag_ns = (t_xon_f - t_tx_r) / 1n
   print xon_lag_ns
@@ -144,11 +161,16 @@ let ph1_to_ph3_ns    = osa[5] / 1n
 let ph3_to_tx_ns     = osa[6] / 1n
 let ph2_delay_ns     = osa[7] / 1n
 let xon_after_ph3_ns = osa[8] / 1n
+let ph1_to_blank_ns  = osa[9] / 1n
+let blank_to_tx_ns   = osa[10] / 1n
+let blank_to_ph2_end_ns = osa[11] / 1n
+let blank_after_xon_ns  = osa[12] / 1n
 let cph1_to_cph2_ns  = cmfb[0] / 1n
 let cph2_to_cph1_ns  = cmfb[1] / 1n
 compose guards values $&ph3_to_ph1_ns $&ph1_to_ph2_ns $&ph2_to_tx_ns $&tx_to_ph2_end_ns
 + $&ph2_to_ph1_ns $&ph1_to_ph3_ns $&ph3_to_tx_ns $&rst_to_ph2_ns $&ph3_to_sample_ns
-+ $&cph1_to_cph2_ns $&cph2_to_cph1_ns
++ $&cph1_to_cph2_ns $&cph2_to_cph1_ns $&ph1_to_blank_ns $&blank_to_tx_ns
++ $&blank_to_ph2_end_ns
 let guard_min_ns = vecmin(guards)
 
 * ----------------------------------------------------------------------------
@@ -163,7 +185,7 @@ let rising = (high[1, $&last] gt high[0, $&last - 1]) * (at ge 27.5u) * (at le 3
 let ph2_pulses_sar = nint(mean(rising) * last)
 
 let extra_edges = 0
-foreach s ph1 ph1b ph2 ph2b ph3 ph3b tx_drv xon xonb
+foreach s ph1 ph1b ph2 ph2b ph3 ph3b tx_drv xon xonb blank blankb
   let high = v($s) gt vh
   let moves = (high[1, $&last] ne high[0, $&last - 1]) * (at ge 6u)
   let extra_edges = extra_edges + abs(nint(mean(moves) * last) - 6)
@@ -202,7 +224,8 @@ let idle_na  = -i_idle / 1n
 print ph3_to_ph1_ns ph1_to_ph2_ns ph2_to_tx_ns tx_to_ph2_end_ns ph2_to_ph1_ns
 print ph1_to_ph3_ns ph3_to_tx_ns rst_to_ph2_ns ph3_to_sample_ns cph1_to_cph2_ns
 print cph2_to_cph1_ns guard_min_ns ph2_delay_ns xon_after_ph3_ns sample_fall_ns
-print cmp_rise_ns cmp_fall_ns
+print cmp_rise_ns cmp_fall_ns ph1_to_blank_ns blank_to_tx_ns blank_to_ph2_end_ns
+print blank_after_xon_ns
 print ph2_pulses_sar extra_edges ph2_peak_sar_mv phase_dip_mv power_uw idle_na
 .endc
 .end
