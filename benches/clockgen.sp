@@ -23,30 +23,39 @@ vsar    sar_src   0  pwl(0 0 27.505u 0 27.507u {vdd} 37.505u {vdd} 37.507u 0)
 rsar    sar_src   en_sar     50
 
 * ============================================================================
-* Clock generator and its loads
+* Clock generator and its next stages
 * ============================================================================
+* The phases drive the gates of the blocks that take them in the channel:
+* the OSA core, the CDAC's sampling switches and the comparator's clock. The
+* core sits in a bench cell of CP = 100 pF with VR and its bias, the CDAC
+* holds its code at zero, and each output carries its own wire estimate.
+* The next stages take their own supply, so power_uw and idle_na stay the
+* generator's.
+.include ../spice/osa_core.spice
+.include loads.inc
+
 xdut vdd 0 clk en_rst en_osa en_sample en_sar ph1 ph1b ph2 ph2b ph3 ph3b
 + xon xonb tx_drv rst rstb sample sampleb cmp_clk cph1 cph1b cph2 cph2b
 + blank blankb clockgen
 
-cl_ph1      ph1      0  150f
-cl_ph1b     ph1b     0  150f
-cl_ph2      ph2      0  150f
-cl_ph2b     ph2b     0  150f
-cl_ph3      ph3      0  150f
-cl_ph3b     ph3b     0  150f
-cl_rst      rst      0  80f
-cl_rstb     rstb     0  80f
-cl_xon      xon      0  80f
-cl_xonb     xonb     0  80f
-cl_sample   sample   0  300f
-cl_sampleb  sampleb  0  300f
-cl_tx       tx_drv   0  50f
-cl_cmp      cmp_clk  0  50f
-cl_cph1     cph1     0  50f
-cl_cph1b    cph1b    0  50f
-cl_cph2     cph2     0  50f
-cl_cph2b    cph2b    0  50f
+vload   vddl      0          pwl(0 0 1u {vdd})
+iib     0         ibias      pwl(0 0 1u 5u)
+vvr     vr_src    0          0.9
+rvr     vr_src    vr         50
+vrefp   refp_src  0          0.9
+rrefp   refp_src  vrefp      50
+vrefn   refn_src  0          0
+rrefn   refn_src  vrefn      50
+vlo     lo        0          0
+
+xcell   tx ap an sense_cell cpar=100p
+xcore   vddl 0 vr ibias tx ap an outp outn lo ph1 ph1b ph2 ph2b ph3 ph3b
++ xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b osa_core
+xdac    vddl 0 outn outp topp topn sample sampleb lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo vrefp vrefn cdac
+xcomp   vddl 0 topp topn cmp_clk comp compb comparator
+ccomp   comp      0          5f
+ccompb  compb     0          5f
 
 * blank and blankb each take the gates of the two pin isolation switches
 vpin        pin      0  0.9
@@ -54,6 +63,26 @@ xbl1        pin  blank   pin  0  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29
 xbl2        pin  blank   pin  0  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xblb1       pin  blankb  pin  0  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xblb2       pin  blankb  pin  0  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+* wire estimates, about 200 um of metal to each side of the core
+cw_ph1      ph1      0  20f
+cw_ph1b     ph1b     0  20f
+cw_ph2      ph2      0  20f
+cw_ph2b     ph2b     0  20f
+cw_ph3      ph3      0  20f
+cw_ph3b     ph3b     0  20f
+cw_rst      rst      0  20f
+cw_rstb     rstb     0  20f
+cw_xon      xon      0  20f
+cw_xonb     xonb     0  20f
+cw_tx       tx_drv   0  10f
+cw_cph1     cph1     0  10f
+cw_cph1b    cph1b    0  10f
+cw_cph2     cph2     0  10f
+cw_cph2b    cph2b    0  10f
+cw_sample   sample   0  40f
+cw_sampleb  sampleb  0  40f
+cw_cmp      cmp_clk  0  20f
 cw_blank    blank    0  30f
 cw_blankb   blankb   0  30f
 
