@@ -105,8 +105,11 @@ Symptom: the lag from tx_drv to xon varied from cycle to cycle.
 Cause: the deck's step was too coarse for an RC delay read by a slow
 inverter.
 Fix: the deck limits the step to 2 ns; the lag is read in three cycles and
-spreads over 73 to 126 ns across the corners and crossings.
-Run: clockgen at all corners.
+spreads over 61.6 to 126.7 ns across the corners and crossings: 72.9 ns at
+ff_hot, 125.7 ns at ss_cold and 61.6 ns at ff, -40 C, 1.98 V with low R and
+C, below the project's own row of 70 ns (2.9).
+Run: clockgen at all corners and the crossings of crossings/crossings.toml,
+with the next stages as loads (schematic).
 
 2.3 xon before ph3 in one step
 ------------------------------
@@ -162,6 +165,58 @@ conversion. The logic reads no decision outside the SAR cycles.
 Run: convert at tt, 127.95 uW before and 86.0 uW after; a 20 us run of the
 same deck with and without xtrtol = 7, which left the latch balanced and
 decided.
+
+2.8 Sample pulse in a SAR cycle at the fast cold crossing
+---------------------------------------------------------
+Symptom: at ff, -40 C, 1.98 V with low R and C, conversions at dC = +100 fF
+and -130 fF (CP = 100 pF) read 223 and 16 for ideals 208.97 and 21.59,
+while the held outputs were within 1 % of ideal. sample rose to 1.97 V for
+about 4 ns in the fourth SAR cycle, just after ck_settle fell, and
+reconnected the CDAC top plates.
+Cause: the en_sample latch of 2.6 was still a transmission gate whose held
+node only a weak keeper (L = 2 um) drove once the gate closed. The channel's
+integrator crossed the fall of ck_settle in one step of 6.4 ns, and in the
+next step the held node stood at 0.96 V and sample_en at 1.96 V. A held node
+that the input gate overdrives can be left anywhere by a large step. The
+clockgen bench did not show it, with plain capacitors or with the next
+stages: the old latch in the loaded bench read extra_edges = 0 at the same
+crossing, with 2 ns steps and with the channel's steps.
+Fix: the en_sample and en_sar latches are gated NAND latches. ck_settle
+gates the enable and its inverse into a set and a reset NAND, and two
+cross-coupled NANDs hold the state, so every node is driven by a full gate
+at all times. The clockgen bench now drives the OSA core, the CDAC's
+sampling switches and the comparator's clock, with wire estimates.
+Run: glitch of crossings/crossings.toml at ff_hot with temp = -40
+(schematic), before the fix codes 223 and 16 with sample at 1.97 V in the
+SAR cycles, after it 209 and 22 with sample below 0.1 mV.
+
+2.9 xon lag short at the fast cold crossing
+-------------------------------------------
+Symptom: the xon lag reads 61.6 ns at ff, -40 C, 1.98 V with low R and C,
+below the project's own row of 70 ns, while ss at 105 C and 1.62 V reads
+126.7 ns against its 130 ns.
+Cause: the lag is a 216 kOhm and 713 fF delay read by an inverter. Its RC
+alone, at half the supply, spreads from 71.7 ns (ss, low R and C, -40 C) to
+137.3 ns (ff, high R and C, 105 C), 1.91 to 1: the product of res_high_po
+and the MIM capacitor moves by about 13 % each way over the passive corners,
+and the resistor gains about 8 % from -40 C to 105 C. The window of 70 to
+130 ns is 1.86 to 1, so no fixed threshold makes an RC lag hold at every
+crossing. The present inverter
+switches early at ff and late at ss, which keeps the crossed corners inside
+but pushes ff at -40 C out.
+Attempts: a short deck of the clock generator alone with plain loads ran
+to the first OSA step at the three corners and five crossings. Without the
+19 fF capacitor on the sense node the lag spread 2.03 to 1 (57.3 to
+116.2 ns). A sense PMOS of 0.42/1 um as well gave 1.97 to 1 (52.5 to
+103.3 ns). A PMOS-led sense inverter (NMOS 0.42/4 um) gave 2.16 to 1 and an
+NMOS-led one (PMOS 0.42/4 um) 2.23 to 1. Rescaling the resistor brings every
+corner inside only below 1.86 to 1, so none was kept.
+Fix: not found yet. A lag referred to the bias current and VR, a MIM
+capacitor charged by a mirrored current up to VR and read by a comparator,
+would spread with the MIM corner alone; it needs ibias and vr at the clock
+generator.
+Run: clockgen at ff_hot with temp = -40 and at the crossings of
+crossings/crossings.toml (schematic).
 
 3. Back end and integration
 ===========================
