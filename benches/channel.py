@@ -87,7 +87,8 @@ print supply
 """
 
 NEEDED = ["icdrep", "vop", "von", "tdone", "ivdd", "ivr", "ivrefp", "supply"] + [f"bit{bit}" for bit in range(8)]
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(?:\s|$)")
+NUMBER_START = re.compile(r"^[-+]?\.?[0-9]")
 
 
 class RunFailed(Exception):
@@ -99,13 +100,42 @@ class RunFailed(Exception):
 # ============================================================================
 
 def read_values(text):
-    """{name: value} of the 'name = number' lines of an ngspice log; the last one wins."""
+    """{name: value} of the 'name = number' lines of an ngspice log; the last one wins.
+
+    A value that starts as a number but does not parse as one is a garbled
+    line and fails the run.
+    """
     values = {}
     for line in text.splitlines():
         match = VALUE.match(line)
-        if match:
+        if not match:
+            continue
+        try:
             values[match[1].lower()] = float(match[2])
+        except ValueError:
+            if NUMBER_START.match(match[2]):
+                raise RunFailed(f"garbled value: {line.strip()}") from None
     return values
+
+
+def cd_unit(netlist):
+    """(W, L) in um of the C_D unit of osa_network: the MIM capacitor from aip to outp."""
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "osa_network"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1" and {words[1], words[2]} == {"aip", "outp"}:
+            sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+            try:
+                return float(sizes["w"]), float(sizes["l"])
+            except (KeyError, ValueError):
+                raise RunFailed(f"C_D unit without a size: {line.strip()}") from None
+    raise RunFailed("no C_D unit (MIM capacitor from aip to outp) in osa_network")
 
 
 def conversion(values, units):
@@ -174,7 +204,7 @@ def figures(bench, results):
 # Runs
 # ============================================================================
 
-def deck(bench, case, values, header, netlist, folder):
+def deck(bench, case, values, header, netlist, unit, folder):
     c1, c2, cp, range_level = values
     logic = (ROOT / "spice/sar_digital.spice").read_text()
     # ngspice lowers the case of sim_args, so the compiled logic is linked beside the deck.
@@ -188,7 +218,7 @@ def deck(bench, case, values, header, netlist, folder):
         f'.include "{folder}/sar_digital.spice"',
         f'.include "{ROOT}/spice/noocel.spice"',
         f".param c1val={c1} c2val={c2} cpval={cp} range_level={range_level}",
-        ".param cd_unit_w=9.34 cd_unit_l=9.34",
+        f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
         f'.include "{ROOT}/benches/loads.inc"',
         f'.include "{ROOT}/benches/channel.inc"',
         OPTIONS[(bench, case) in TIGHT],
@@ -198,13 +228,8 @@ def deck(bench, case, values, header, netlist, folder):
     ])
 
 
-def run_case(bench, case, values, header, netlist, base):
-    folder = base / case
-    folder.mkdir(parents=True, exist_ok=True)
-    vvp = folder / "sar_cosim.vvp"
-    vvp.unlink(missing_ok=True)
-    vvp.symlink_to(ROOT / "build/rtl/sar_cosim.vvp")
-    (folder / "run.sp").write_text(deck(bench, case, values, header, netlist, folder))
+def run_ngspice(folder, case):
+    """Runs folder/run.sp and returns its log; a failed run raises RunFailed."""
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
     text = (folder / "run.log").read_text(errors="replace")
@@ -213,6 +238,17 @@ def run_case(bench, case, values, header, netlist, base):
     failed = re.findall(r"(?m)^Error.*$|^.*failed!$|Timestep too small.*$", text)
     if failed:
         raise RunFailed(f"{case}: {failed[0].strip()}, see {folder}/run.log")
+    return text
+
+
+def run_case(bench, case, values, header, netlist, unit, base):
+    folder = base / case
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / "sar_cosim.vvp"
+    vvp.unlink(missing_ok=True)
+    vvp.symlink_to(ROOT / "build/rtl/sar_cosim.vvp")
+    (folder / "run.sp").write_text(deck(bench, case, values, header, netlist, unit, folder))
+    text = run_ngspice(folder, case)
     try:
         return conversion(read_values(text), CD_UNITS[values[3]])
     except RunFailed as error:
@@ -229,9 +265,14 @@ def main(argv):
     except KeyError as error:
         print(f"channel.py: {error.args[0]} is not set", file=sys.stderr)
         return 2
+    try:
+        unit = cd_unit(pathlib.Path(netlist).read_text())
+    except (OSError, RunFailed) as error:
+        print(f"channel.py: {error}", file=sys.stderr)
+        return 1
     cases = BENCHES[bench]
     with concurrent.futures.ThreadPoolExecutor(len(cases)) as pool:
-        futures = {case: pool.submit(run_case, bench, case, values, header, netlist, pathlib.Path(base)) for case, values in cases.items()}
+        futures = {case: pool.submit(run_case, bench, case, values, header, netlist, unit, pathlib.Path(base)) for case, values in cases.items()}
         try:
             results = {case: future.result() for case, future in futures.items()}
         except (RunFailed, subprocess.TimeoutExpired) as error:

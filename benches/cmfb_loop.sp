@@ -46,6 +46,8 @@ rxon  xons  xon    50
 rxonb xonbs xonb   50
 rtx   txs   tx_drv 50
 rrng  lo    range  50
+rblk  lo    blank  50
+rblkb hi    blankb 50
 rcp1  cp1s  cph1   50
 rcp1b cp1bs cph1b  50
 rcp2  cp2s  cph2   50
@@ -61,7 +63,7 @@ xtop  outp outn vdd topplates_open
 xota  vdd 0 bn bp outp outn gate vbn ibias ota
 xcmfb vdd 0 outp outn cmfb vbn vcm cph1 cph1b cph2 cph2b rst cmfb
 xnet  vdd 0 vr vcm tx_drv tx ap an bp bn outp outn range ph1 ph1b ph2 ph2b ph3 ph3b
-+ xon xonb rst rstb osa_network
++ xon xonb rst rstb blank blankb osa_network
 lcm   cmfb  gate  1G
 ccm   gate  inj   1
 vinj  inj   0     dc 0 ac 1

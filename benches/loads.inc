@@ -2,15 +2,17 @@
 * loads.inc   Sensing cell and CDAC top-plate load of the benches
 * ----------------------------------------------------------------------------
 
-* sensing cell with its 1 kOhm traces
-.subckt sense_cell tx ap an cplate1=64.4f cplate2=24.4f cpar=10p
-rtx  tx   txc  1k
+* sensing cell, with optional traces from each plate to its pin
+* ngspice takes no zero resistance, so 1 mOhm stands for a cell without
+* traces.
+.subckt sense_cell tx ap an cplate1=64.4f cplate2=24.4f cpar=10p rtrace=0
+rtx  tx   txc  {max(rtrace, 1m)}
 c1   txc  apc  {cplate1}
 c2   txc  anc  {cplate2}
 cp1  apc  0    {cpar}
 cp2  anc  0    {cpar}
-rap  apc  ap   1k
-ran  anc  an   1k
+rap  apc  ap   {max(rtrace, 1m)}
+ran  anc  an   {max(rtrace, 1m)}
 .ends sense_cell
 
 * CDAC top plates behind an open sampling switch

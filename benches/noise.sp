@@ -37,6 +37,8 @@ rxon  hi    xon   50 noisy=0
 rxonb lo    xonb  50 noisy=0
 rtx   lo    tx_drv 50 noisy=0
 rrng  lo    range 50 noisy=0
+rblk  lo    blank 50 noisy=0
+rblkb hi    blankb 50 noisy=0
 rcp1  hi    cph1  50 noisy=0
 rcp1b lo    cph1b 50 noisy=0
 rcp2  lo    cph2  50 noisy=0
@@ -59,7 +61,7 @@ xtop  outp outn vdd topplates_open
 xota  vdd 0 bn bp outp outn cmfb vbn ibias ota
 xcmfb vdd 0 outp outn cmfb vbn vcm cph1 cph1b cph2 cph2b rst cmfb
 xnet  vdd 0 vr vcm tx_drv tx ap an bp bn outp outn range ph1 ph1b ph2 ph2b ph3 ph3b
-+ xon xonb rst rstb osa_network
++ xon xonb rst rstb blank blankb osa_network
 
 * DC paths for nodes that only capacitors hold, noiseless and open above
 * 1 Hz: BP to OUTP, and a common-mode servo on the CMFB node

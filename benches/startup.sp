@@ -25,7 +25,7 @@ rena  lo    en_sar    50
 rrng  lo    range 50
 xclock vdd 0 clk en_rst en_osa en_sample en_sar
 + ph1 ph1b ph2 ph2b ph3 ph3b xon xonb tx_drv rst rstb sample sampleb cmp_clk
-+ cph1 cph1b cph2 cph2b
++ cph1 cph1b cph2 cph2b blank blankb
 + clockgen
 * loads of the clock generator outputs that the core does not take
 cl_sample  sample  0 300f
@@ -39,7 +39,7 @@ xcell tx ap an sense_cell cpar=100p
 xtop  outp outn vdd topplates_open
 
 xdut  vdd 0 vr ibias tx ap an outp outn range ph1 ph1b ph2 ph2b ph3 ph3b
-+ xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b osa_core
++ xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b blank blankb osa_core
 
 .save v(outp) v(outn) v(vdd) v(ph2) v(rst)
 .tran 10n 60u

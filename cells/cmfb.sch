@@ -49,21 +49,33 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -660 0 0 {name=C2 model=cap_mim_m3_1 W=6.9
 C {devices/lab_pin.sym} 720 -690 0 0 {name=l17 lab=outn}
 C {devices/lab_pin.sym} 720 -630 0 0 {name=l18 lab=cmfb}
 T {Cc 100 fF} 780 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -660 0 0 {name=C3 model=cap_mim_m3_1 W=6.92 L=6.92 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 -690 0 0 {name=l19 lab=sp}
-C {devices/lab_pin.sym} 1040 -630 0 0 {name=l20 lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -660 0 0 {name=C3A model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 -690 0 0 {name=lC3a1 lab=sp}
+C {devices/lab_pin.sym} 1040 -630 0 0 {name=lC3a2 lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -660 0 0 {name=C3B model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -690 0 0 {name=lC3b1 lab=sp}
+C {devices/lab_pin.sym} 1100 -630 0 0 {name=lC3b2 lab=sb}
 T {Cs 200 fF, outputs in ph1} 1100 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -660 0 0 {name=C4 model=cap_mim_m3_1 W=6.92 L=6.92 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 -690 0 0 {name=l21 lab=sn}
-C {devices/lab_pin.sym} 1360 -630 0 0 {name=l22 lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -660 0 0 {name=C4A model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -690 0 0 {name=lC4a1 lab=sn}
+C {devices/lab_pin.sym} 1360 -630 0 0 {name=lC4a2 lab=sb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 -660 0 0 {name=C4B model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -690 0 0 {name=lC4b1 lab=sn}
+C {devices/lab_pin.sym} 1420 -630 0 0 {name=lC4b2 lab=sb}
 T {Cs 200 fF} 1420 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -660 0 0 {name=C9 model=cap_mim_m3_1 W=6.92 L=6.92 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -690 0 0 {name=l23 lab=rp}
-C {devices/lab_pin.sym} 1680 -630 0 0 {name=l24 lab=rb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -660 0 0 {name=C9A model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 -690 0 0 {name=lC9a1 lab=rp}
+C {devices/lab_pin.sym} 1680 -630 0 0 {name=lC9a2 lab=rb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 -660 0 0 {name=C9B model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 -690 0 0 {name=lC9b1 lab=rp}
+C {devices/lab_pin.sym} 1740 -630 0 0 {name=lC9b2 lab=rb}
 T {reset pair, outputs in ph2} 1740 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -660 0 0 {name=C10 model=cap_mim_m3_1 W=6.92 L=6.92 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -690 0 0 {name=l25 lab=rn}
-C {devices/lab_pin.sym} 2000 -630 0 0 {name=l26 lab=rb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -660 0 0 {name=C10A model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -690 0 0 {name=lC10a1 lab=rn}
+C {devices/lab_pin.sym} 2000 -630 0 0 {name=lC10a2 lab=rb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 -660 0 0 {name=C10B model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 -690 0 0 {name=lC10b1 lab=rn}
+C {devices/lab_pin.sym} 2060 -630 0 0 {name=lC10b2 lab=rb}
 T {reset pair} 2060 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -440 0 0 {name=S1N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 -440 0 0 {name=l27 lab=ph1d}

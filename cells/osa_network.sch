@@ -28,29 +28,73 @@ C {devices/ipin.sym} 40 -330 0 0 {name=p20 lab=xon}
 C {devices/ipin.sym} 40 -300 0 0 {name=p21 lab=xonb}
 C {devices/ipin.sym} 40 -270 0 0 {name=p22 lab=rst}
 C {devices/ipin.sym} 40 -240 0 0 {name=p23 lab=rstb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -880 0 0 {name=C1P model=cap_mim_m3_1 W=20.77 L=20.77 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -910 0 0 {name=l1 lab=ap}
-C {devices/lab_pin.sym} 400 -850 0 0 {name=l2 lab=bp}
-T {C_OSA 3.5 pF} 460 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -880 0 0 {name=C2P model=cap_mim_m3_1 W=20.77 L=20.77 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -910 0 0 {name=l3 lab=outp}
-C {devices/lab_pin.sym} 720 -850 0 0 {name=l4 lab=hp}
+C {devices/ipin.sym} 40 -210 0 0 {name=p24 lab=blank}
+C {devices/ipin.sym} 40 -180 0 0 {name=p25 lab=blankb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -880 0 0 {name=C1P1 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -910 0 0 {name=lC1P00 lab=aip}
+C {devices/lab_pin.sym} 400 -850 0 0 {name=lC1P01 lab=bp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -880 0 0 {name=C1P2 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 -910 0 0 {name=lC1P10 lab=aip}
+C {devices/lab_pin.sym} 460 -850 0 0 {name=lC1P11 lab=bp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -880 0 0 {name=C1P3 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -910 0 0 {name=lC1P20 lab=aip}
+C {devices/lab_pin.sym} 520 -850 0 0 {name=lC1P21 lab=bp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -880 0 0 {name=C1P4 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -910 0 0 {name=lC1P30 lab=aip}
+C {devices/lab_pin.sym} 580 -850 0 0 {name=lC1P31 lab=bp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -880 0 0 {name=C1P5 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 -910 0 0 {name=lC1P40 lab=aip}
+C {devices/lab_pin.sym} 640 -850 0 0 {name=lC1P41 lab=bp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -880 0 0 {name=C1P6 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -910 0 0 {name=lC1P50 lab=aip}
+C {devices/lab_pin.sym} 700 -850 0 0 {name=lC1P51 lab=bp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -880 0 0 {name=C1P7 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 -910 0 0 {name=lC1P60 lab=aip}
+C {devices/lab_pin.sym} 760 -850 0 0 {name=lC1P61 lab=bp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -880 0 0 {name=C1P8 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -910 0 0 {name=lC1P70 lab=aip}
+C {devices/lab_pin.sym} 820 -850 0 0 {name=lC1P71 lab=bp}
+T {C_OSA 6.9 pF, eight units} 460 -940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -880 0 0 {name=C2P1 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -910 0 0 {name=lC2P00 lab=outp}
+C {devices/lab_pin.sym} 720 -850 0 0 {name=lC2P01 lab=hp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -880 0 0 {name=C2P2 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -910 0 0 {name=lC2P10 lab=outp}
+C {devices/lab_pin.sym} 780 -850 0 0 {name=lC2P11 lab=hp}
 T {C_H 1.75 pF} 780 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -880 0 0 {name=C3P model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 -910 0 0 {name=l5 lab=ap}
-C {devices/lab_pin.sym} 1040 -850 0 0 {name=l6 lab=outp}
+C {devices/lab_pin.sym} 1040 -910 0 0 {name=lC3P00 lab=aip}
+C {devices/lab_pin.sym} 1040 -850 0 0 {name=lC3P01 lab=outp}
 T {C_D 180 fF unit} 1100 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -880 0 0 {name=C4P model=cap_mim_m3_1 W=9.34 L=9.34 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 -910 0 0 {name=l7 lab=ap}
-C {devices/lab_pin.sym} 1360 -850 0 0 {name=l8 lab=dp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -880 0 0 {name=C4P1 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -910 0 0 {name=lC4P00 lab=aip}
+C {devices/lab_pin.sym} 1360 -850 0 0 {name=lC4P01 lab=dp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 -880 0 0 {name=C4P2 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -910 0 0 {name=lC4P10 lab=aip}
+C {devices/lab_pin.sym} 1420 -850 0 0 {name=lC4P11 lab=dp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -880 0 0 {name=C4P3 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -910 0 0 {name=lC4P20 lab=aip}
+C {devices/lab_pin.sym} 1480 -850 0 0 {name=lC4P21 lab=dp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 -880 0 0 {name=C4P4 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 -910 0 0 {name=lC4P30 lab=aip}
+C {devices/lab_pin.sym} 1540 -850 0 0 {name=lC4P31 lab=dp}
 T {RANGE units of C_D} 1420 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -880 0 0 {name=C5P model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -910 0 0 {name=l9 lab=ap}
-C {devices/lab_pin.sym} 1680 -850 0 0 {name=l10 lab=xp}
+C {devices/lab_pin.sym} 1680 -910 0 0 {name=lC5P00 lab=ap}
+C {devices/lab_pin.sym} 1680 -850 0 0 {name=lC5P01 lab=xp}
 T {C_X, same unit as C_D} 1740 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -880 0 0 {name=C6P model=cap_mim_m3_1 W=9.34 L=9.34 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -910 0 0 {name=l11 lab=ap}
-C {devices/lab_pin.sym} 2000 -850 0 0 {name=l12 lab=xep}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -880 0 0 {name=C6P1 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -910 0 0 {name=lC6P00 lab=ap}
+C {devices/lab_pin.sym} 2000 -850 0 0 {name=lC6P01 lab=xep}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 -880 0 0 {name=C6P2 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 -910 0 0 {name=lC6P10 lab=ap}
+C {devices/lab_pin.sym} 2060 -850 0 0 {name=lC6P11 lab=xep}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 -880 0 0 {name=C6P3 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -910 0 0 {name=lC6P20 lab=ap}
+C {devices/lab_pin.sym} 2120 -850 0 0 {name=lC6P21 lab=xep}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 -880 0 0 {name=C6P4 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -910 0 0 {name=lC6P30 lab=ap}
+C {devices/lab_pin.sym} 2180 -850 0 0 {name=lC6P31 lab=xep}
 T {RANGE units of C_X} 2060 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2320 -880 0 0 {name=M1P W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -880 0 0 {name=l13 lab=ph3}
@@ -58,13 +102,13 @@ C {devices/lab_pin.sym} 2340 -910 0 1 {name=l14 lab=ap}
 C {devices/lab_pin.sym} 2340 -850 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 2340 -880 0 1 {name=l16 lab=vss}
 T {sense node to ground in ph3} 2380 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -660 0 0 {name=S1PN W=12 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -660 0 0 {name=S1PN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 -660 0 0 {name=l17 lab=ph1}
 C {devices/lab_pin.sym} 420 -690 0 1 {name=l18 lab=hp}
 C {devices/lab_pin.sym} 420 -630 0 1 {name=l19 lab=bp}
 C {devices/lab_pin.sym} 420 -660 0 1 {name=l20 lab=vss}
-T {about 1 kOhm at vcm, ss_cold} 460 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -660 0 0 {name=S1PP W=24 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {minimum gate, its charge mismatch returns times CP / C_D} 460 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -660 0 0 {name=S1PP W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 700 -660 0 0 {name=l21 lab=ph1b}
 C {devices/lab_pin.sym} 740 -630 0 1 {name=l22 lab=hp}
 C {devices/lab_pin.sym} 740 -690 0 1 {name=l23 lab=bp}
@@ -166,29 +210,71 @@ C {devices/capa.sym} 1040 220 0 0 {name=C9P m=1 value=2f footprint=1206 device="
 C {devices/lab_pin.sym} 1040 190 0 0 {name=l93 lab=bp}
 C {devices/lab_pin.sym} 1040 250 0 0 {name=l94 lab=vss}
 T {wire estimate} 1100 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 440 0 0 {name=C1N model=cap_mim_m3_1 W=20.77 L=20.77 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 400 410 0 0 {name=l95 lab=an}
-C {devices/lab_pin.sym} 400 470 0 0 {name=l96 lab=bn}
-T {C_OSA 3.5 pF} 460 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 440 0 0 {name=C2N model=cap_mim_m3_1 W=20.77 L=20.77 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 720 410 0 0 {name=l97 lab=outn}
-C {devices/lab_pin.sym} 720 470 0 0 {name=l98 lab=hn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 440 0 0 {name=C1N1 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 410 0 0 {name=lC1N00 lab=ain}
+C {devices/lab_pin.sym} 400 470 0 0 {name=lC1N01 lab=bn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 440 0 0 {name=C1N2 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 410 0 0 {name=lC1N10 lab=ain}
+C {devices/lab_pin.sym} 460 470 0 0 {name=lC1N11 lab=bn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 440 0 0 {name=C1N3 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 410 0 0 {name=lC1N20 lab=ain}
+C {devices/lab_pin.sym} 520 470 0 0 {name=lC1N21 lab=bn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 440 0 0 {name=C1N4 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 580 410 0 0 {name=lC1N30 lab=ain}
+C {devices/lab_pin.sym} 580 470 0 0 {name=lC1N31 lab=bn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 440 0 0 {name=C1N5 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 410 0 0 {name=lC1N40 lab=ain}
+C {devices/lab_pin.sym} 640 470 0 0 {name=lC1N41 lab=bn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 440 0 0 {name=C1N6 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 410 0 0 {name=lC1N50 lab=ain}
+C {devices/lab_pin.sym} 700 470 0 0 {name=lC1N51 lab=bn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 440 0 0 {name=C1N7 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 410 0 0 {name=lC1N60 lab=ain}
+C {devices/lab_pin.sym} 760 470 0 0 {name=lC1N61 lab=bn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 440 0 0 {name=C1N8 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 410 0 0 {name=lC1N70 lab=ain}
+C {devices/lab_pin.sym} 820 470 0 0 {name=lC1N71 lab=bn}
+T {C_OSA 6.9 pF, eight units} 460 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 440 0 0 {name=C2N1 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 410 0 0 {name=lC2N00 lab=outn}
+C {devices/lab_pin.sym} 720 470 0 0 {name=lC2N01 lab=hn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 440 0 0 {name=C2N2 model=cap_mim_m3_1 W=20.77 L=20.77 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 410 0 0 {name=lC2N10 lab=outn}
+C {devices/lab_pin.sym} 780 470 0 0 {name=lC2N11 lab=hn}
 T {C_H 1.75 pF} 780 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=C3N model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 410 0 0 {name=l99 lab=an}
-C {devices/lab_pin.sym} 1040 470 0 0 {name=l100 lab=outn}
+C {devices/lab_pin.sym} 1040 410 0 0 {name=lC3N00 lab=ain}
+C {devices/lab_pin.sym} 1040 470 0 0 {name=lC3N01 lab=outn}
 T {C_D 180 fF unit} 1100 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 440 0 0 {name=C4N model=cap_mim_m3_1 W=9.34 L=9.34 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 410 0 0 {name=l101 lab=an}
-C {devices/lab_pin.sym} 1360 470 0 0 {name=l102 lab=dn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 440 0 0 {name=C4N1 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 410 0 0 {name=lC4N00 lab=ain}
+C {devices/lab_pin.sym} 1360 470 0 0 {name=lC4N01 lab=dn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 440 0 0 {name=C4N2 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 410 0 0 {name=lC4N10 lab=ain}
+C {devices/lab_pin.sym} 1420 470 0 0 {name=lC4N11 lab=dn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 440 0 0 {name=C4N3 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 410 0 0 {name=lC4N20 lab=ain}
+C {devices/lab_pin.sym} 1480 470 0 0 {name=lC4N21 lab=dn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 440 0 0 {name=C4N4 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 410 0 0 {name=lC4N30 lab=ain}
+C {devices/lab_pin.sym} 1540 470 0 0 {name=lC4N31 lab=dn}
 T {RANGE units of C_D} 1420 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 440 0 0 {name=C5N model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 410 0 0 {name=l103 lab=an}
-C {devices/lab_pin.sym} 1680 470 0 0 {name=l104 lab=xn}
+C {devices/lab_pin.sym} 1680 410 0 0 {name=lC5N00 lab=an}
+C {devices/lab_pin.sym} 1680 470 0 0 {name=lC5N01 lab=xn}
 T {C_X, same unit as C_D} 1740 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 440 0 0 {name=C6N model=cap_mim_m3_1 W=9.34 L=9.34 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 410 0 0 {name=l105 lab=an}
-C {devices/lab_pin.sym} 2000 470 0 0 {name=l106 lab=xen}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 440 0 0 {name=C6N1 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 410 0 0 {name=lC6N00 lab=an}
+C {devices/lab_pin.sym} 2000 470 0 0 {name=lC6N01 lab=xen}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 440 0 0 {name=C6N2 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 410 0 0 {name=lC6N10 lab=an}
+C {devices/lab_pin.sym} 2060 470 0 0 {name=lC6N11 lab=xen}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 440 0 0 {name=C6N3 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 410 0 0 {name=lC6N20 lab=an}
+C {devices/lab_pin.sym} 2120 470 0 0 {name=lC6N21 lab=xen}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 440 0 0 {name=C6N4 model=cap_mim_m3_1 W=9.34 L=9.34 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 410 0 0 {name=lC6N30 lab=an}
+C {devices/lab_pin.sym} 2180 470 0 0 {name=lC6N31 lab=xen}
 T {RANGE units of C_X} 2060 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2320 440 0 0 {name=M1N W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 440 0 0 {name=l107 lab=ph3}
@@ -196,13 +282,13 @@ C {devices/lab_pin.sym} 2340 410 0 1 {name=l108 lab=an}
 C {devices/lab_pin.sym} 2340 470 0 1 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 2340 440 0 1 {name=l110 lab=vss}
 T {sense node to ground in ph3} 2380 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 660 0 0 {name=S1NN W=12 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 660 0 0 {name=S1NN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 660 0 0 {name=l111 lab=ph1}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l112 lab=hn}
 C {devices/lab_pin.sym} 420 690 0 1 {name=l113 lab=bn}
 C {devices/lab_pin.sym} 420 660 0 1 {name=l114 lab=vss}
-T {about 1 kOhm at vcm, ss_cold} 460 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 660 0 0 {name=S1NP W=24 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {minimum gate, its charge mismatch returns times CP / C_D} 460 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 660 0 0 {name=S1NP W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 700 660 0 0 {name=l115 lab=ph1b}
 C {devices/lab_pin.sym} 740 690 0 1 {name=l116 lab=hn}
 C {devices/lab_pin.sym} 740 630 0 1 {name=l117 lab=bn}
@@ -345,3 +431,57 @@ T {wire estimate} 2380 1700 0 0 0.2 0.2 {}
 T {P half} 3200 -900 0 0 0.3 0.3 {}
 T {N half} 3200 420 0 0 0.3 0.3 {}
 T {TX driver and RANGE} 3200 1740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 -880 0 0 {name=MIP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -880 0 0 {name=lip1 lab=blankb}
+C {devices/lab_pin.sym} 2660 -910 0 1 {name=lip2 lab=ap}
+C {devices/lab_pin.sym} 2660 -850 0 1 {name=lip3 lab=aip}
+C {devices/lab_pin.sym} 2660 -880 0 1 {name=lip4 lab=vss}
+T {pin isolation, open while blank is high} 2700 -940 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1360 220 0 0 {name=C9PI m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1360 190 0 0 {name=lip5 lab=aip}
+C {devices/lab_pin.sym} 1360 250 0 0 {name=lip6 lab=vss}
+T {wire estimate} 1420 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 440 0 0 {name=MIN W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 440 0 0 {name=lin1 lab=blankb}
+C {devices/lab_pin.sym} 2660 410 0 1 {name=lin2 lab=an}
+C {devices/lab_pin.sym} 2660 470 0 1 {name=lin3 lab=ain}
+C {devices/lab_pin.sym} 2660 440 0 1 {name=lin4 lab=vss}
+T {pin isolation, open while blank is high} 2700 380 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1360 1540 0 0 {name=C9NI m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1360 1510 0 0 {name=lin5 lab=ain}
+C {devices/lab_pin.sym} 1360 1570 0 0 {name=lin6 lab=vss}
+T {wire estimate} 1420 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 -660 0 0 {name=S0PN W=12 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1660 -660 0 0 {name=lrp1 lab=rst}
+C {devices/lab_pin.sym} 1700 -690 0 1 {name=lrp2 lab=hp}
+C {devices/lab_pin.sym} 1700 -630 0 1 {name=lrp3 lab=bp}
+C {devices/lab_pin.sym} 1700 -660 0 1 {name=lrp4 lab=vss}
+T {reset path beside S1, about 1 kOhm at ss_cold} 1740 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -660 0 0 {name=S0PP W=24 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1980 -660 0 0 {name=lrp5 lab=rstb}
+C {devices/lab_pin.sym} 2020 -630 0 1 {name=lrp6 lab=hp}
+C {devices/lab_pin.sym} 2020 -690 0 1 {name=lrp7 lab=bp}
+C {devices/lab_pin.sym} 2020 -660 0 1 {name=lrp8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 660 0 0 {name=S0NN W=12 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1660 660 0 0 {name=lrn1 lab=rst}
+C {devices/lab_pin.sym} 1700 630 0 1 {name=lrn2 lab=hn}
+C {devices/lab_pin.sym} 1700 690 0 1 {name=lrn3 lab=bn}
+C {devices/lab_pin.sym} 1700 660 0 1 {name=lrn4 lab=vss}
+T {reset path beside S1, about 1 kOhm at ss_cold} 1740 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 660 0 0 {name=S0NP W=24 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1980 660 0 0 {name=lrn5 lab=rstb}
+C {devices/lab_pin.sym} 2020 690 0 1 {name=lrn6 lab=hn}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=lrn7 lab=bn}
+C {devices/lab_pin.sym} 2020 660 0 1 {name=lrn8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2960 -880 0 0 {name=MDP W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2940 -880 0 0 {name=ldp1 lab=blank}
+C {devices/lab_pin.sym} 2980 -910 0 1 {name=ldp2 lab=aip}
+C {devices/lab_pin.sym} 2980 -850 0 1 {name=ldp3 lab=aip}
+C {devices/lab_pin.sym} 2980 -880 0 1 {name=ldp4 lab=vss}
+T {half-size dummy on AI} 3020 -940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2960 440 0 0 {name=MDN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2940 440 0 0 {name=ldn1 lab=blank}
+C {devices/lab_pin.sym} 2980 410 0 1 {name=ldn2 lab=ain}
+C {devices/lab_pin.sym} 2980 470 0 1 {name=ldn3 lab=ain}
+C {devices/lab_pin.sym} 2980 440 0 1 {name=ldn4 lab=vss}
+T {half-size dummy on AI} 3020 380 0 0 0.2 0.2 {}

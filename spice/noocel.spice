@@ -8,12 +8,13 @@
 * front end
 xcore vdd vss vr ibias tx ap an outp outn range_q
 + ph1 ph1b ph2 ph2b ph3 ph3b xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b
++ blank blankb
 + osa_core
 
 * clock generator
 xclock vdd vss clk en_rst en_osa en_sample en_sar
 + ph1 ph1b ph2 ph2b ph3 ph3b xon xonb tx_drv rst rstb sample sampleb cmp_clk
-+ cph1 cph1b cph2 cph2b
++ cph1 cph1b cph2 cph2b blank blankb
 + clockgen
 
 * CDAC and comparator

@@ -12,6 +12,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 
 import channel  # noqa: E402
 
+UNIT = (9.34, 9.34)
+
 
 def log_for(code, supply=1.8, cd_current=-180e-9, vop=0.8, von=1.0):
     """An ngspice log of one conversion that read the given code."""
@@ -181,24 +183,34 @@ def fake_ngspice(log_text, returncode=0):
 def test_run_with_error_line_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(channel.subprocess, "run", fake_ngspice(log_for(156) + "\nError: no such vector v(done)\n"))
     with pytest.raises(channel.RunFailed, match="no such vector"):
-        channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", tmp_path)
+        channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", UNIT, tmp_path)
 
 
 def test_run_with_nonzero_exit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(channel.subprocess, "run", fake_ngspice(log_for(156), returncode=1))
     with pytest.raises(channel.RunFailed, match="exit 1"):
-        channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", tmp_path)
+        channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", UNIT, tmp_path)
 
 
 def test_gain_runs_use_the_tight_tolerance(tmp_path):
     values = channel.BENCHES["convert"]["pos"]
-    assert "reltol=1e-4" in channel.deck("convert", "pos", values, "h.spice", "n.spice", tmp_path)
-    assert "reltol=1e-4" in channel.deck("convert", "pos_10p", values, "h.spice", "n.spice", tmp_path)
-    assert "reltol=1e-4" not in channel.deck("range1", "high", values, "h.spice", "n.spice", tmp_path)
-    assert "reltol=1e-4" not in channel.deck("one", "pos", values, "h.spice", "n.spice", tmp_path)
-    assert "reltol=1e-4" in channel.deck("convert", "neg", values, "h.spice", "n.spice", tmp_path)
+    assert "reltol=1e-4" in channel.deck("convert", "pos", values, "h.spice", "n.spice", UNIT, tmp_path)
+    assert "reltol=1e-4" in channel.deck("convert", "pos_10p", values, "h.spice", "n.spice", UNIT, tmp_path)
+    assert "reltol=1e-4" not in channel.deck("range1", "high", values, "h.spice", "n.spice", UNIT, tmp_path)
+    assert "reltol=1e-4" not in channel.deck("one", "pos", values, "h.spice", "n.spice", UNIT, tmp_path)
+    assert "reltol=1e-4" in channel.deck("convert", "neg", values, "h.spice", "n.spice", UNIT, tmp_path)
 
 
 def test_clean_run_gives_its_code(tmp_path, monkeypatch):
     monkeypatch.setattr(channel.subprocess, "run", fake_ngspice(log_for(156)))
-    assert channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", tmp_path)["code"] == 156
+    assert channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", UNIT, tmp_path)["code"] == 156
+
+
+def test_number_with_trailing_garbage_fails():
+    text = log_for(156).replace("tdone               =  2.325e-04", "tdone               =  1.2e-3abc")
+    with pytest.raises(channel.RunFailed, match="garbled"):
+        channel.read_values(text)
+
+
+def test_number_followed_by_words_still_reads():
+    assert channel.read_values("icdrep = -1.8e-07 from= 4.2e-06 to= 4.8e-06")["icdrep"] == pytest.approx(-1.8e-7)

@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# frontend.py   Front-end conversions up to the held output
+# ----------------------------------------------------------------------------
+"""Runs the front end with the clock generator, the CDAC and the comparator
+for 32 OSA steps, without the SAR logic, and prints the held-output figures.
+"""
+
+import concurrent.futures
+import os
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import channel  # noqa: E402
+from channel import LSB, UNTOUCHED, RunFailed, VR  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+POSITIVE = UNTOUCHED + 40e-15
+
+# name: (C1, C2, CP, trace resistance)
+BENCHES = {
+    "frontend": {
+        "pos": (POSITIVE, UNTOUCHED, 100e-12, 0),
+        "neg": (UNTOUCHED, POSITIVE, 100e-12, 0),
+        "pos_10p": (POSITIVE, UNTOUCHED, 10e-12, 0),
+    },
+    "traces": {
+        "pos": (POSITIVE, UNTOUCHED, 100e-12, 2000),
+        "neg": (UNTOUCHED, POSITIVE, 100e-12, 2000),
+    },
+    "trace_sweep": {
+        f"{case}_{ohms}": (c1, c2, 100e-12, ohms)
+        for ohms in (0, 500, 1000, 2000)
+        for case, c1, c2 in (("pos", POSITIVE, UNTOUCHED), ("neg", UNTOUCHED, POSITIVE))
+    },
+}
+
+# The default tolerance leaves the held output within 0.1 mV of the tight
+# one here, so these runs use it (see the design notes).
+OPTIONS = os.environ.get("FRONTEND_OPTIONS", "")
+WORKERS = 3
+
+CONTROL = """
+.control
+set xtrtol=7
+tran 100n 184u
+let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran icdrep avg i(vcdrep) from=4.2u to=4.8u
+meas tran tsample when v(sample)=$&vhalf fall=1 td=175u
+let theld = tsample - 20n
+meas tran vop find v(outp) at=$&theld
+meas tran von find v(outn) at=$&theld
+let supply = 2 * vhalf
+print supply
+.endc
+"""
+
+NEEDED = ["icdrep", "vop", "von", "supply"]
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def held_output(values):
+    """Held differential output, its common mode against VDD/2, and C_D of one unit."""
+    missing = [name for name in NEEDED if name not in values]
+    if missing:
+        raise RunFailed(f"measures missing: {', '.join(missing)}")
+    return {
+        "held": values["vop"] - values["von"],
+        "cm": (values["vop"] + values["von"] - values["supply"]) / 2,
+        # The replica ramps by 1 V in 1 us, so its current in A times 1e-6 is its capacitance in F.
+        "cd": -values["icdrep"] * 1e-6,
+    }
+
+
+def shift_lsb(held_100p, held_10p):
+    """Code shift from CP = 10 pF to 100 pF: the CDAC reads OUTN - OUTP, so a code rises as the held output falls."""
+    return (held_10p - held_100p) / LSB
+
+
+def figures(bench, results):
+    """Figures of a bench as (name, value) pairs, from {case: held_output}."""
+    cases = BENCHES[bench]
+    lines = []
+    if bench == "trace_sweep":
+        for ohms in sorted({values[3] for values in cases.values()}):
+            pos, neg = results[f"pos_{ohms}"], results[f"neg_{ohms}"]
+            lines.append((f"gain_error_pct_{ohms}", channel.gain_error_pct(pos["held"], neg["held"], 40e-15, pos["cd"])))
+        return lines
+    pos, neg = results["pos"], results["neg"]
+    lines.append(("cd_ff", pos["cd"] * 1e15))
+    for case, result in results.items():
+        lines.append((f"held_{case}_mv", result["held"] * 1e3))
+    lines.append(("cm_mv", pos["cm"] * 1e3))
+    lines.append(("gain_error_pct", channel.gain_error_pct(pos["held"], neg["held"], 40e-15, pos["cd"])))
+    if "pos_10p" in results:
+        lines.append(("shift_lsb", shift_lsb(pos["held"], results["pos_10p"]["held"])))
+    return lines
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def deck(case, values, header, netlist, unit):
+    c1, c2, cp, ohms = values
+    return "\n".join([
+        f"* front-end conversion {case}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/spice/osa_core.spice"',
+        f".param c1val={c1} c2val={c2} cpval={cp} rtval={ohms}",
+        f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
+        f'.include "{ROOT}/benches/loads.inc"',
+        f'.include "{ROOT}/benches/frontend.inc"',
+        OPTIONS,
+        CONTROL,
+        ".end",
+        "",
+    ])
+
+
+def run_case(case, values, header, netlist, unit, base):
+    folder = base / case
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(case, values, header, netlist, unit))
+    text = channel.run_ngspice(folder, case)
+    try:
+        return held_output(channel.read_values(text))
+    except RunFailed as error:
+        raise RunFailed(f"{case}: {error}, see {folder}/run.log") from None
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: frontend.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    try:
+        header, netlist, base = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as error:
+        print(f"frontend.py: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    try:
+        unit = channel.cd_unit(pathlib.Path(netlist).read_text())
+    except (OSError, RunFailed) as error:
+        print(f"frontend.py: {error}", file=sys.stderr)
+        return 1
+    cases = BENCHES[bench]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = {case: pool.submit(run_case, case, values, header, netlist, unit, pathlib.Path(base)) for case, values in cases.items()}
+        try:
+            results = {case: future.result() for case, future in futures.items()}
+        except (RunFailed, subprocess.TimeoutExpired) as error:
+            print(f"frontend.py: {error}", file=sys.stderr)
+            return 1
+    for name, value in figures(bench, results):
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

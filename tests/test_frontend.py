@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------------
+# test_frontend.py   Figures of the front-end benches
+# ----------------------------------------------------------------------------
+
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import channel  # noqa: E402
+import frontend  # noqa: E402
+
+NETLIST = """* osa_network
+.subckt osa_network vdd vss vr vcm ap an bp bn outp outn
+XC1P1 aip bp sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77 mf=1 m=1
+XC5P ap xp sky130_fd_pr__cap_mim_m3_1 w=9.0 l=9.0 mf=1 m=1
+XC3P aip outp sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.5 mf=1 m=1
+.ends
+"""
+
+
+def log_for(vop=0.8, von=1.0, supply=1.8, cd_current=-180e-9):
+    """An ngspice log of one front-end run."""
+    return "\n".join([f"icdrep              =  {cd_current:e} from=  4.2e-06 to=  4.8e-06",
+                      "tsample             =  1.825e-04",
+                      f"vop                 =  {vop:e}",
+                      f"von                 =  {von:e}",
+                      f"supply = {supply:e}"])
+
+
+# ============================================================================
+# Known answers
+# ============================================================================
+
+def test_held_output_common_mode_and_replica():
+    result = frontend.held_output(channel.read_values(log_for(vop=0.79, von=0.99)))
+    assert result["held"] == pytest.approx(-0.2)
+    assert result["cm"] == pytest.approx(-0.01)
+    assert result["cd"] == pytest.approx(180e-15)
+
+
+def test_shift_is_code_at_100p_minus_code_at_10p():
+    # A held output 7.03 mV lower at 100 pF reads one code higher.
+    assert frontend.shift_lsb(-0.2 - channel.LSB, -0.2) == pytest.approx(1.0)
+    assert frontend.shift_lsb(-0.2, -0.2 - channel.LSB) == pytest.approx(-1.0)
+
+
+def test_frontend_figures():
+    results = {"pos": {"held": -0.198, "cm": 0.001, "cd": 180e-15},
+               "neg": {"held": 0.198, "cm": 0.001, "cd": 180e-15},
+               "pos_10p": {"held": -0.198 + 2 * channel.LSB, "cm": 0.0, "cd": 180e-15}}
+    found = dict(frontend.figures("frontend", results))
+    assert found["gain_error_pct"] == pytest.approx(-1.0)
+    assert found["shift_lsb"] == pytest.approx(2.0)
+    assert found["held_pos_10p_mv"] == pytest.approx(-198 + 2e3 * channel.LSB)
+    assert found["cm_mv"] == pytest.approx(1.0)
+
+
+def test_trace_sweep_figures_in_both_orders():
+    results = {}
+    for ohms, error in ((0, 0.01), (500, -0.02), (1000, 0.0), (2000, 0.03)):
+        held = 0.2 * (1 + error)
+        results[f"pos_{ohms}"] = {"held": -held, "cm": 0, "cd": 180e-15}
+        results[f"neg_{ohms}"] = {"held": held, "cm": 0, "cd": 180e-15}
+    found = dict(frontend.figures("trace_sweep", results))
+    assert found["gain_error_pct_0"] == pytest.approx(1.0)
+    assert found["gain_error_pct_500"] == pytest.approx(-2.0)
+    assert found["gain_error_pct_2000"] == pytest.approx(3.0)
+
+
+def test_replica_size_from_the_netlist():
+    assert channel.cd_unit(NETLIST) == (9.34, 9.5)
+
+
+def test_deck_takes_the_replica_size_and_the_traces(tmp_path):
+    text = frontend.deck("pos", frontend.BENCHES["traces"]["pos"], "h.spice", "n.spice", (9.34, 9.5))
+    assert "cd_unit_w=9.34 cd_unit_l=9.5" in text
+    assert "rtval=2000" in text
+
+
+# ============================================================================
+# Missing and garbled input
+# ============================================================================
+
+def test_replica_missing_from_the_netlist_fails():
+    with pytest.raises(channel.RunFailed, match="C_D unit"):
+        channel.cd_unit(NETLIST.replace("XC3P aip outp", "XC3P aip dp"))
+    with pytest.raises(channel.RunFailed, match="C_D unit"):
+        channel.cd_unit("")
+
+
+def test_replica_without_size_fails():
+    with pytest.raises(channel.RunFailed, match="without a size"):
+        channel.cd_unit(NETLIST.replace("w=9.34 l=9.5", "w=9.34"))
+
+
+def test_missing_held_output_fails():
+    text = "\n".join(line for line in log_for().split("\n") if not line.startswith("von"))
+    with pytest.raises(channel.RunFailed, match="von"):
+        frontend.held_output(channel.read_values(text))
+
+
+def test_garbled_value_fails():
+    with pytest.raises(channel.RunFailed, match="garbled"):
+        channel.read_values(log_for().replace("vop                 =  8.000000e-01", "vop = 8.0e-01abc"))
+
+
+def test_run_with_error_line_fails(tmp_path, monkeypatch):
+    def run(command, cwd, stdout, stderr, timeout):
+        stdout.write(log_for() + "\nError: no such vector v(sample)\n")
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(channel.subprocess, "run", run)
+    with pytest.raises(channel.RunFailed, match="no such vector"):
+        frontend.run_case("pos", frontend.BENCHES["frontend"]["pos"], "h.spice", "n.spice", (9.34, 9.34), tmp_path)
+
+
+def test_usage_and_environment(monkeypatch, capsys):
+    assert frontend.main(["frontend.py"]) == 2
+    assert frontend.main(["frontend.py", "nobench"]) == 2
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert frontend.main(["frontend.py", "frontend"]) == 2
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
