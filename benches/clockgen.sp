@@ -7,8 +7,9 @@ Noocel clockgen bench: phase guards, xon lag, SAR glitches and power
 * Supply, clock and enables
 * ============================================================================
 * Cycle k starts at 7.5 us + k * 5 us: reset, three OSA cycles (the last
-* with en_sample), two SAR cycles and reset. An enable changes 5 ns after
-* its CLK edge starts and takes 2 ns.
+* with en_sample), two SAR cycles and reset. The logic also raises
+* en_sample in reset, so that the CDAC tracks the outputs there. An enable
+* changes 5 ns after its CLK edge starts and takes 2 ns.
 vsup    vdd       0  pwl(0 0 1u {vdd})
 vclk    clk_src   0  pulse(0 {vdd} 2.5u 5n 5n 2.495u 5u)
 rclk    clk_src   clk        50
@@ -17,7 +18,7 @@ vrst    rst_src   0  pwl(0 0 1u {vdd} 12.505u {vdd} 12.507u 0 37.505u 0 37.507u 
 rrst    rst_src   en_rst     50
 vosa    osa_src   0  pwl(0 0 12.505u 0 12.507u {vdd} 27.505u {vdd} 27.507u 0)
 rosa    osa_src   en_osa     50
-vsmp    smp_src   0  pwl(0 0 22.505u 0 22.507u {vdd} 27.505u {vdd} 27.507u 0)
+vsmp    smp_src   0  pwl(0 0 1u {vdd} 12.505u {vdd} 12.507u 0 22.505u 0 22.507u {vdd} 27.505u {vdd} 27.507u 0 37.505u 0 37.507u {vdd})
 rsmp    smp_src   en_sample  50
 vsar    sar_src   0  pwl(0 0 27.505u 0 27.507u {vdd} 37.505u {vdd} 37.507u 0)
 rsar    sar_src   en_sar     50
@@ -50,19 +51,12 @@ vlo     lo        0          0
 
 xcell   tx ap an sense_cell cpar=100p
 xcore   vddl 0 vr ibias tx ap an outp outn lo ph1 ph1b ph2 ph2b ph3 ph3b
-+ xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b osa_core
++ xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b blank blankb osa_core
 xdac    vddl 0 outn outp topp topn sample sampleb lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo vrefp vrefn cdac
 xcomp   vddl 0 topp topn cmp_clk comp compb comparator
 ccomp   comp      0          5f
 ccompb  compb     0          5f
-
-* blank and blankb each take the gates of the two pin isolation switches
-vpin        pin      0  0.9
-xbl1        pin  blank   pin  0  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xbl2        pin  blank   pin  0  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xblb1       pin  blankb  pin  0  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xblb2       pin  blankb  pin  0  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * wire estimates, about 200 um of metal to each side of the core
 cw_ph1      ph1      0  20f
@@ -219,10 +213,17 @@ foreach s ph1 ph1b ph2 ph2b ph3 ph3b tx_drv xon xonb blank blankb
   let moves = (high[1, $&last] ne high[0, $&last - 1]) * (at ge 6u)
   let extra_edges = extra_edges + abs(nint(mean(moves) * last) - 6)
 end
-foreach s rst rstb sample sampleb
+foreach s rst rstb
   let high = v($s) gt vh
   let moves = (high[1, $&last] ne high[0, $&last - 1]) * (at ge 6u)
   let extra_edges = extra_edges + abs(nint(mean(moves) * last) - 2)
+end
+* sample also runs in the low halves of the reset cycles, falling at 7.5 and
+* 12.5 us and rising at 10 and 40 us
+foreach s sample sampleb
+  let high = v($s) gt vh
+  let moves = (high[1, $&last] ne high[0, $&last - 1]) * (at ge 6u)
+  let extra_edges = extra_edges + abs(nint(mean(moves) * last) - 6)
 end
 * cmp_clk also pulses in the reset cycles, falling at 7.5 and 12.5 us and rising at 40 us
 let high = v(cmp_clk) gt vh
