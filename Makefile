@@ -50,3 +50,27 @@ test: all pytest signoff
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Front-end core: layout and the schematic that LVS compares
+# ----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout core-netlist layout-png
+
+layout: build/layout/osa_core.gds
+
+# Generated device cells are read back from their files, so stale ones go first.
+build/layout/osa_core.gds: layout/osa_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/osa_core.tcl >osa_core.log 2>&1 || { tail -20 osa_core.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/osa_core.log; exit 1; }
+
+core-netlist: build/core/osa_core.spice
+
+build/core/osa_core.spice: layout/core_netlist.py spice/osa_core.spice \
+    build/xschem/ota.spice build/xschem/cmfb.spice build/xschem/osa_network.spice
+	@mkdir -p build/core
+	$(PYTHON) layout/core_netlist.py -o $@ build/xschem/ota.spice \
+	    build/xschem/cmfb.spice build/xschem/osa_network.spice spice/osa_core.spice
