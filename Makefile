@@ -74,3 +74,8 @@ build/core/osa_core.spice: layout/core_netlist.py spice/osa_core.spice \
 	@mkdir -p build/core
 	$(PYTHON) layout/core_netlist.py -o $@ build/xschem/ota.spice \
 	    build/xschem/cmfb.spice build/xschem/osa_network.spice spice/osa_core.spice
+
+# The committed view of the layout
+layout-png: build/layout/osa_core.gds
+	$(PYTHON_EXE) layout/render_png.py build/layout/osa_core.gds doc/osa_core_layout.png \
+	    --width 700 --height 1100

@@ -57,6 +57,7 @@ run
 let cm = (v(outp) + v(outn))/2 - v(vdd)/2
 let cm_abs = abs(cm)
 meas tran cm_end find cm at=60u
+meas tran cm_pp pp cm from=50u to=60u
 meas tran t_last when cm_abs=0.01 cross=last
 * A common mode still outside the band at the end has not settled: its
 * settling time is then at least the run, printed as 60 us.
@@ -67,7 +68,9 @@ else
   let settle = 60
 end
 let cm_end_mv = cm_end*1e3
+let cm_ripple_mv = cm_pp*1e3
 echo cm_settle_us = $&settle
 echo cm_end_mv = $&cm_end_mv
+echo cm_ripple_mv = $&cm_ripple_mv
 .endc
 .end

@@ -206,8 +206,10 @@ set floorplan {
 set ports {vdd vss vr ibias tx ap an outp outn range ph1 ph1b ph2 ph2b ph3 ph3b
     xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b}
 
-# Spine order: the OTA inputs sit between ground lines, next to vss
-set spine_first {vss bp SHIELD bn SHIELD}
+# Supplies, and the switching nets kept apart from the analog ones
+set quiet_nets {vss vdd vr ibias}
+set switching_nets {ph1 ph1b ph2 ph2b ph3 ph3b xon xonb rst rstb cph1 cph1b cph2
+    cph2b ph1d ph1bd rsel rselb d1 d2 x1 range rangeb tx_drv txb tx}
 
 # ----------------------------------------------------------------------------
 # Drawing rules of this script, in um
@@ -347,16 +349,18 @@ proc add_channel {side terminals} {
 }
 
 proc channel_nets {terminals} {
-    global spine_first
+    global quiet_nets switching_nets
     set nets {}
     foreach t $terminals {
         set net [lindex $t 2]
         if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
     }
     set nets [lsort $nets]
-    # quiet lines first, the OTA inputs between ground tracks
+
+    # supplies first, the OTA inputs between ground tracks, then the analog
+    # nets, a ground track, and the switching nets furthest away
     set ordered {}
-    foreach net {vss vdd} {
+    foreach net {vss vdd vr ibias} {
         if {[lsearch -exact $nets $net] >= 0} { lappend ordered $net }
     }
     foreach net {bp bn} {
@@ -365,9 +369,19 @@ proc channel_nets {terminals} {
             lappend ordered $net vss
         }
     }
+    set analog {}
+    set switching {}
     foreach net $nets {
-        if {[lsearch -exact $ordered $net] < 0} { lappend ordered $net }
+        if {[lsearch -exact $ordered $net] >= 0} { continue }
+        if {[lsearch -exact $switching_nets $net] >= 0} {
+            lappend switching $net
+        } else {
+            lappend analog $net
+        }
     }
+    lappend ordered {*}$analog
+    if {$analog ne {} && $switching ne {}} { lappend ordered vss }
+    lappend ordered {*}$switching
     return $ordered
 }
 
@@ -638,7 +652,7 @@ set instance_count 0
 set pending_wells {}
 
 # spine width from the nets that need it, found after placement
-set spine_count 80
+set spine_count 100
 set x_rows [expr {$spine_count * $pitch_spine + 3.0}]
 
 set y 0.0
@@ -674,21 +688,34 @@ foreach ch $channels {
     }
     incr index
 }
-set spine {}
-foreach net $spine_first {
-    lappend spine $net
-}
+set long_nets {}
 foreach net [lsort [dict keys $channel_of]] {
-    if {[lsearch -exact $spine $net] >= 0} { continue }
     if {[llength [lsort -unique [dict get $channel_of $net]]] > 1 || [lsearch -exact $ports $net] >= 0} {
-        lappend spine $net
+        lappend long_nets $net
     }
 }
 # a port that no device takes still gets its labelled line
 foreach net $ports {
-    if {[lsearch -exact $spine $net] < 0} { lappend spine $net }
+    if {[lsearch -exact $long_nets $net] < 0} { lappend long_nets $net }
+}
+
+# Spine from the left: ground, the OTA inputs, each analog net between
+# ground lines, the other supplies, then the switching nets.
+set spine {vss bp SHIELD bn SHIELD}
+foreach net $long_nets {
+    if {[lsearch -exact [concat $quiet_nets $switching_nets bp bn] $net] < 0} {
+        lappend spine $net SHIELD
+    }
+}
+foreach net $quiet_nets {
+    if {$net ne "vss" && [lsearch -exact $long_nets $net] >= 0} { lappend spine $net }
+}
+lappend spine SHIELD
+foreach net $long_nets {
+    if {[lsearch -exact $switching_nets $net] >= 0} { lappend spine $net }
 }
 if {[llength $spine] > $spine_count} { error "spine needs [llength $spine] lines" }
+puts "spine: $spine"
 set spine_x [dict create]
 set k 0
 set shields {}
