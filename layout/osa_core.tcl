@@ -314,6 +314,22 @@ proc tap_strip {type x1 y x2} {
         [expr {$x2 - 0.04}] [expr {$y + 0.29}]
 }
 
+proc tap_column {type x y1 y2} {
+    paint_rect ${type}subdiff $x $y1 [expr {$x + 0.41}] $y2
+    paint_rect ${type}subdiffcont [expr {$x + 0.12}] [expr {$y1 + 0.12}] \
+        [expr {$x + 0.29}] [expr {$y2 - 0.12}]
+    paint_rect locali [expr {$x + 0.12}] [expr {$y1 + 0.04}] \
+        [expr {$x + 0.29}] [expr {$y2 - 0.04}]
+}
+
+# Tap ring of a group; the stubs cross its top and bottom on metal1
+proc tap_ring {type x1 y1 x2 y2} {
+    tap_strip $type $x1 $y1 $x2
+    tap_strip $type $x1 [expr {$y2 - 0.41}] $x2
+    tap_column $type $x1 $y1 $y2
+    tap_column $type [expr {$x2 - 0.41}] $y1 $y2
+}
+
 proc layer_rects {shapes pattern} {
     set out {}
     dict for {layer list} $shapes {
@@ -428,6 +444,7 @@ proc mos_row {wells y} {
 
     set bottom {}
     set top {}
+    set rings {}
     set x [expr {$x_rows + 1.5}]
     set y_top $y_dev
     foreach well $wells {
@@ -488,13 +505,7 @@ proc mos_row {wells y} {
         set tx1 [expr {$x_well - 1.0}]
         set tx2 [expr {$x_end + 1.0}]
         set model [lindex [mos_part_peek [lindex $items 0]] 0]
-        if {[string match pfet* $model]} {
-            tap_strip n $tx1 $y_tap $tx2
-            lappend ::pending_wells [list [expr {$tx1 - 0.3}] [expr {$y_tap - 0.3}] \
-                [expr {$tx2 + 0.3}]]
-        } else {
-            tap_strip p $tx1 $y_tap $tx2
-        }
+        lappend rings [list [expr {[string match pfet* $model] ? "n" : "p"}] $tx1 $tx2]
         foreach xt [list [expr {$tx1 + 0.4}] [expr {$tx2 - 0.4}]] {
             paint_rect viali [expr {$xt - 0.085}] [expr {$y_tap + 0.12}] \
                 [expr {$xt + 0.085}] [expr {$y_tap + 0.29}]
@@ -503,16 +514,20 @@ proc mos_row {wells y} {
         set x [expr {$x_end + 4.0}]
     }
 
-    # wells of this row, up to its top
-    foreach w $::pending_wells {
-        lassign $w wx1 wy1 wx2
-        paint_rect nwell $wx1 $wy1 $wx2 [expr {$y_top + 0.3}]
+    # tap rings, and the wells of the PMOS groups
+    set y_ring [expr {$y_top + 0.45 + 0.41}]
+    foreach ring $rings {
+        lassign $ring type tx1 tx2
+        tap_ring $type $tx1 $y_tap $tx2 $y_ring
+        if {$type eq "n"} {
+            paint_rect nwell [expr {$tx1 - 0.3}] [expr {$y_tap - 0.3}] \
+                [expr {$tx2 + 0.3}] [expr {$y_ring + 0.3}]
+        }
     }
-    set ::pending_wells {}
 
     add_channel down $bottom
     set tracks_top [llength [channel_nets $top]]
-    set y_chan_top [expr {$y_top + 0.8}]
+    set y_chan_top [expr {$y_ring + 0.8}]
     add_channel up $top
     set_channel_base [expr {[llength $::channels] - 2}] [expr {$y_chan + $pitch_track}]
     set_channel_base [expr {[llength $::channels] - 1}] $y_chan_top
@@ -559,7 +574,8 @@ proc res_row {names y} {
     }
     set tx1 $x_rows
     set tx2 [expr {$x - 2.0}]
-    tap_strip p $tx1 $y_tap $tx2
+    set y_ring [expr {$y_top + 1.0 + 0.41}]
+    tap_ring p $tx1 $y_tap $tx2 $y_ring
     foreach xt [list [expr {$tx1 + 0.4}] [expr {$tx2 - 0.4}]] {
         paint_rect viali [expr {$xt - 0.085}] [expr {$y_tap + 0.12}] \
             [expr {$xt + 0.085}] [expr {$y_tap + 0.29}]
@@ -567,7 +583,7 @@ proc res_row {names y} {
     }
     add_channel down $bottom
     set_channel_base [expr {[llength $::channels] - 1}] [expr {$y_chan + $pitch_track}]
-    return [expr {$y_top + 0.8}]
+    return [expr {$y_ring + 0.8}]
 }
 
 # ----------------------------------------------------------------------------
@@ -649,7 +665,6 @@ proc draw_stub {t y_track} {
 # ----------------------------------------------------------------------------
 load osa_core -silent
 set instance_count 0
-set pending_wells {}
 
 # spine width from the nets that need it, found after placement
 set spine_count 100
