@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl convert test signoff pytest clean
 
-all: netlists rtl
+all: netlists rtl core-netlist layout
 
 # ----------------------------------------------------------------------------
 # xschem leaf netlists
@@ -54,7 +54,8 @@ clean:
 # ----------------------------------------------------------------------------
 # Front-end core: layout and the schematic that LVS compares
 # ----------------------------------------------------------------------------
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 .PHONY: layout core-netlist layout-png
 

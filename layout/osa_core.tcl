@@ -164,17 +164,23 @@ set resistors {
 # The generator staggers the gate contacts of 0.15 um fingers to both sides,
 # so such devices are placed one finger at a time.
 set floorplan {
-    mos {{vss {dummy:oM0 oMNRT oMB2 oMB1 oM0 oMB3 dummy:oM0}}}
-    mos {{vss {dummy:oM1 dummy:oM1 oM1/5 oM2/5 oM2/5 oM1/5 dummy:oM1 dummy:oM1}}}
-    mos {{vss {dummy:oM9 oM9/2 oM10/2 oM10/2 oM9/2 dummy:oM9 dummy:oM7 oM7/4 oM8/4 oM8/4 oM7/4 dummy:oM7
-               oMNRS oMNRC oMNY oMNX oMNRI}}}
-    mos {{vdd {dummy:oM3 oM3/8 oM4/8 oM4/8 oM3/8 dummy:oM3 oMPB oMPB2 oMPR}}}
-    mos {{vdd {dummy:oM5 oM5/4 oM6/4 oM6/4 oM5/4 dummy:oM5 oMPRC oMPY oMPX}}}
+    cap 6.92 {D D D D D D D D D D}
+    cap 6.92 {D cC3 cC4 cC9 cC10 cC10 cC9 cC4 cC3 D}
+    cap 6.92 {D D D D cC1 cC2 D D D D}
+    cap 6.92 {D D D D D D D D D D}
+    cap 20.77 {cC5 cC6}
+    cap 3 {cC11 cC12}
+    res {cR1 cR2}
     mos {{vss {cS1N cS4N cS7N cS10N cS3N cS6N cS9N cS12N cS11N cS8N cS5N cS2N
                cM3 cM4 cM5 cM7 cM9 cM11 cM13}}}
     mos {{vdd {cS1P cS4P cS7P cS10P cS3P cS6P cS9P cS12P cS11P cS8P cS5P cS2P
                cM1 cM2 cM6 cM8 cM10 cM12 cM14}}}
-    res {cR1 cR2}
+    mos {{vss {dummy:oM0 oMNRT oMB2 oMB1 oM0 oMB3 dummy:oM0}}}
+    mos {{vss {dummy:oM9 oM9/2 oM10/2 oM10/2 oM9/2 dummy:oM9 dummy:oM7 oM7/4 oM8/4 oM8/4 oM7/4 dummy:oM7
+               oMNRS oMNRC oMNY oMNX oMNRI}}}
+    mos {{vdd {dummy:oM3 oM3/8 oM4/8 oM4/8 oM3/8 dummy:oM3 oMPB oMPB2 oMPR}}}
+    mos {{vdd {dummy:oM5 oM5/4 oM6/4 oM6/4 oM5/4 dummy:oM5 oMPRC oMPY oMPX}}}
+    mos {{vss {dummy:oM1 dummy:oM1 oM1/5 oM2/5 oM2/5 oM1/5 dummy:oM1 dummy:oM1}}}
     mos {{vss {nM1P nS9PN nS8PN nS7PN nS6PN nS5PN nS4PN nS3PN/1 nS3PN/1
                nS2PN/1 nS2PN/1 nS2PN/1 nS2PN/1 nS1PN/1 nS1PN/1 nS1PN/1 nS1PN/1
                nI1N nI2N nI3N
@@ -184,22 +190,16 @@ set floorplan {
                nI1P nI3P
                nS1NP nS2NP nS3NP nS4NP nS5NP nS6NP nS7NP nS8NP nS9NP}}
          {vr  {nI2P}}}
-    cap 6.92 {D D D D D D D D D D}
-    cap 6.92 {D cC3 cC4 cC9 cC10 cC10 cC9 cC4 cC3 D}
-    cap 6.92 {D D D D cC1 cC2 D D D D}
-    cap 6.92 {D D D D D D D D D D}
-    cap 20.77 {cC5 cC6}
-    cap 3 {cC11 cC12}
-    cap 9.34 {D D D D D D D D D D}
-    cap 9.34 {D nC4P nC4N nC6P nC6N nC6N nC6P nC4N nC4P D}
-    cap 9.34 {D nC4N nC4P nC6N nC6P nC6P nC6N nC4P nC4N D}
-    cap 9.34 {D D nC3P nC5P nC5N nC3N D D}
-    cap 9.34 {D D D D D D D D D D}
     cap 20.77 {D D D D D D}
     cap 20.77 {D nC1P nC1N nC1N nC1P D}
     cap 20.77 {D nC1N nC1P nC1P nC1N D}
     cap 20.77 {D nC2P nC2N nC2N nC2P D}
     cap 20.77 {D D D D D D}
+    cap 9.34 {D D D D D D D D D D}
+    cap 9.34 {D nC4P nC4N nC6P nC6N nC6N nC6P nC4N nC4P D}
+    cap 9.34 {D nC4N nC4P nC6N nC6P nC6P nC6N nC4P nC4N D}
+    cap 9.34 {D D nC3P nC5P nC5N nC3N D D}
+    cap 9.34 {D D D D D D D D D D}
 }
 
 # Ports in the order of the schematic
