@@ -89,6 +89,33 @@ in the gain runs of the convert bench (note 3.7).
 Run: the front-end deck at tt with xon lags of 0 and 100 ns, and with C_X
 1 % larger, which moved the gain error by -0.93 %; convert at tt.
 
+1.9 CMFB ripple from the spine order of the drawn core
+-----------------------------------------------------
+Symptom: the first drawn core matched LVS, but its output common mode
+rippled by 42 mV peak to peak at the CMFB clock and never stayed within
+10 mV of VDD/2, where the schematic ripples by 1 mV and settles in 10.1 us.
+Cause: the vertical metal3 lines that join the rows were in alphabetical
+order, so cmfb ran beside cph1 (14 fF) and outp beside ph1 over the whole
+height of the core.
+Fix: ground lines between the analog lines, the switching nets in a group of
+their own beyond the supplies, and in every row channel a ground track
+between analog and switching tracks (layout/osa_core.tcl). The largest
+coupling of an analog net to a switching net is now 0.9 fF (bn to ph1b,
+inside S1), and the ripple is 1 mV.
+Run: core_startup at tt on the extracted core, signoff/osa_core.toml.
+
+1.10 Gate contacts of 0.15 um fingers
+-------------------------------------
+Symptom: LVS of the first drawn core found outp, outn, ph1, ph2 and rst
+shorted together.
+Cause: the kit generator staggers the gate contacts of 0.15 um fingers to
+both sides of a multi-finger device, so the drain and source strips, led
+upwards to their tracks, met gate contacts on top.
+Fix: the 0.15 um switches of the network (S1, S2, S3) are placed one finger
+at a time, which LVS merges again, and the script stops on a gate contact
+above the channel.
+Run: signoff extract signoff/osa_core.toml osa_core.
+
 2. Clock generator
 ==================
 
