@@ -356,7 +356,7 @@ foreach {name length fingers a b} $resistors {
 # ----------------------------------------------------------------------------
 # Terminal bookkeeping
 # ----------------------------------------------------------------------------
-# A terminal is {x y net kind}; kind m1, m3 or m4 names the stub layer.
+# A terminal is {x y net kind}; the kind (m1, m1w, m3, m4) names the stub.
 set channels {}
 proc add_channel {side terminals} {
     global channels
@@ -376,7 +376,7 @@ proc channel_nets {terminals} {
     # supplies first, the OTA inputs between ground tracks, then the analog
     # nets, a ground track, and the switching nets furthest away
     set ordered {}
-    foreach net {vss vdd vr ibias} {
+    foreach net $quiet_nets {
         if {[lsearch -exact $nets $net] >= 0} { lappend ordered $net }
     }
     foreach net {bp bn} {
@@ -411,7 +411,6 @@ proc mos_part {item} {
         lassign $mos($name) model w l nf
         return [list $model [expr {double($w) / $nf}] $l 1 dummy]
     }
-    set name $item
     set parts [split $item /]
     set name [lindex $parts 0]
     lassign $mos($name) model w l nf
