@@ -116,6 +116,21 @@ at a time, which LVS merges again, and the script stops on a gate contact
 above the channel.
 Run: signoff extract signoff/osa_core.toml osa_core.
 
+1.11 Sense node beside the opposite output in a track channel
+--------------------------------------------------------------
+Symptom: the extracted core coupled AP to OUTN by 11.3 fF but AN to OUTP by
+only 1.1 fF. A coupling from a sense node to the opposite output acts as a
+negative part of C_D, 6 % of the 181.6 fF unit at 5 mV/fF.
+Cause: the tracks of each channel were in alphabetical order, so in the
+channel of the C_D and C_X units the ap track ran beside the outn track for
+104 um.
+Fix: a ground track between every two analog tracks of a channel. AP to
+OUTN now reads 0.8 fF and AN to OUTP 1.0 fF; the wiring in parallel with
+C_D and C_X reads 9.1 and 8.6 fF on the P half and 8.9 and 9.1 fF on the N
+half. The total wiring capacitance rose from 5.7 pF to 7.2 pF.
+Run: signoff extract signoff/osa_core.toml osa_core, couplings read from
+build/extracted/osa_core.spice.
+
 2. Clock generator
 ==================
 

@@ -373,8 +373,8 @@ proc channel_nets {terminals} {
     }
     set nets [lsort $nets]
 
-    # supplies first, the OTA inputs between ground tracks, then the analog
-    # nets, a ground track, and the switching nets furthest away
+    # supplies first, then the OTA inputs and each other analog net between
+    # ground tracks, and the switching nets furthest away
     set ordered {}
     foreach net $quiet_nets {
         if {[lsearch -exact $nets $net] >= 0} { lappend ordered $net }
@@ -395,8 +395,11 @@ proc channel_nets {terminals} {
             lappend analog $net
         }
     }
-    lappend ordered {*}$analog
-    if {$analog ne {} && $switching ne {}} { lappend ordered vss }
+    foreach net $analog {
+        if {[lindex $ordered end] ne "vss"} { lappend ordered vss }
+        lappend ordered $net
+    }
+    if {$switching ne {} && [lindex $ordered end] ne "vss"} { lappend ordered vss }
     lappend ordered {*}$switching
     return $ordered
 }
