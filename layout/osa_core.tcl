@@ -668,7 +668,7 @@ proc draw_stub {t y_track} {
 load osa_core -silent
 set instance_count 0
 
-# spine width from the nets that need it, found after placement
+# room for the spine lines, checked once the nets are known
 set spine_count 100
 set x_rows [expr {$spine_count * $pitch_spine + 3.0}]
 
