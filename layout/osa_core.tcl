@@ -222,6 +222,12 @@ set gap_row      0.8
 set x_rows       0.0
 set cap_dummy_net vss
 
+# Top-plate contact as a narrow strip down the middle of each MIM unit, in
+# percent of its width. Metal4 over the whole plate counts in extraction as
+# metal4 to metal3 overlap on top of the kit's MIM value (8.3 fF on a
+# 9.34 um unit), though the plate lies between them.
+set cap_contact_cover 5
+
 # ----------------------------------------------------------------------------
 # Geometry helpers
 # ----------------------------------------------------------------------------
@@ -592,7 +598,7 @@ proc res_row {names y} {
 # Capacitor row
 # ----------------------------------------------------------------------------
 proc cap_row {size units y} {
-    global cap units_left gap_cap pitch_track x_rows cap_dummy_net
+    global cap units_left gap_cap pitch_track x_rows cap_dummy_net cap_contact_cover
     set top {}
     set x [expr {$x_rows + 1.5}]
     set y_top $y
@@ -606,13 +612,15 @@ proc cap_row {size units y} {
             incr units_left($unit) -1
         }
         set inst "C[incr ::instance_count]"
-        set shapes [put_device cap_mim_m3_1 $inst $x $y w $size l $size nx 1 ny 1]
+        set shapes [put_device cap_mim_m3_1 $inst $x $y w $size l $size nx 1 ny 1 \
+            ccov $cap_contact_cover]
         lassign [lindex [dict get $shapes bbox] 0] bx1 by1 bx2 by2
         set y_top [expr {max($y_top, $by2)}]
         lassign [lindex [layer_rects $shapes mimcapcontact] 0] px1 py1 px2 py2
         set m3 [shapes_bbox [dict create m [layer_rects $shapes metal3]]]
         lassign $m3 mx1 my1 mx2 my2
-        lappend top [list [expr {$px1 + 0.6}] [expr {$py2 - 0.6}] $t m4]
+        lappend top [list [expr {($px1 + $px2) / 2}] [expr {$py2 - 0.6}] $t m4 \
+            [expr {min(0.6, $px2 - $px1)}]]
         lappend top [list [expr {$mx2 - 0.35}] [expr {$my2 - 0.3}] $b m3]
         set x [expr {$bx2 + $gap_cap}]
     }
@@ -654,7 +662,10 @@ proc draw_stub {t y_track} {
             paint_rect via2 [expr {$x - 0.14}] [expr {$y_track - 0.14}] [expr {$x + 0.14}] [expr {$y_track + 0.14}]
         }
         m4 {
-            paint_rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$y_track + 0.7}]
+            # as narrow as the plate contact over the plate, 0.6 um above it
+            set h [expr {[lindex $t 4] / 2}]
+            paint_rect metal4 [expr {$x - $h}] $y [expr {$x + $h}] [expr {$y + 0.6}]
+            paint_rect metal4 [expr {$x - 0.3}] [expr {$y + 0.6}] [expr {$x + 0.3}] [expr {$y_track + 0.7}]
             paint_rect via3 [expr {$x - 0.16}] [expr {$y_track + 0.35}] [expr {$x + 0.16}] [expr {$y_track + 0.67}]
             paint_rect metal3 [expr {$x - 0.2}] [expr {$y_track - 0.165}] [expr {$x + 0.2}] [expr {$y_track + 0.7}]
             paint_rect via2 [expr {$x - 0.14}] [expr {$y_track - 0.14}] [expr {$x + 0.14}] [expr {$y_track + 0.14}]
