@@ -206,6 +206,16 @@ set floorplan {
 set ports {vdd vss vr ibias tx ap an outp outn range ph1 ph1b ph2 ph2b ph3 ph3b
     xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b}
 
+# Halves of the differential nets
+set halves {{bn bp} {hn hp} {an ap} {outn outp} {dn dp} {xn xp} {xen xep}
+    {f1 f2} {s1 s2} {sn sp} {rn rp}}
+
+# The OTA inputs and the C_H plates that join them in ph1 float on their
+# capacitors: every fF on them moves the held output. Their tracks and lines
+# keep empty room to either side instead of ground shields, which would add
+# to their load.
+set floating_nets {bn bp hn hp}
+
 # Supplies, and the switching nets kept apart from the analog ones
 set quiet_nets {vss vdd vr ibias}
 set switching_nets {ph1 ph1b ph2 ph2b ph3 ph3b xon xonb rst rstb cph1 cph1b cph2
@@ -370,40 +380,56 @@ proc add_channel {side terminals} {
     return [expr {[llength $channels] - 1}]
 }
 
+# Analog nets in groups; the two halves of a pair sit side by side, each
+# between ground lines, so that their wiring matches.
+proc analog_groups {nets} {
+    global quiet_nets switching_nets halves floating_nets
+    set groups {}
+    set taken {}
+    foreach pair $halves {
+        set group {}
+        foreach net $pair {
+            if {[lsearch -exact $nets $net] >= 0 && [lsearch -exact $floating_nets $net] < 0} {
+                lappend group $net
+            }
+        }
+        if {$group ne {}} { lappend groups $group; lappend taken {*}$group }
+    }
+    foreach net [lsort $nets] {
+        if {[lsearch -exact [concat $taken $quiet_nets $switching_nets $floating_nets] $net] < 0} {
+            lappend groups [list $net]
+        }
+    }
+    return $groups
+}
+
 proc channel_nets {terminals} {
-    global quiet_nets switching_nets
+    global quiet_nets switching_nets floating_nets
     set nets {}
     foreach t $terminals {
         set net [lindex $t 2]
         if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
     }
-    set nets [lsort $nets]
 
-    # supplies first, then the OTA inputs and each other analog net between
-    # ground tracks, and the switching nets furthest away
+    # supplies first, the floating nets with two empty tracks about each,
+    # the analog groups between ground tracks, and the switching nets
+    # furthest away
     set ordered {}
     foreach net $quiet_nets {
         if {[lsearch -exact $nets $net] >= 0} { lappend ordered $net }
     }
-    foreach net {bp bn} {
-        if {[lsearch -exact $nets $net] >= 0} {
-            if {[lsearch -exact $ordered vss] < 0} { lappend ordered vss }
-            lappend ordered $net vss
+    foreach net $floating_nets {
+        if {[lsearch -exact $nets $net] >= 0} { lappend ordered GAP GAP $net GAP GAP }
+    }
+    foreach group [analog_groups $nets] {
+        foreach net $group {
+            if {[lindex $ordered end] ne "vss"} { lappend ordered vss }
+            lappend ordered $net
         }
     }
-    set analog {}
     set switching {}
-    foreach net $nets {
-        if {[lsearch -exact $ordered $net] >= 0} { continue }
-        if {[lsearch -exact $switching_nets $net] >= 0} {
-            lappend switching $net
-        } else {
-            lappend analog $net
-        }
-    }
-    foreach net $analog {
-        if {[lindex $ordered end] ne "vss"} { lappend ordered vss }
-        lappend ordered $net
+    foreach net [lsort $nets] {
+        if {[lsearch -exact $switching_nets $net] >= 0} { lappend switching $net }
     }
     if {$switching ne {} && [lindex $ordered end] ne "vss"} { lappend ordered vss }
     lappend ordered {*}$switching
@@ -680,7 +706,7 @@ load osa_core -silent
 set instance_count 0
 
 # room for the spine lines, checked once the nets are known
-set spine_count 100
+set spine_count 110
 set x_rows [expr {$spine_count * $pitch_spine + 3.0}]
 
 set y 0.0
@@ -712,6 +738,7 @@ set channel_of [dict create]
 set index 0
 foreach ch $channels {
     foreach net [channel_nets [lindex $ch 1]] {
+        if {$net eq "GAP"} { continue }
         dict lappend channel_of $net $index
     }
     incr index
@@ -727,13 +754,11 @@ foreach net $ports {
     if {[lsearch -exact $long_nets $net] < 0} { lappend long_nets $net }
 }
 
-# Spine from the left: ground, the OTA inputs, each analog net between
-# ground lines, the other supplies, then the switching nets.
-set spine {vss bp SHIELD bn SHIELD}
-foreach net $long_nets {
-    if {[lsearch -exact [concat $quiet_nets $switching_nets bp bn] $net] < 0} {
-        lappend spine $net SHIELD
-    }
+# Spine from the left: ground, the OTA inputs and the other analog groups
+# between ground lines, the other supplies, then the switching nets.
+set spine {vss}
+foreach group [analog_groups $long_nets] {
+    foreach net $group { lappend spine $net SHIELD }
 }
 foreach net $quiet_nets {
     if {$net ne "vss" && [lsearch -exact $long_nets $net] >= 0} { lappend spine $net }
@@ -742,6 +767,10 @@ lappend spine SHIELD
 foreach net $long_nets {
     if {[lsearch -exact $switching_nets $net] >= 0} { lappend spine $net }
 }
+lappend spine SHIELD
+foreach net $floating_nets {
+    if {[lsearch -exact $long_nets $net] >= 0} { lappend spine GAP GAP GAP $net }
+}
 if {[llength $spine] > $spine_count} { error "spine needs [llength $spine] lines" }
 puts "spine: $spine"
 set spine_x [dict create]
@@ -749,7 +778,11 @@ set k 0
 set shields {}
 foreach net $spine {
     set sx [expr {1.0 + $k * $pitch_spine}]
-    if {$net eq "SHIELD"} { lappend shields $sx } else { dict set spine_x $net $sx }
+    if {$net eq "SHIELD"} {
+        lappend shields $sx
+    } elseif {$net ne "GAP"} {
+        dict set spine_x $net $sx
+    }
     incr k
 }
 
@@ -759,20 +792,31 @@ set index 0
 foreach ch $channels {
     lassign $ch side terminals
     set nets [channel_nets $terminals]
+
+    # track ends; both halves of a pair run to the same length
+    set all_x {}
+    foreach t $terminals { lappend all_x [lindex $t 0] }
+    set reach [dict create]
+    foreach t $terminals { dict lappend reach [lindex $t 2] [lindex $t 0] }
+    foreach pair $halves {
+        lassign $pair first second
+        if {[dict exists $reach $first] && [dict exists $reach $second]} {
+            set both [concat [dict get $reach $first] [dict get $reach $second]]
+            dict set reach $first $both
+            dict set reach $second $both
+        }
+    }
+
     set k 0
     foreach net $nets {
         set ty [track_y $index $k]
-        set xs {}
-        if {[lsearch -exact $nets $net] == $k} {
+        if {$net eq "GAP"} { incr k; continue }
+        set xs $all_x
+        if {[lsearch -exact $nets $net] == $k && [dict exists $reach $net]} {
             foreach t $terminals {
-                if {[lindex $t 2] eq $net} {
-                    draw_stub $t $ty
-                    lappend xs [lindex $t 0]
-                }
+                if {[lindex $t 2] eq $net} { draw_stub $t $ty }
             }
-        }
-        if {$xs eq {}} {
-            foreach t $terminals { lappend xs [lindex $t 0] }
+            set xs [dict get $reach $net]
         }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
@@ -794,7 +838,15 @@ foreach ch $channels {
     incr index
 }
 
-# spine lines, ports labelled at the top
+# spine lines, ports labelled at the top; the halves of a pair span alike
+foreach pair $halves {
+    lassign $pair first second
+    if {[dict exists $spine_span $first] && [dict exists $spine_span $second]} {
+        set both [concat [dict get $spine_span $first] [dict get $spine_span $second]]
+        dict set spine_span $first $both
+        dict set spine_span $second $both
+    }
+}
 set y_label [expr {$y + 1.0}]
 dict for {net sx} $spine_x {
     set ys [expr {[dict exists $spine_span $net] ? [dict get $spine_span $net] : $y_label}]
