@@ -15,7 +15,8 @@ vvr   vrs   0 0.9
 rvr   vrs   vr 50
 
 * reset state: unity-gain feedback, AP and AN grounded, C_X on the opposite
-* output, TX low; the levels follow the supply ramp
+* output, TX low, pins joined to the inner sense nodes; the levels follow the
+* supply ramp
 vhi   hi    0 pwl(0 0 1u {vdd})
 vlo   lo    0 0
 rrst  hi    rst    50
@@ -30,6 +31,8 @@ rxon  hi    xon    50
 rxonb lo    xonb   50
 rtxd  lo    tx_drv 50
 rrng  lo    range  50
+rblk  lo    blank  50
+rblkb hi    blankb 50
 
 * CMFB phases from the 200 kHz clock, non-overlapping by tguard
 vc1   c1s   0 pulse(0 {vdd} {tguard} {tedge} {tedge} {tclk/2 - 2*tguard - tedge} {tclk})
@@ -46,7 +49,7 @@ xcell tx ap an sense_cell cpar=100p
 xtop  outp outn vdd topplates_open
 
 xdut  vdd 0 vr ibias tx ap an outp outn range ph1 ph1b ph2 ph2b ph3 ph3b
-+ xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b osa_core
++ xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b blank blankb osa_core
 
 .save v(outp) v(outn) v(vdd)
 .tran 10n 60u

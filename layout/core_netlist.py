@@ -25,8 +25,13 @@ def leaf_subckt(text, path):
         raise FormatError(f"{path}: expected one '**.subckt' and one '**.ends'")
 
     out = [lines[heads[0]][2:]]
+    body = heads[0] + 1
+    # a long port list goes on in commented continuation lines
+    while body < ends[0] and lines[body].startswith("*+"):
+        out.append(lines[body][1:])
+        body += 1
     kept = True
-    for line in lines[heads[0] + 1:ends[0]]:
+    for line in lines[body:ends[0]]:
         if not line.strip() or line.startswith("*"):
             continue
         if line.startswith("+"):

@@ -73,8 +73,10 @@ set devices {
     cM14   pfet_01v8      0.84  0.15  1   ph1bd d2    vdd   vdd
 
     nM1P   nfet_01v8      2     0.15  1   ap    ph3   vss   vss
-    nS1PN  nfet_01v8_lvt  12    0.15  4   hp    ph1   bp    vss
-    nS1PP  pfet_01v8_lvt  24    0.35  4   hp    ph1b  bp    vdd
+    nS0PN  nfet_01v8_lvt  12    0.15  4   hp    rst   bp    vss
+    nS0PP  pfet_01v8_lvt  24    0.35  4   hp    rstb  bp    vdd
+    nS1PN  nfet_01v8_lvt  0.42  0.15  1   hp    ph1   bp    vss
+    nS1PP  pfet_01v8_lvt  0.42  0.35  1   hp    ph1b  bp    vdd
     nS2PN  nfet_01v8_lvt  12    0.15  4   outp  rst   hp    vss
     nS2PP  pfet_01v8_lvt  24    0.35  4   outp  rstb  hp    vdd
     nS3PN  nfet_01v8_lvt  4     0.15  2   hp    ph2   vcm   vss
@@ -92,8 +94,10 @@ set devices {
     nS9PN  nfet_01v8_lvt  2     0.15  1   xep   rangeb vcm  vss
     nS9PP  pfet_01v8_lvt  4     0.35  1   xep   range vcm   vdd
     nM1N   nfet_01v8      2     0.15  1   an    ph3   vss   vss
-    nS1NN  nfet_01v8_lvt  12    0.15  4   hn    ph1   bn    vss
-    nS1NP  pfet_01v8_lvt  24    0.35  4   hn    ph1b  bn    vdd
+    nS0NN  nfet_01v8_lvt  12    0.15  4   hn    rst   bn    vss
+    nS0NP  pfet_01v8_lvt  24    0.35  4   hn    rstb  bn    vdd
+    nS1NN  nfet_01v8_lvt  0.42  0.15  1   hn    ph1   bn    vss
+    nS1NP  pfet_01v8_lvt  0.42  0.35  1   hn    ph1b  bn    vdd
     nS2NN  nfet_01v8_lvt  12    0.15  4   outn  rst   hn    vss
     nS2NP  pfet_01v8_lvt  24    0.35  4   outn  rstb  hn    vdd
     nS3NN  nfet_01v8_lvt  4     0.15  2   hn    ph2   vcm   vss
@@ -116,20 +120,24 @@ set devices {
     nI2P   pfet_01v8_lvt  4     0.35  1   tx    txb   vr    vr
     nI3N   nfet_01v8      0.42  0.15  1   rangeb range vss  vss
     nI3P   pfet_01v8      0.84  0.15  1   rangeb range vdd  vdd
+    nMIP   nfet_01v8      0.84  0.15  1   ap    blankb aip  vss
+    nMIN   nfet_01v8      0.84  0.15  1   an    blankb ain  vss
+    nMDP   nfet_01v8      0.42  0.15  1   aip   blank aip   vss
+    nMDN   nfet_01v8      0.42  0.15  1   ain   blank ain   vss
 }
 
 # ----------------------------------------------------------------------------
 # MIM capacitors: unit W = L, unit count and nets top bottom
 # ----------------------------------------------------------------------------
 set capacitors {
-    nC1P   20.77  4  ap    bp
-    nC1N   20.77  4  an    bn
+    nC1P   20.77  8  aip   bp
+    nC1N   20.77  8  ain   bn
     nC2P   20.77  2  outp  hp
     nC2N   20.77  2  outn  hn
-    nC3P   9.34   1  ap    outp
-    nC3N   9.34   1  an    outn
-    nC4P   9.34   4  ap    dp
-    nC4N   9.34   4  an    dn
+    nC3P   9.34   1  aip   outp
+    nC3N   9.34   1  ain   outn
+    nC4P   9.34   4  aip   dp
+    nC4N   9.34   4  ain   dn
     nC5P   9.34   1  ap    xp
     nC5N   9.34   1  an    xn
     nC6P   9.34   4  ap    xep
@@ -160,7 +168,9 @@ set resistors {
 # ----------------------------------------------------------------------------
 # A MOS row is a list of wells, each a bulk net and its devices from left to
 # right. NAME/k is a k-finger part of a device, so that split devices sit in
-# common centroid; dummy:NAME is a one-finger copy of NAME tied to the bulk.
+# common centroid; ~NAME is drawn with drain and source exchanged, as the
+# mirror image of its twin; dummy:NAME is a one-finger copy of NAME tied to
+# the bulk.
 # The generator staggers the gate contacts of 0.15 um fingers to both sides,
 # so such devices are placed one finger at a time.
 set floorplan {
@@ -171,26 +181,28 @@ set floorplan {
     cap 20.77 {cC5 cC6}
     cap 3 {cC11 cC12}
     res {cR1 cR2}
-    mos {{vss {cS1N cS4N cS7N cS10N cS3N cS6N cS9N cS12N cS11N cS8N cS5N cS2N
+    mos {{vss {cS1N cS4N cS7N cS10N cS3N cS6N cS9N cS12N ~cS11N ~cS8N ~cS5N ~cS2N
                cM3 cM4 cM5 cM7 cM9 cM11 cM13}}}
-    mos {{vdd {cS1P cS4P cS7P cS10P cS3P cS6P cS9P cS12P cS11P cS8P cS5P cS2P
+    mos {{vdd {cS1P cS4P cS7P cS10P cS3P cS6P cS9P cS12P ~cS11P ~cS8P ~cS5P ~cS2P
                cM1 cM2 cM6 cM8 cM10 cM12 cM14}}}
     mos {{vss {dummy:oM0 oMNRT oMB2 oMB1 oM0 oMB3 dummy:oM0}}}
-    mos {{vss {dummy:oM9 oM9/2 oM10/2 oM10/2 oM9/2 dummy:oM9 dummy:oM7 oM7/4 oM8/4 oM8/4 oM7/4 dummy:oM7
+    mos {{vss {dummy:oM9 oM9/2 oM10/2 ~oM10/2 ~oM9/2 dummy:oM9 dummy:oM7 oM7/4 oM8/4 ~oM8/4 ~oM7/4 dummy:oM7
                oMNRS oMNRC oMNY oMNX oMNRI}}}
-    mos {{vdd {dummy:oM3 oM3/8 oM4/8 oM4/8 oM3/8 dummy:oM3 oMPB oMPB2 oMPR}}}
-    mos {{vdd {dummy:oM5 oM5/4 oM6/4 oM6/4 oM5/4 dummy:oM5 oMPRC oMPY oMPX}}}
-    mos {{vss {dummy:oM1 dummy:oM1 oM1/5 oM2/5 oM2/5 oM1/5 dummy:oM1 dummy:oM1}}}
+    mos {{vdd {dummy:oM3 oM3/8 oM4/8 ~oM4/8 ~oM3/8 dummy:oM3 oMPB oMPB2 oMPR}}}
+    mos {{vdd {dummy:oM5 oM5/4 oM6/4 ~oM6/4 ~oM5/4 dummy:oM5 oMPRC oMPY oMPX}}}
+    mos {{vss {dummy:oM1 dummy:oM1 oM1/5 oM2/5 ~oM2/5 ~oM1/5 dummy:oM1 dummy:oM1}}}
     mos {{vss {nM1P nS9PN nS8PN nS7PN nS6PN nS5PN nS4PN nS3PN/1 nS3PN/1
-               nS2PN/1 nS2PN/1 nS2PN/1 nS2PN/1 nS1PN/1 nS1PN/1 nS1PN/1 nS1PN/1
-               nI1N nI2N nI3N
-               nS1NN/1 nS1NN/1 nS1NN/1 nS1NN/1 nS2NN/1 nS2NN/1 nS2NN/1 nS2NN/1
-               nS3NN/1 nS3NN/1 nS4NN nS5NN nS6NN nS7NN nS8NN nS9NN nM1N}}}
-    mos {{vdd {nS9PP nS8PP nS7PP nS6PP nS5PP nS4PP nS3PP nS2PP nS1PP
+               nS2PN/1 nS2PN/1 nS2PN/1 nS2PN/1 nS0PN/1 nS0PN/1 nS0PN/1 nS0PN/1
+               nS1PN nMDP nMIP nI1N nI2N nI3N ~nMIN ~nMDN ~nS1NN
+               ~nS0NN/1 ~nS0NN/1 ~nS0NN/1 ~nS0NN/1 ~nS2NN/1 ~nS2NN/1 ~nS2NN/1 ~nS2NN/1
+               ~nS3NN/1 ~nS3NN/1 ~nS4NN ~nS5NN ~nS6NN ~nS7NN ~nS8NN ~nS9NN ~nM1N}}}
+    mos {{vdd {nS9PP nS8PP nS7PP nS6PP nS5PP nS4PP nS3PP nS2PP nS0PP nS1PP
                nI1P nI3P
-               nS1NP nS2NP nS3NP nS4NP nS5NP nS6NP nS7NP nS8NP nS9NP}}
+               ~nS1NP ~nS0NP ~nS2NP ~nS3NP ~nS4NP ~nS5NP ~nS6NP ~nS7NP ~nS8NP ~nS9NP}}
          {vr  {nI2P}}}
     cap 20.77 {D D D D D D}
+    cap 20.77 {D nC1P nC1N nC1N nC1P D}
+    cap 20.77 {D nC1N nC1P nC1P nC1N D}
     cap 20.77 {D nC1P nC1N nC1N nC1P D}
     cap 20.77 {D nC1N nC1P nC1P nC1N D}
     cap 20.77 {D nC2P nC2N nC2N nC2P D}
@@ -204,22 +216,22 @@ set floorplan {
 
 # Ports in the order of the schematic
 set ports {vdd vss vr ibias tx ap an outp outn range ph1 ph1b ph2 ph2b ph3 ph3b
-    xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b}
+    xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b blank blankb}
 
 # Halves of the differential nets
-set halves {{bn bp} {hn hp} {an ap} {outn outp} {dn dp} {xn xp} {xen xep}
+set halves {{bn bp} {hn hp} {ain aip} {an ap} {outn outp} {dn dp} {xn xp} {xen xep}
     {f1 f2} {s1 s2} {sn sp} {rn rp}}
 
-# The OTA inputs and the C_H plates that join them in ph1 float on their
-# capacitors: every fF on them moves the held output. Their tracks and lines
-# keep empty room to either side instead of ground shields, which would add
-# to their load.
-set floating_nets {bn bp hn hp}
+# The OTA inputs, the C_H plates that join them in ph1 and the inner sense
+# nodes float on their capacitors: every fF on them moves the held output.
+# Their tracks and lines keep empty room to either side instead of ground
+# shields, which would add to their load. Each half sits beside its mirror.
+set floating_nets {ain hn bn bp hp aip}
 
 # Supplies, and the switching nets kept apart from the analog ones
 set quiet_nets {vss vdd vr ibias}
 set switching_nets {ph1 ph1b ph2 ph2b ph3 ph3b xon xonb rst rstb cph1 cph1b cph2
-    cph2b ph1d ph1bd rsel rselb d1 d2 x1 range rangeb tx_drv txb tx}
+    cph2b ph1d ph1bd rsel rselb d1 d2 x1 range rangeb tx_drv txb tx blank blankb}
 
 # ----------------------------------------------------------------------------
 # Drawing rules of this script, in um
@@ -441,17 +453,19 @@ proc channel_nets {terminals} {
 # ----------------------------------------------------------------------------
 proc mos_part {item} {
     global mos fingers_left
+    set mirror [string match ~* $item]
+    set item [string trimleft $item ~]
     if {[string match dummy:* $item]} {
         set name [string range $item 6 end]
         lassign $mos($name) model w l nf
-        return [list $model [expr {double($w) / $nf}] $l 1 dummy]
+        return [list $model [expr {double($w) / $nf}] $l 1 dummy 0]
     }
     set parts [split $item /]
     set name [lindex $parts 0]
     lassign $mos($name) model w l nf
     set k [expr {[llength $parts] > 1 ? [lindex $parts 1] : $nf}]
     incr fingers_left($name) -$k
-    return [list $model [expr {double($w) / $nf}] $l $k $name]
+    return [list $model [expr {double($w) / $nf}] $l $k $name $mirror]
 }
 
 proc mos_row {wells y} {
@@ -485,14 +499,16 @@ proc mos_row {wells y} {
         lassign $well bulk items
         set x_well $x
         foreach item $items {
-            lassign [mos_part $item] model w l k name
-            set inst "[string map {: _ / _} $item]_[incr ::instance_count]"
+            lassign [mos_part $item] model w l k name mirror
+            set inst "[string map {: _ / _ ~ m} $item]_[incr ::instance_count]"
             set shapes [put_device $model $inst $x $y_dev w $w l $l nf $k m 1 \
                 guard 0 topc 0 botc 1]
             lassign [lindex [dict get $shapes bbox] 0] bx1 by1 bx2 by2
             set y_top [expr {max($y_top, $by2)}]
             if {$name eq "dummy"} {
                 set d $bulk; set g $bulk; set s $bulk
+            } elseif {$mirror} {
+                lassign $mos($name) - - - - s g d
             } else {
                 lassign $mos($name) - - - - d g s
             }
@@ -570,6 +586,7 @@ proc mos_row {wells y} {
 
 proc mos_part_peek {item} {
     global mos
+    set item [string trimleft $item ~]
     if {[string match dummy:* $item]} {
         set name [string range $item 6 end]
         return [list [lindex $mos($name) 0] 0 0 1 dummy]
@@ -706,7 +723,7 @@ load osa_core -silent
 set instance_count 0
 
 # room for the spine lines, checked once the nets are known
-set spine_count 110
+set spine_count 120
 set x_rows [expr {$spine_count * $pitch_spine + 3.0}]
 
 set y 0.0

@@ -51,6 +51,15 @@ def test_leaf_becomes_subcircuit_without_wire_estimate(tmp_path):
     assert ".end" not in lines
 
 
+def test_continued_port_list_is_kept(tmp_path):
+    leaf = LEAF.replace("**.subckt leaf vdd vss a y", "**.subckt leaf vdd vss a\n*+ y")
+    text = core_netlist.build([write(tmp_path, "leaf.spice", leaf)],
+                              write(tmp_path, "core.spice", CORE))
+    lines = text.splitlines()
+    start = lines.index(".subckt leaf vdd vss a")
+    assert lines[start + 1] == "+ y"
+
+
 def test_main_writes_file(tmp_path):
     out = tmp_path / "out.spice"
     code = core_netlist.main(["-o", str(out), write(tmp_path, "leaf.spice", LEAF),
