@@ -131,6 +131,47 @@ half. The total wiring capacitance rose from 5.7 pF to 7.2 pF.
 Run: signoff extract signoff/osa_core.toml osa_core, couplings read from
 build/extracted/osa_core.spice.
 
+1.12 MIM top-plate metal counted twice in extraction
+----------------------------------------------------
+Symptom: the channel with the drawn core read a gain error of -5.35 % at
+tt, against -0.17 % with the core's schematic, before the pin isolation.
+Cause: Magic's extraction adds the metal4 over metal3 overlap of each MIM
+unit to the kit's capacitor value, although the unit's own top plate lies
+between the two metals: 8.3 fF on a bare 9.34 um unit, 4.6 % of its
+181.6 fF, so C_D read about 9 fF large.
+Fix: the top-plate contact of every unit is a strip of 5 % of its width
+(layout/osa_core.tcl, cap_contact_cover). The wiring in parallel with C_D
+fell to 2.2 fF and the gain error to -1.92 %. The strip's own edges still
+count about 1.9 fF a unit, which is left in the figures.
+Run: convert at tt with the extracted core and the other blocks'
+schematics, from a configuration outside the repository, before and after.
+
+1.13 Charge on the floating OTA inputs of the drawn core
+--------------------------------------------------------
+Symptom: with the drawn core the codes at CP = 100 pF sit 5 to 13 LSB low
+at tt (held output offset +39 to +91 mV), while the 10 pF run is within
+3 LSB, so the parasitic-shift row fails by 5 to 10 LSB.
+Cause: traced by removing the extracted capacitors of chosen nets from the
+netlist of the pos conversion at tt, before the pin isolation: without
+those on bp, bn, hp and hn the code returned to 156, as on the schematic;
+without those on ap and an, or on outp and outn, it stayed at 146. Those
+nodes float on C_OSA and C_H, and carried 270 and 200 fF of wiring, mostly
+ground shields, against the schematic's 2 fF estimate.
+Fix, in part: the floating nets lost their shields and keep empty tracks
+about them, which halved their wiring (bp 276 to 142 fF). The code did
+not recover (142), and the halves differed (bp to hn 6.0 fF, bn to hp
+1.2 fF); the nets now sit in mirrored order. With the frozen front end
+(eight C_OSA units a side, whose bottom plates alone put about 110 fF on
+bp) the channel reads codes 143 and 86 (ideal 155.9 and 99.1), a gain
+error of -1.00 % and a shift of -10 LSB. In single pos conversions of
+that core the code is 143 as drawn, 153 without the wiring of bp and bn,
+145 without that of aip and ain, and 143 without that of hp and hn. The
+OTA inputs, with about 245 fF each, carry the error; the front end may
+have to hold the C_OSA plates the other way up (BP on the top plate) or be
+designed against that load. The row stays open.
+Run: convert at tt with the extracted core, as in 1.12; single pos
+conversions with edited netlists for the trace.
+
 2. Clock generator
 ==================
 
