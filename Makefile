@@ -41,6 +41,7 @@ convert: all
 	signoff sim $(CONFIG) one --corner tt
 
 signoff: all
+	signoff run signoff/osa_core.toml
 	signoff run $(CONFIG)
 
 pytest:

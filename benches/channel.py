@@ -17,6 +17,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
+# The drawn core is simulated flat, so the C_D unit is read from its schematic.
+SCHEMATIC = ROOT / "build/core/osa_core.spice"
+
 VR = 0.9
 LSB = 2 * VR / 256
 UNTOUCHED = 24.4e-15
@@ -214,7 +217,6 @@ def deck(bench, case, values, header, netlist, unit, folder):
         f"* channel conversion {case}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT}/spice/osa_core.spice"',
         f'.include "{folder}/sar_digital.spice"',
         f'.include "{ROOT}/spice/noocel.spice"',
         f".param c1val={c1} c2val={c2} cpval={cp} range_level={range_level}",
@@ -266,7 +268,7 @@ def main(argv):
         print(f"channel.py: {error.args[0]} is not set", file=sys.stderr)
         return 2
     try:
-        unit = cd_unit(pathlib.Path(netlist).read_text())
+        unit = cd_unit(SCHEMATIC.read_text())
     except (OSError, RunFailed) as error:
         print(f"channel.py: {error}", file=sys.stderr)
         return 1

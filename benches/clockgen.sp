@@ -32,7 +32,6 @@ rsar    sar_src   en_sar     50
 * holds its code at zero, and each output carries its own wire estimate.
 * The next stages take their own supply, so power_uw and idle_na stay the
 * generator's.
-.include ../spice/osa_core.spice
 .include loads.inc
 
 xdut vdd 0 clk en_rst en_osa en_sample en_sar ph1 ph1b ph2 ph2b ph3 ph3b

@@ -2,6 +2,9 @@ common-mode loop gain of the switched-capacitor CMFB
 * ----------------------------------------------------------------------------
 * cmfb_loop.sp   CMFB loop phase margin in reset
 * ----------------------------------------------------------------------------
+* The loop is broken between the OTA and the network, inside the drawn core,
+* so this deck runs on the schematic blocks.
+.include ../build/core/osa_core.spice
 .include loads.inc
 
 * The core is wired here as in osa_core, with the loop broken at the sink

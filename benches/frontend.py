@@ -113,7 +113,6 @@ def deck(case, values, header, netlist, unit):
         f"* front-end conversion {case}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT}/spice/osa_core.spice"',
         f".param c1val={c1} c2val={c2} cpval={cp} rtval={ohms}",
         f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
         f'.include "{ROOT}/benches/loads.inc"',
@@ -147,7 +146,7 @@ def main(argv):
         print(f"frontend.py: {error.args[0]} is not set", file=sys.stderr)
         return 2
     try:
-        unit = channel.cd_unit(pathlib.Path(netlist).read_text())
+        unit = channel.cd_unit(channel.SCHEMATIC.read_text())
     except (OSError, RunFailed) as error:
         print(f"frontend.py: {error}", file=sys.stderr)
         return 1

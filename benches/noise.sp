@@ -2,6 +2,9 @@ input-referred noise estimate of the held output at CP = 10 pF
 * ----------------------------------------------------------------------------
 * noise.sp   Noise frozen on BP at the end of ph1, referred to the input
 * ----------------------------------------------------------------------------
+* The loop is broken between the OTA and the network, inside the drawn core,
+* so this deck runs on the schematic blocks.
+.include ../build/core/osa_core.spice
 .include loads.inc
 * ngspice has no periodic noise analysis and its devices are silent in
 * transient, so this is an estimate. The term that reaches the held output is

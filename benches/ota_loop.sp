@@ -2,6 +2,9 @@ differential loop gain of the OTA in the reset and hold configurations
 * ----------------------------------------------------------------------------
 * ota_loop.sp   OTA loop phase margin, reset and hold
 * ----------------------------------------------------------------------------
+* The loop is broken between the OTA and the network, inside the drawn core,
+* so this deck runs on the schematic blocks.
+.include ../build/core/osa_core.spice
 .include loads.inc
 
 * The core is wired here as in osa_core, with the loop broken at the OTA

@@ -2,7 +2,6 @@ startup of the OSA core from a supply ramp
 * ----------------------------------------------------------------------------
 * startup.sp   Output common-mode settling after the supply ramp
 * ----------------------------------------------------------------------------
-.include ../spice/osa_core.spice
 .include loads.inc
 
 * supply, bias and reference
