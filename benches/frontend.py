@@ -38,9 +38,10 @@ BENCHES = {
     },
 }
 
-# The default tolerance leaves the held output within 0.1 mV of the tight
-# one here, so these runs use it (see the design notes).
-OPTIONS = os.environ.get("FRONTEND_OPTIONS", "")
+# The held output needs the gain runs' tolerance of the convert bench: at the
+# default tolerance one mismatch sample read 1.9 % of gain error where the
+# tight run read 0.24 % (design notes).
+OPTIONS = ".options reltol=1e-4 method=gear"
 WORKERS = 3
 
 CONTROL = """

@@ -1,4 +1,4 @@
-input-referred noise estimate of the held output at CP = 10 pF
+input-referred noise estimate of the held output
 * ----------------------------------------------------------------------------
 * noise.sp   Noise frozen on BP at the end of ph1, referred to the input
 * ----------------------------------------------------------------------------
@@ -14,7 +14,8 @@ input-referred noise estimate of the held output at CP = 10 pF
 * is v_BP x (CP + C1 + C_D) / VR. The noise is integrated from 1 kHz, about
 * a fifth of the conversion rate: slower flicker noise stays nearly constant
 * over a conversion and reads as offset.
-* KLU breaks .noise, so this deck uses the default solver.
+* KLU breaks .noise, so this deck uses the default solver. noise.py runs it
+* at CP = 10 pF and 100 pF and sets the C_D replica from the netlist.
 
 * supply, bias and reference
 vdd   vdd   0 {vdd}
@@ -44,8 +45,8 @@ rcp1b lo    cph1b 50 noisy=0
 rcp2  lo    cph2  50 noisy=0
 rcp2b hi    cph2b 50 noisy=0
 
-* bench cell at dC = 0, CP = 10 pF
-.param c1val=24.4f cpval=10p
+* bench cell at dC = 0
+.param c1val=24.4f
 rtx1  tx    txc   1k noisy=0
 c1    txc   apc   {c1val}
 c2    txc   anc   24.4f
@@ -71,11 +72,16 @@ bsv   sv    0     v = v(vbn) + 30*((v(outp) + v(outn))/2 - v(vcm))
 lsv   sv    cmfb  1G
 
 * one unit of C_D, to read its value at the corner
-xcdrep crep 0 sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34
+xcdrep crep 0 sky130_fd_pr__cap_mim_m3_1 w={cd_unit_w} l={cd_unit_l}
 vcdrep crep 0 dc 0 ac 1
+
+* CP, read by the control block
+vcp   cpv   0 {cpval}
 
 .control
 op
+let cp = v(cpv)
+set cp_value = $&cp
 ac lin 1 1meg 1meg
 let cd = abs(i(vcdrep)) / (2 * pi * 1e6)
 let cd_ff = cd * 1e15
@@ -85,7 +91,7 @@ noise v(bp,bn) vvr dec 20 1k 10G
 setplot noise2
 let vbp_uv = onoise_total * 1e6
 echo vbp_noise_uv = $&vbp_uv
-let scale = (10p + 24.4f + $cd_value) / 0.9
+let scale = ($cp_value + 24.4f + $cd_value) / 0.9
 let noise = onoise_total * scale * 1e15
 echo noise_ff = $&noise
 .endc

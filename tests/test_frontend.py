@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 
 import channel  # noqa: E402
 import frontend  # noqa: E402
+import noise  # noqa: E402
 
 NETLIST = """* osa_network
 .subckt osa_network vdd vss vr vcm ap an bp bn outp outn
@@ -81,6 +82,27 @@ def test_deck_takes_the_replica_size_and_the_traces(tmp_path):
     assert "rtval=2000" in text
 
 
+def test_front_end_runs_at_the_tight_tolerance():
+    text = frontend.deck("pos", frontend.BENCHES["frontend"]["pos"], "h.spice", "n.spice", (9.34, 9.34))
+    assert ".options reltol=1e-4 method=gear" in text
+
+
+def test_noise_figures_at_both_parasitics():
+    results = {"": {"cd_ff": 180.1, "vbp_noise_uv": 150.0, "noise_ff": 1.7},
+               "_100p": {"cd_ff": 180.1, "vbp_noise_uv": 151.0, "noise_ff": 16.9}}
+    found = dict(noise.figures(results))
+    assert found["noise_ff"] == 1.7
+    assert found["noise_100p_ff"] == 16.9
+    assert found["vbp_noise_100p_uv"] == 151.0
+
+
+def test_noise_deck_keeps_its_title_and_sets_cp():
+    text = noise.deck(100e-12, "h.spice", "n.spice", (9.34, 9.5))
+    assert text.startswith("input-referred noise estimate")
+    assert "cpval=1e-10 cd_unit_w=9.34 cd_unit_l=9.5" in text
+    assert ".include loads.inc" not in text
+
+
 # ============================================================================
 # Missing and garbled input
 # ============================================================================
@@ -115,6 +137,13 @@ def test_run_with_error_line_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(channel.subprocess, "run", run)
     with pytest.raises(channel.RunFailed, match="no such vector"):
         frontend.run_case("pos", frontend.BENCHES["frontend"]["pos"], "h.spice", "n.spice", (9.34, 9.34), tmp_path)
+
+
+def test_noise_missing_measure_fails():
+    results = {"": {"cd_ff": 180.1, "vbp_noise_uv": 150.0, "noise_ff": 1.7},
+               "_100p": {"cd_ff": 180.1, "vbp_noise_uv": 151.0}}
+    with pytest.raises(channel.RunFailed, match="100 pF: noise_ff"):
+        noise.figures(results)
 
 
 def test_usage_and_environment(monkeypatch, capsys):

@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# noise.py   Noise estimate at CP = 10 pF and 100 pF
+# ----------------------------------------------------------------------------
+"""Runs benches/noise.sp at both parasitics with the C_D replica of the
+osa_network netlist, and prints noise_ff (10 pF) and noise_100p_ff.
+"""
+
+import concurrent.futures
+import os
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import channel  # noqa: E402
+from channel import RunFailed  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# figure suffix: CP
+CASES = {"": 10e-12, "_100p": 100e-12}
+NEEDED = ["cd_ff", "vbp_noise_uv", "noise_ff"]
+
+
+def deck(cp, header, netlist, unit):
+    """The noise deck with its title first and the includes made absolute."""
+    lines = (ROOT / "benches/noise.sp").read_text().splitlines()
+    body = "\n".join(lines[1:]).replace(".include loads.inc", f'.include "{ROOT}/benches/loads.inc"')
+    return "\n".join([
+        lines[0],
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f".param cpval={cp} cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
+        body,
+        "",
+    ])
+
+
+def figures(results):
+    """(name, value) pairs from {suffix: values of its run}."""
+    lines = []
+    for suffix, values in results.items():
+        missing = [name for name in NEEDED if name not in values]
+        if missing:
+            raise RunFailed(f"measures missing at CP = {CASES[suffix] * 1e12:g} pF: {', '.join(missing)}")
+        lines += [(f"noise{suffix}_ff", values["noise_ff"]), (f"vbp_noise{suffix}_uv", values["vbp_noise_uv"])]
+    lines.append(("cd_ff", results[""]["cd_ff"]))
+    return lines
+
+
+def run_case(suffix, cp, header, netlist, unit, base):
+    folder = base / f"cp{cp * 1e12:g}p"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(cp, header, netlist, unit))
+    return channel.read_values(channel.run_ngspice(folder, f"CP = {cp * 1e12:g} pF"))
+
+
+def main(argv):
+    try:
+        header, netlist, base = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as error:
+        print(f"noise.py: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    try:
+        unit = channel.cd_unit(pathlib.Path(netlist).read_text())
+        with concurrent.futures.ThreadPoolExecutor(len(CASES)) as pool:
+            futures = {suffix: pool.submit(run_case, suffix, cp, header, netlist, unit, pathlib.Path(base)) for suffix, cp in CASES.items()}
+            results = {suffix: future.result() for suffix, future in futures.items()}
+        lines = figures(results)
+    except (OSError, RunFailed, subprocess.TimeoutExpired) as error:
+        print(f"noise.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
