@@ -89,6 +89,159 @@ in the gain runs of the convert bench (note 3.7).
 Run: the front-end deck at tt with xon lags of 0 and 100 ns, and with C_X
 1 % larger, which moved the gain error by -0.93 %; convert at tt.
 
+1.9 Gain error against the trace resistance
+--------------------------------------------
+Symptom: the gain error followed the trace resistance R_t of the sensing
+cell. The front-end bench (tt, CP = 100 pF, reltol = 1e-4 with Gear, pin
+isolation held closed) read the figures in the table below, and the whole
+channel at the previous netlist read +2.28 % at 0 Ohm and -0.15 % at
+1 kOhm.
+Cause: C_X returns its charge at the pin AP while the excitation charge
+enters at the cell plate, so the pin carries a pulse of area q_X x R_t that
+the partly settled ph2 loop integrates. The xon lag cancels it for one
+R_t x CP only, and the lag itself is integrated when R_t is small.
+Fix: each sense node is split into the pin and an internal node AI. C_OSA
+and C_D hang on AI, C_X and the ph3 ground switch on the pin, and an NMOS
+switch (0.84/0.15, gate blankb) joins them. The switch is open while blank
+is high, from the rise of ph2 until about 60 ns after xon falls, so the
+excitation and replica charges meet on the pin and the cell plate while
+the OTA holds its output in a fast loop through C_D and AI. A half-size
+dummy on AI, driven by blank, takes the share of the switch charge that
+lands there.
+Run: ``frontend.py trace_sweep`` on the schematic, tt, before and after.
+
+The gain errors before and after the pin isolation are listed below, in
+percent. "Before" is the previous core with the isolation switch held
+closed, at the default tolerance and at reltol = 1e-4 with Gear; "after" is
+the committed core at the tight tolerance. The whole channel at tt reads
++0.197 % at 0 Ohm after the change (convert bench), against +0.196 % from
+the front-end bench.
+
+=============  ================  ===============  ==========
+R_t (kOhm)     before, default   before, tight    after (%)
+=============  ================  ===============  ==========
+0              +3.05             +0.81            +0.196
+0.5            +2.00             not run          +0.109
+1              +0.51             -1.24            +0.050
+2              -3.20             not run          -0.042
+=============  ================  ===============  ==========
+
+1.10 Hold-switch charge turned into gain error
+----------------------------------------------
+Symptom: with the pin isolated and the hold switch S1 at 12/0.15 and
+24/0.35, the gain error read -1.98 % at 0 Ohm (front-end bench, tt,
+CP = 100 pF, reltol = 1e-4 with Gear).
+Cause: S1 leaves a common-mode charge on BP and BN when ph1 falls. With the
+outputs about 98 mV either side of VCM, the two OTA halves answer that kick
+unequally, and the differential voltage stored on C_OSA moved by about
+7 uV at 196 mV of held output. The ph2 loop returns AP - AN by that amount,
+which leaves 0.7 fC a step in CP, 2 % of the signal charge.
+Fix: S1 is a minimum LVT gate (n 0.42/0.15, p 0.42/0.35). The former wide
+gate stays in parallel as S0 on rst, so the reset loop keeps about 1 kOhm.
+The gain error read +0.20 % after the change. C_OSA was then doubled to
+eight 20.77 um units a side (note 1.11).
+Run: probes of BP, BN, AI and the outputs over the last OSA step of the
+front-end bench at tt.
+
+1.11 Hold-switch charge against CP
+----------------------------------
+Symptom: seed 1 of the offset bench at tt held -7.95 mV (code 129) at
+CP = 10 pF and -52.8 mV (code 135) at 100 pF.
+Cause: the charge that S1 leaves on BP and BN must be returned in ph2 by
+moving AP by q / C_OSA, which costs (CP + C1 + C_D) / C_D times more at the
+output. The 12/0.15 and 24/0.35 gate left about 0.3 fC of mismatch.
+Fix: the minimum S1 of note 1.10 and C_OSA of 6.9 pF. The hold loop keeps
+79.5 deg of phase margin at ss_cold (ota_loop), against 87.7 deg before;
+with the minimum S1 and the 3.5 pF C_OSA it read 66.1 deg.
+Run: ``frontend.py frontend`` with fixed-seed mismatch at tt on the
+schematic, the held outputs at 10 pF and 100 pF turned into LSB.
+
+The shift is not yet within 1 LSB as mean plus or minus three sigma. The
+three attempts are listed below; the figures are the shift from 10 pF to
+100 pF at dC = +40 fF, in LSB.
+
+=====================================  ============  ==========================
+Core                                   Samples       Shift (LSB)
+=====================================  ============  ==========================
+wide S1, C_OSA 3.5 pF                  seed 1        6 codes (offset bench)
+minimum S1, C_OSA 3.5 pF               seeds 1-6     mean 0.09, sigma 0.20
+minimum S1, C_OSA 6.9 pF (committed)   seeds 1-4, 6  mean 0.14, sigma 0.64
+=====================================  ============  ==========================
+
+The second row ran at the default tolerance; three of its seeds rerun at
+the tight tolerance read 0.36, -0.17 and -0.10. The committed core ran at
+the tight tolerance and its worst seed read +1.04 (seed 3). The OTA and
+CMFB take the same mismatch draws in both cores, because they are
+instantiated first, while the draws of osa_network and the blocks after it
+move when C_OSA gains units. The same draws with C_OSA made of four larger
+units (6.9 pF) read -0.28 and +0.16 on seeds 2 and 3, against -0.17 and
+-0.10 at 3.5 pF. The spread therefore comes from a mismatch draw in
+osa_network or a later block, not from the value of C_OSA, and S1 alone
+accounts for about 0.23 LSB of sigma by hand. The device that sets it is
+not traced yet.
+
+1.12 Tolerance of the front-end runs
+------------------------------------
+Symptom: the same front-end run read different held outputs at the default
+tolerance and at reltol = 1e-4 with Gear: 0.45 % against -1.98 % of gain
+error with the wide S1, and 1.89 % against 0.24 % on mismatch seed 6 with
+the minimum S1.
+Cause: the held output builds over 32 steps from charges of a few aC a
+step, as in note 3.7.
+Fix: the front-end benches run at reltol = 1e-4 with Gear, about 3.3 CPU
+minutes a run at tt. Gear at the default reltol read 0.12 % of gain and
+0.03 LSB of shift away from the tight run on seed 6, at 1.5 CPU minutes.
+Run: ``frontend.py frontend`` at tt, nominal and seed 6.
+
+1.13 OTA gain over the output swing
+-----------------------------------
+The open-loop gain of the OTA at 0.45 V a side falls from about 71 dB at
+zero output to the figures in the table below (``benches/ota_swing.sp``,
+schematic, run by hand with the corner's models). It misses the 70 dB
+budget of the plan at 0.45 V a side at every corner and is near 44 dB at
+105 C and 1.62 V. More gain at full swing needs a larger OTA change
+(longer cascodes or gain boosting), which is not made here.
+
+=======================  =======  =========  =========
+Corner                   0 V      0.376 V    0.45 V
+=======================  =======  =========  =========
+tt                       71.9     64.9       58.8
+ss_cold                  71.6     64.4       57.2
+ss, 105 C, 1.62 V        70.3     51.8       44.8
+ff, 105 C, 1.62 V        69.0     49.8       43.8
+ff_hot                   71.5     64.7       59.4
+=======================  =======  =========  =========
+
+1.14 Output common mode and the CDAC sampling
+---------------------------------------------
+In the front-end bench at tt the output common mode averaged -0.4 mV from
+VDD/2 over the OSA cycles and +0.15 mV when the top plates opened. When
+sample rises in cycle 32 the discharged top plates pull OUTP to -15 mV and
+OUTN to 46 mV, and the common mode takes 1.7 us to return within 5 mV, of
+the 2.33 us that sample is high. The held output is not disturbed at tt,
+but the margin is small; precharging the top plates to VCM belongs to the
+CDAC.
+Run: ``frontend.py frontend`` deck at tt with the outputs saved, default
+tolerance.
+
+1.15 Noise estimate
+-------------------
+The .noise estimate of ``noise.py`` reads 1.89 fF at CP = 10 pF and
+18.5 fF at 100 pF at tt (schematic). The hold loop with C_OSA doubled
+and the minimum S1 reads more than the previous 1.47 fF: C_OSA at 6.9 pF
+with the wide S1 read 1.73 fF, so the frozen noise is not the kT/C of
+C_OSA alone. The stretch goal of 0.5 fF stays missed.
+Run: ``noise.py`` at tt on the schematic.
+
+1.16 Gain error under mismatch
+------------------------------
+With fixed-seed mismatch of every device, C_D against C_X included, the
+gain error of the committed core at tt read 0.131, 0.211, 0.197, 0.316 and
+0.221 % on seeds 1 to 4 and 6: mean 0.215 % and sigma 0.066 %, so mean plus
+or minus three sigma spans 0.02 to 0.41 %. Seeds 5 and 7 to 10 were not run.
+Run: ``frontend.py frontend`` with mismatch at tt, tight tolerance,
+schematic.
+
 2. Clock generator
 ==================
 
