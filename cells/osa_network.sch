@@ -473,15 +473,3 @@ C {devices/lab_pin.sym} 1980 660 0 0 {name=lrn5 lab=rstb}
 C {devices/lab_pin.sym} 2020 690 0 1 {name=lrn6 lab=hn}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=lrn7 lab=bn}
 C {devices/lab_pin.sym} 2020 660 0 1 {name=lrn8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2960 -880 0 0 {name=MDP W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2940 -880 0 0 {name=ldp1 lab=blank}
-C {devices/lab_pin.sym} 2980 -910 0 1 {name=ldp2 lab=aip}
-C {devices/lab_pin.sym} 2980 -850 0 1 {name=ldp3 lab=aip}
-C {devices/lab_pin.sym} 2980 -880 0 1 {name=ldp4 lab=vss}
-T {half-size dummy on AI} 3020 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2960 440 0 0 {name=MDN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2940 440 0 0 {name=ldn1 lab=blank}
-C {devices/lab_pin.sym} 2980 410 0 1 {name=ldn2 lab=ain}
-C {devices/lab_pin.sym} 2980 470 0 1 {name=ldn3 lab=ain}
-C {devices/lab_pin.sym} 2980 440 0 1 {name=ldn4 lab=vss}
-T {half-size dummy on AI} 3020 380 0 0 0.2 0.2 {}

@@ -105,9 +105,11 @@ and C_D hang on AI, C_X and the ph3 ground switch on the pin, and an NMOS
 switch (0.84/0.15, gate blankb) joins them. The switch is open while blank
 is high, from the rise of ph2 until about 60 ns after xon falls, so the
 excitation and replica charges meet on the pin and the cell plate while
-the OTA holds its output in a fast loop through C_D and AI. A half-size
-dummy on AI, driven by blank, takes the share of the switch charge that
-lands there.
+the OTA holds its output in a fast loop through C_D and AI. The switch's
+opening and closing charges cancel to first order. A half-size dummy on AI,
+driven by blank, was tried and removed: with it the transfer configuration
+of cmfb_loop lost its crossing at ff_hot (the loop gain held exact zeros),
+and the hold-switch shift of three mismatch seeds did not change without it.
 Run: ``frontend.py trace_sweep`` on the schematic, tt, before and after.
 
 The gain errors before and after the pin isolation are listed below, in
@@ -151,7 +153,7 @@ Cause: the charge that S1 leaves on BP and BN must be returned in ph2 by
 moving AP by q / C_OSA, which costs (CP + C1 + C_D) / C_D times more at the
 output. The 12/0.15 and 24/0.35 gate left about 0.3 fC of mismatch.
 Fix: the minimum S1 of note 1.10 and C_OSA of 6.9 pF. The hold loop keeps
-79.5 deg of phase margin at ss_cold (ota_loop), against 87.7 deg before;
+68.9 deg of phase margin at ss_cold (ota_loop), against 87.7 deg before;
 with the minimum S1 and the 3.5 pF C_OSA it read 66.1 deg.
 Run: ``frontend.py frontend`` with fixed-seed mismatch at tt on the
 schematic, the held outputs at 10 pF and 100 pF turned into LSB.
