@@ -42,6 +42,14 @@ BENCHES = {
     "one": {
         "pos": (64.4e-15, UNTOUCHED, 100e-12, 0),
     },
+    "fastcold": {
+        "pos100": (UNTOUCHED + 100e-15, UNTOUCHED, 100e-12, 0),
+        "neg130": (UNTOUCHED, UNTOUCHED + 130e-15, 100e-12, 0),
+    },
+    "crossing": {
+        "pos100": (UNTOUCHED + 100e-15, UNTOUCHED, 100e-12, 0),
+        "neg100": (UNTOUCHED, UNTOUCHED + 100e-15, 100e-12, 0),
+    },
     "fullscale": {
         "range0_pos": (UNTOUCHED + 170e-15, UNTOUCHED, 100e-12, 0),
         "range0_neg": (UNTOUCHED, UNTOUCHED + 170e-15, 100e-12, 0),
@@ -86,10 +94,13 @@ meas tran ivr avg i(vvr) from=$&tstart to=$&tdone
 meas tran ivrefp avg i(vvrefp) from=$&tstart to=$&tdone
 let supply = 2 * vhalf
 print supply
+* the top plates must stay open from the first SAR cycle to DONE
+let tsar = tsample + 2.5u
+meas tran sar_sample_max max v(xdut.sample) from=$&tsar to=$&tdone
 .endc
 """
 
-NEEDED = ["icdrep", "vop", "von", "tdone", "ivdd", "ivr", "ivrefp", "supply"] + [f"bit{bit}" for bit in range(8)]
+NEEDED = ["icdrep", "vop", "von", "tdone", "ivdd", "ivr", "ivrefp", "supply", "sar_sample_max"] + [f"bit{bit}" for bit in range(8)]
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(?:\s|$)")
 NUMBER_START = re.compile(r"^[-+]?\.?[0-9]")
 
@@ -151,7 +162,7 @@ def conversion(values, units):
     # The replica ramps by 1 V in 1 us, so its current in A times 1e-6 is its capacitance in F.
     cd = -values["icdrep"] * 1e-6 * units
     power = -(supply * values["ivdd"] + VR * values["ivr"] + VR * values["ivrefp"])
-    return {"code": code, "held": values["vop"] - values["von"], "cd": cd, "power": power}
+    return {"code": code, "held": values["vop"] - values["von"], "cd": cd, "power": power, "sar_sample": values["sar_sample_max"]}
 
 
 def ideal_code(c1, c2, cd):
@@ -200,6 +211,8 @@ def figures(bench, results):
         for case, result in results.items():
             c1, c2, _, _ = cases[case]
             lines.append(("code_error_lsb", result["code"] - ideal_code(c1, c2, result["cd"])))
+    if bench == "fastcold":
+        lines.append(("sar_sample_max_mv", max(result["sar_sample"] for result in results.values()) * 1e3))
     return lines
 
 

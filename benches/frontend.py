@@ -27,6 +27,11 @@ BENCHES = {
         "neg": (UNTOUCHED, POSITIVE, 100e-12, 0),
         "pos_10p": (POSITIVE, UNTOUCHED, 10e-12, 0),
     },
+    "mismatch": {
+        "pos": (POSITIVE, UNTOUCHED, 100e-12, 0),
+        "neg": (UNTOUCHED, POSITIVE, 100e-12, 0),
+        "pos_10p": (POSITIVE, UNTOUCHED, 10e-12, 0),
+    },
     "traces": {
         "pos": (POSITIVE, UNTOUCHED, 100e-12, 2000),
         "neg": (UNTOUCHED, POSITIVE, 100e-12, 2000),
@@ -40,8 +45,11 @@ BENCHES = {
 
 # The held output needs the gain runs' tolerance of the convert bench: at the
 # default tolerance one mismatch sample read 1.9 % of gain error where the
-# tight run read 0.24 % (design notes).
-OPTIONS = ".options reltol=1e-4 method=gear"
+# tight run read 0.24 % (design notes). The mismatch samples keep Gear at the
+# default reltol, which halves their run time and moved one sample by 0.12 %
+# of gain and 0.03 LSB of shift.
+OPTIONS = {"mismatch": ".options method=gear"}
+TIGHT = ".options reltol=1e-4 method=gear"
 WORKERS = 3
 
 CONTROL = """
@@ -108,7 +116,7 @@ def figures(bench, results):
 # Runs
 # ============================================================================
 
-def deck(case, values, header, netlist, unit):
+def deck(bench, case, values, header, netlist, unit):
     c1, c2, cp, ohms = values
     return "\n".join([
         f"* front-end conversion {case}",
@@ -118,17 +126,17 @@ def deck(case, values, header, netlist, unit):
         f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
         f'.include "{ROOT}/benches/loads.inc"',
         f'.include "{ROOT}/benches/frontend.inc"',
-        OPTIONS,
+        OPTIONS.get(bench, TIGHT),
         CONTROL,
         ".end",
         "",
     ])
 
 
-def run_case(case, values, header, netlist, unit, base):
+def run_case(bench, case, values, header, netlist, unit, base):
     folder = base / case
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(case, values, header, netlist, unit))
+    (folder / "run.sp").write_text(deck(bench, case, values, header, netlist, unit))
     text = channel.run_ngspice(folder, case)
     try:
         return held_output(channel.read_values(text))
@@ -153,7 +161,7 @@ def main(argv):
         return 1
     cases = BENCHES[bench]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        futures = {case: pool.submit(run_case, case, values, header, netlist, unit, pathlib.Path(base)) for case, values in cases.items()}
+        futures = {case: pool.submit(run_case, bench, case, values, header, netlist, unit, pathlib.Path(base)) for case, values in cases.items()}
         try:
             results = {case: future.result() for case, future in futures.items()}
         except (RunFailed, subprocess.TimeoutExpired) as error:

@@ -3,7 +3,7 @@
 # noise.py   Noise estimate at CP = 10 pF and 100 pF
 # ----------------------------------------------------------------------------
 """Runs benches/noise.sp at both parasitics with the C_D replica of the
-osa_network netlist, and prints noise_ff (10 pF) and noise_100p_ff.
+osa_network schematic, and prints noise_ff (10 pF) and noise_100p_ff.
 """
 
 import concurrent.futures
@@ -28,6 +28,7 @@ def deck(cp, header, netlist, unit):
     """The noise deck with its title first and the includes made absolute."""
     lines = (ROOT / "benches/noise.sp").read_text().splitlines()
     body = "\n".join(lines[1:]).replace(".include loads.inc", f'.include "{ROOT}/benches/loads.inc"')
+    body = body.replace(".include ../build/core/osa_core.spice", f'.include "{channel.SCHEMATIC}"')
     return "\n".join([
         lines[0],
         f'.include "{header}"',
@@ -64,7 +65,7 @@ def main(argv):
         print(f"noise.py: {error.args[0]} is not set", file=sys.stderr)
         return 2
     try:
-        unit = channel.cd_unit(pathlib.Path(netlist).read_text())
+        unit = channel.cd_unit(channel.SCHEMATIC.read_text())
         with concurrent.futures.ThreadPoolExecutor(len(CASES)) as pool:
             futures = {suffix: pool.submit(run_case, suffix, cp, header, netlist, unit, pathlib.Path(base)) for suffix, cp in CASES.items()}
             results = {suffix: future.result() for suffix, future in futures.items()}

@@ -24,7 +24,8 @@ def log_for(code, supply=1.8, cd_current=-180e-9, vop=0.8, von=1.0):
              "ivdd                =  -7.0e-05 from=  2.2e-05 to=  2.3e-04",
              "ivr                 =  -1.0e-08 from=  2.2e-05 to=  2.3e-04",
              "ivrefp              =  -2.0e-08 from=  2.2e-05 to=  2.3e-04",
-             f"supply = {supply:e}"]
+             f"supply = {supply:e}",
+             "sar_sample_max      =  5.0e-05 at=  2.0e-04"]
     lines += [f"bit{bit}                =  {supply if code >> bit & 1 else 1e-6:e}" for bit in range(8)]
     return "\n".join(lines)
 
@@ -214,3 +215,17 @@ def test_number_with_trailing_garbage_fails():
 
 def test_number_followed_by_words_still_reads():
     assert channel.read_values("icdrep = -1.8e-07 from= 4.2e-06 to= 4.8e-06")["icdrep"] == pytest.approx(-1.8e-7)
+
+
+def test_sar_sample_level_is_the_worst_of_both_runs():
+    low = channel.conversion(channel.read_values(log_for(209)), 1)
+    high = dict(low, sar_sample=1.97)
+    for results in ({"pos100": low, "neg130": high}, {"pos100": high, "neg130": low}):
+        lines = dict(channel.figures("fastcold", results))
+        assert lines["sar_sample_max_mv"] == pytest.approx(1970)
+
+
+def test_missing_sar_sample_level_fails():
+    text = "\n".join(line for line in log_for(0).splitlines() if not line.startswith("sar_sample_max"))
+    with pytest.raises(channel.RunFailed):
+        channel.conversion(channel.read_values(text), 1)

@@ -77,13 +77,13 @@ def test_replica_size_from_the_netlist():
 
 
 def test_deck_takes_the_replica_size_and_the_traces(tmp_path):
-    text = frontend.deck("pos", frontend.BENCHES["traces"]["pos"], "h.spice", "n.spice", (9.34, 9.5))
+    text = frontend.deck("traces", "pos", frontend.BENCHES["traces"]["pos"], "h.spice", "n.spice", (9.34, 9.5))
     assert "cd_unit_w=9.34 cd_unit_l=9.5" in text
     assert "rtval=2000" in text
 
 
 def test_front_end_runs_at_the_tight_tolerance():
-    text = frontend.deck("pos", frontend.BENCHES["frontend"]["pos"], "h.spice", "n.spice", (9.34, 9.34))
+    text = frontend.deck("frontend", "pos", frontend.BENCHES["frontend"]["pos"], "h.spice", "n.spice", (9.34, 9.34))
     assert ".options reltol=1e-4 method=gear" in text
 
 
@@ -136,7 +136,7 @@ def test_run_with_error_line_fails(tmp_path, monkeypatch):
         return subprocess.CompletedProcess(command, 0)
     monkeypatch.setattr(channel.subprocess, "run", run)
     with pytest.raises(channel.RunFailed, match="no such vector"):
-        frontend.run_case("pos", frontend.BENCHES["frontend"]["pos"], "h.spice", "n.spice", (9.34, 9.34), tmp_path)
+        frontend.run_case("frontend", "pos", frontend.BENCHES["frontend"]["pos"], "h.spice", "n.spice", (9.34, 9.34), tmp_path)
 
 
 def test_noise_missing_measure_fails():
@@ -152,3 +152,10 @@ def test_usage_and_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert frontend.main(["frontend.py", "frontend"]) == 2
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_mismatch_samples_keep_the_default_reltol():
+    loose = frontend.deck("mismatch", "pos", frontend.BENCHES["mismatch"]["pos"], "h.spice", "n.spice", (9.34, 9.34))
+    tight = frontend.deck("frontend", "pos", frontend.BENCHES["frontend"]["pos"], "h.spice", "n.spice", (9.34, 9.34))
+    assert ".options method=gear" in loose and "reltol" not in loose
+    assert ".options reltol=1e-4 method=gear" in tight
