@@ -19,7 +19,7 @@ iibias vdd ibias pwl(0 0 2u 5u)
 * ============================================================================
 * The enables follow the SAR logic of a conversion started at the CLK edge
 * of 17.5 us, as in the channel bench: reset until 22.5 us, OSA cycles 1 to
-* 32, en_sample in cycle 32 and the SAR from 182.5 us. Each enable moves
+* 32, en_sample in reset and in cycle 32, and the SAR from 182.5 us. Each enable moves
 * 5 ns after its CLK edge starts and takes 3 ns, as the logic's bridges do.
 vclk    clk_src  0  pulse(0 {vdd} 2.5u 5n 5n 2.495u 5u)
 rclk    clk_src  clk  50
@@ -27,7 +27,7 @@ venr    enr_src  0  pwl(0 0 2u {vdd} 22.505u {vdd} 22.508u 0)
 renr    enr_src  en_rst     50
 veno    eno_src  0  pwl(0 0 22.505u 0 22.508u {vdd} 182.505u {vdd} 182.508u 0)
 reno    eno_src  en_osa     50
-vens    ens_src  0  pwl(0 0 177.505u 0 177.508u {vdd} 182.505u {vdd} 182.508u 0)
+vens    ens_src  0  pwl(0 0 2u {vdd} 22.505u {vdd} 22.508u 0 177.505u 0 177.508u {vdd} 182.505u {vdd} 182.508u 0)
 rens    ens_src  en_sample  50
 vena    ena_src  0  pwl(0 0 182.505u 0 182.508u {vdd})
 rena    ena_src  en_sar     50

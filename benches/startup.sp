@@ -10,32 +10,36 @@ iib   0     ibias 5u
 vvr   vrs   0 0.9
 rvr   vrs   vr 50
 
-* Idle channel after RST_N: the logic holds en_rst high and the others low,
-* and the clock generator runs from CLK. The OSA network sits in its reset
-* state while the CMFB takes the free-running phases cph1 and cph2.
+* Idle channel after RST_N: the logic holds en_rst and en_sample high and
+* the others low, and the clock generator runs from CLK. The OSA network
+* sits in its reset state while the CMFB takes the free-running phases cph1
+* and cph2, and the CDAC tracks the outputs in every low half of CLK.
 vhi   hi    0 pwl(0 0 1u {vdd})
 vlo   lo    0 0
 vclk  clks  0 pulse(0 {vdd} 2.5u 5n 5n 2.495u 5u)
 rclk  clks  clk 50
 renr  hi    en_rst    50
 reno  lo    en_osa    50
-rens  lo    en_sample 50
+rens  hi    en_sample 50
 rena  lo    en_sar    50
 rrng  lo    range 50
 xclock vdd 0 clk en_rst en_osa en_sample en_sar
 + ph1 ph1b ph2 ph2b ph3 ph3b xon xonb tx_drv rst rstb sample sampleb cmp_clk
 + cph1 cph1b cph2 cph2b blank blankb
 + clockgen
-* loads of the clock generator outputs that the core does not take
-cl_sample  sample  0 300f
-cl_sampleb sampleb 0 300f
+* comparator clock load
 cl_cmp     cmp_clk 0 50f
 
 * bench cell, CP = 100 pF
 xcell tx ap an sense_cell cpar=100p
 
-* CDAC top plates behind an open sampling switch
-xtop  outp outn vdd topplates_open
+* CDAC with its code at zero
+vrefp refp_src 0 0.9
+rrefp refp_src vrefp 50
+vrefn refn_src 0 0
+rrefn refn_src vrefn 50
+xdac  vdd 0 outn outp topp topn sample sampleb lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo vrefp vrefn cdac
 
 xdut  vdd 0 vr ibias tx ap an outp outn range ph1 ph1b ph2 ph2b ph3 ph3b
 + xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b blank blankb osa_core
