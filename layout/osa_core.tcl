@@ -168,9 +168,9 @@ set resistors {
 # ----------------------------------------------------------------------------
 # A MOS row is a list of wells, each a bulk net and its devices from left to
 # right. NAME/k is a k-finger part of a device, so that split devices sit in
-# common centroid; ~NAME is drawn with drain and source exchanged, as the
-# mirror image of its twin; dummy:NAME is a one-finger copy of NAME tied to
-# the bulk.
+# common centroid; ~NAME is drawn as the mirror image of its twin, which
+# exchanges drain and source for an odd finger count only; dummy:NAME is a
+# one-finger copy of NAME tied to the bulk.
 # The generator staggers the gate contacts of 0.15 um fingers to both sides,
 # so such devices are placed one finger at a time.
 set floorplan {
@@ -182,9 +182,10 @@ set floorplan {
     cap 3 {cC11 cC12}
     res {cR1 cR2}
     mos {{vss {cS1N cS4N cS7N cS10N cS3N cS6N cS9N cS12N ~cS11N ~cS8N ~cS5N ~cS2N
-               cM3 cM4 cM5 cM7 cM9 cM11 cM13}}}
+               cM3 cM4 cM5 cM7 cM9 cM11 cM13 nI3N nI1N nI2N}}}
     mos {{vdd {cS1P cS4P cS7P cS10P cS3P cS6P cS9P cS12P ~cS11P ~cS8P ~cS5P ~cS2P
-               cM1 cM2 cM6 cM8 cM10 cM12 cM14}}}
+               cM1 cM2 cM6 cM8 cM10 cM12 cM14 nI3P nI1P}}
+         {vr  {nI2P}}}
     mos {{vss {dummy:oM0 oMNRT oMB2 oMB1 oM0 oMB3 dummy:oM0}}}
     mos {{vss {dummy:oM9 oM9/2 oM10/2 ~oM10/2 ~oM9/2 dummy:oM9 dummy:oM7 oM7/4 oM8/4 ~oM8/4 ~oM7/4 dummy:oM7
                oMNRS oMNRC oMNY oMNX oMNRI}}}
@@ -193,13 +194,11 @@ set floorplan {
     mos {{vss {dummy:oM1 dummy:oM1 oM1/5 oM2/5 ~oM2/5 ~oM1/5 dummy:oM1 dummy:oM1}}}
     mos {{vss {nM1P nS9PN nS8PN nS7PN nS6PN nS5PN nS4PN nS3PN/1 nS3PN/1
                nS2PN/1 nS2PN/1 nS2PN/1 nS2PN/1 nS0PN/1 nS0PN/1 nS0PN/1 nS0PN/1
-               nS1PN nMDP nMIP nI1N nI2N nI3N ~nMIN ~nMDN ~nS1NN
+               nS1PN nMDP nMIP ~nMIN ~nMDN ~nS1NN
                ~nS0NN/1 ~nS0NN/1 ~nS0NN/1 ~nS0NN/1 ~nS2NN/1 ~nS2NN/1 ~nS2NN/1 ~nS2NN/1
                ~nS3NN/1 ~nS3NN/1 ~nS4NN ~nS5NN ~nS6NN ~nS7NN ~nS8NN ~nS9NN ~nM1N}}}
     mos {{vdd {nS9PP nS8PP nS7PP nS6PP nS5PP nS4PP nS3PP nS2PP nS0PP nS1PP
-               nI1P nI3P
-               ~nS1NP ~nS0NP ~nS2NP ~nS3NP ~nS4NP ~nS5NP ~nS6NP ~nS7NP ~nS8NP ~nS9NP}}
-         {vr  {nI2P}}}
+               ~nS1NP ~nS0NP ~nS2NP ~nS3NP ~nS4NP ~nS5NP ~nS6NP ~nS7NP ~nS8NP ~nS9NP}}}
     cap 20.77 {D D D D D D}
     cap 20.77 {D nC1P nC1N nC1N nC1P D}
     cap 20.77 {D nC1N nC1P nC1P nC1N D}
@@ -507,7 +506,7 @@ proc mos_row {wells y} {
             set y_top [expr {max($y_top, $by2)}]
             if {$name eq "dummy"} {
                 set d $bulk; set g $bulk; set s $bulk
-            } elseif {$mirror} {
+            } elseif {$mirror && $k % 2 == 1} {
                 lassign $mos($name) - - - - s g d
             } else {
                 lassign $mos($name) - - - - d g s
