@@ -224,7 +224,8 @@ set halves {{bn bp} {hn hp} {ain aip} {an ap} {outn outp} {dn dp} {xn xp} {xen x
 # The OTA inputs, the C_H plates that join them in ph1 and the inner sense
 # nodes float on their capacitors: every fF on them moves the held output.
 # Their tracks and lines keep empty room to either side instead of ground
-# shields, which would add to their load. Each half sits beside its mirror.
+# shields, which would add to their load; ground bounds the group only on
+# its two outer sides. Each half sits beside its mirror.
 set floating_nets {ain hn bn bp hp aip}
 
 # Supplies, and the switching nets kept apart from the analog ones
@@ -429,8 +430,16 @@ proc channel_nets {terminals} {
     foreach net $quiet_nets {
         if {[lsearch -exact $nets $net] >= 0} { lappend ordered $net }
     }
+    set floating {}
     foreach net $floating_nets {
-        if {[lsearch -exact $nets $net] >= 0} { lappend ordered GAP GAP $net GAP GAP }
+        if {[lsearch -exact $nets $net] >= 0} { lappend floating GAP GAP $net GAP GAP }
+    }
+
+    # A ground track on both sides of the floating group, so that the outer
+    # halves see the same neighbour.
+    if {$floating ne {}} {
+        if {[lindex $ordered end] ne "vss"} { lappend ordered vss }
+        lappend ordered {*}$floating vss
     }
     foreach group [analog_groups $nets] {
         foreach net $group {
@@ -686,28 +695,32 @@ proc track_y {index k} {
     return [expr {$channel_base($index) + $k * $pitch_track}]
 }
 
-proc draw_stub {t y_track} {
+# A stub may run on past its own track to y_reach without a via.
+proc draw_stub {t y_track {y_reach ""}} {
     lassign $t x y net kind
+    if {$y_reach eq ""} { set y_reach $y_track }
+    set y_up [expr {max($y_track, $y_reach)}]
+    set y_down [expr {min($y_track, $y_reach)}]
     switch $kind {
         m1 - m1w {
             # stubs that start on an mcon need 0.06 um of metal on both sides
             set h [expr {$kind eq "m1w" ? 0.145 : 0.13}]
             if {$y_track > $y} {
-                paint_rect metal1 [expr {$x - $h}] $y [expr {$x + $h}] [expr {$y_track + 0.16}]
+                paint_rect metal1 [expr {$x - $h}] $y [expr {$x + $h}] [expr {$y_up + 0.16}]
             } else {
-                paint_rect metal1 [expr {$x - $h}] [expr {$y_track - 0.16}] [expr {$x + $h}] $y
+                paint_rect metal1 [expr {$x - $h}] [expr {$y_down - 0.16}] [expr {$x + $h}] $y
             }
             paint_rect via1 [expr {$x - 0.13}] [expr {$y_track - 0.13}] [expr {$x + 0.13}] [expr {$y_track + 0.13}]
         }
         m3 {
-            paint_rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y_track + 0.165}]
+            paint_rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y_up + 0.165}]
             paint_rect via2 [expr {$x - 0.14}] [expr {$y_track - 0.14}] [expr {$x + 0.14}] [expr {$y_track + 0.14}]
         }
         m4 {
             # as narrow as the plate contact over the plate, 0.6 um above it
             set h [expr {[lindex $t 4] / 2}]
             paint_rect metal4 [expr {$x - $h}] $y [expr {$x + $h}] [expr {$y + 0.6}]
-            paint_rect metal4 [expr {$x - 0.3}] [expr {$y + 0.6}] [expr {$x + 0.3}] [expr {$y_track + 0.7}]
+            paint_rect metal4 [expr {$x - 0.3}] [expr {$y + 0.6}] [expr {$x + 0.3}] [expr {$y_up + 0.7}]
             paint_rect via3 [expr {$x - 0.16}] [expr {$y_track + 0.35}] [expr {$x + 0.16}] [expr {$y_track + 0.67}]
             paint_rect metal3 [expr {$x - 0.2}] [expr {$y_track - 0.165}] [expr {$x + 0.2}] [expr {$y_track + 0.7}]
             paint_rect via2 [expr {$x - 0.14}] [expr {$y_track - 0.14}] [expr {$x + 0.14}] [expr {$y_track + 0.14}]
@@ -770,8 +783,9 @@ foreach net $ports {
     if {[lsearch -exact $long_nets $net] < 0} { lappend long_nets $net }
 }
 
-# Spine from the left: ground, the OTA inputs and the other analog groups
-# between ground lines, the other supplies, then the switching nets.
+# Spine from the left: ground, the analog groups between ground lines, the
+# other supplies, the switching nets, then the floating nets with empty room
+# about each and a ground line on both sides.
 set spine {vss}
 foreach group [analog_groups $long_nets] {
     foreach net $group { lappend spine $net SHIELD }
@@ -787,6 +801,7 @@ lappend spine SHIELD
 foreach net $floating_nets {
     if {[lsearch -exact $long_nets $net] >= 0} { lappend spine GAP GAP GAP $net }
 }
+lappend spine GAP GAP GAP SHIELD
 if {[llength $spine] > $spine_count} { error "spine needs [llength $spine] lines" }
 puts "spine: $spine"
 set spine_x [dict create]
@@ -801,6 +816,14 @@ foreach net $spine {
     }
     incr k
 }
+
+# The tracks of the floating nets all start at the first floating line, so
+# that the halves have the same length and cross the same lines.
+set x_floating {}
+foreach net $floating_nets {
+    if {[dict exists $spine_x $net]} { lappend x_floating [dict get $spine_x $net] }
+}
+set x_floating [tcl::mathfunc::min {*}$x_floating]
 
 # tracks, stubs and spine crossings
 set spine_span [dict create]
@@ -823,14 +846,28 @@ foreach ch $channels {
         }
     }
 
+    # The stubs of the floating nets all run across the whole floating group,
+    # so that each half crosses the same tracks and runs beside its
+    # neighbours for the same length as its mirror.
+    set y_float {}
+    set k 0
+    foreach net $nets {
+        if {[lsearch -exact $floating_nets $net] >= 0} { lappend y_float [track_y $index $k] }
+        incr k
+    }
+    if {$y_float ne {}} {
+        set y_float [expr {$side eq "up" ? [tcl::mathfunc::max {*}$y_float] : [tcl::mathfunc::min {*}$y_float]}]
+    }
+
     set k 0
     foreach net $nets {
         set ty [track_y $index $k]
         if {$net eq "GAP"} { incr k; continue }
         set xs $all_x
+        set y_reach [expr {[lsearch -exact $floating_nets $net] >= 0 ? $y_float : $ty}]
         if {[lsearch -exact $nets $net] == $k && [dict exists $reach $net]} {
             foreach t $terminals {
-                if {[lindex $t 2] eq $net} { draw_stub $t $ty }
+                if {[lindex $t 2] eq $net} { draw_stub $t $ty $y_reach }
             }
             set xs [dict get $reach $net]
         }
@@ -838,7 +875,7 @@ foreach ch $channels {
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         if {[dict exists $spine_x $net]} {
             set sx [dict get $spine_x $net]
-            set x1 [expr {$sx - 0.2}]
+            set x1 [expr {[lsearch -exact $floating_nets $net] >= 0 ? $x_floating - 0.2 : $sx - 0.2}]
             paint_rect via2 [expr {$sx - 0.14}] [expr {$ty - 0.14}] [expr {$sx + 0.14}] [expr {$ty + 0.14}]
             dict lappend spine_span $net $ty
             if {$net eq "vss"} {
