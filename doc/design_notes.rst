@@ -172,6 +172,78 @@ designed against that load. The row stays open.
 Run: convert at tt with the extracted core, as in 1.12; single pos
 conversions with edited netlists for the trace.
 
+1.14 TX driver beside the OTA inputs
+------------------------------------
+Symptom: with the extracted core the front-end bench at tt read held
+outputs of -106.8 mV (dC = +40 fF, CP = 100 pF), +288.8 mV (-40 fF) and
+-178.1 mV (+40 fF, CP = 10 pF), where the schematic reads -200.5, +200.5
+and -199.1 mV. The offset of about +91 mV at 100 pF put the code 13 LSB
+off and the 10 to 100 pF shift at -10 LSB.
+Cause: the TX driver (I1, I2) and the range inverter (I3) sat in the middle
+of the network rows, and the track of txb ran from the spine over the P
+half only. The node swings 1.8 V at every step and coupled 0.79 fF to bp
+against 0.38 fF to bn, and 0.93 fF to aip against 0.25 fF to ain. A charge
+mismatch on BP against BN reaches the held output about CP / (C_OSA x C_X)
+times, so 0.4 fF at 1.8 V gives tens of mV at 100 pF. Deleting only the
+couplings between {bp, bn, aip, ain} and {txb, tx} from the netlist of one
+pos run at tt moved its held output from -106.8 to -197.2 mV. The floating
+nets were also drawn unlike their mirrors. Their P stubs ran further than
+the N stubs, mirrored devices with an even finger count had drain and
+source exchanged, the ain tracks started 16 um further left than the aip
+tracks, and a ground track lay beside one outer half of the group only.
+Fix: in layout/osa_core.tcl, I1, I2 and I3 moved to the end of the clock
+rows of the CMFB, with I2P in a VR well of its own, so that txb, tx and
+tx_drv no longer enter the network rows. A mirrored device with an even
+finger count keeps its strip order, which is already its mirror image. The
+stubs of the floating nets run across the whole floating group, their
+tracks start at the first floating spine line, and the group has a ground
+track on both outer sides and a ground line after its last spine line.
+
+The extracted couplings before and after the fix are listed below, in fF,
+as P half / N half.
+
+======================  ===============  ===============
+Coupling                Before           After
+======================  ===============  ===============
+txb to bp / bn          0.791 / 0.375    none
+txb to aip / ain        0.928 / 0.251    none
+rstb to bp / bn         0.800 / 0.757    0.801 / 0.801
+hp to bp, hn to bn      25.72 / 20.73    30.41 / 29.77
+hp to outp, hn to outn  26.66 / 19.56    27.78 / 27.80
+vss to aip / ain        96.5 / 102.2     106.7 / 106.7
+bp / bn, all wiring     246.5 / 243.4    262.6 / 262.2
+aip / ain, all wiring   181.8 / 185.3    196.0 / 196.5
+======================  ===============  ===============
+
+The extraction finds no coupling from txb, tx or tx_drv to any floating net
+now, and no switching net differs by more than 0.001 fF between bp and bn,
+or between aip and ain. The wiring in parallel with C_D reads 2.33 and
+2.02 fF (aip to outp, ain to outn) and that with C_X 2.06 and 2.01 fF (ap
+to xp, an to xn), as before.
+
+The front-end figures with the extracted core after the fix are listed
+below, against the schematic core at tt.
+
+=========================  =========  ========  ========  ==========
+Figure                     Schematic  tt        ss_cold   ff_hot
+=========================  =========  ========  ========  ==========
+held_pos_mv                -200.53    -198.07   -174.03   -226.92
+held_neg_mv                +200.52    +197.98   +173.95   +227.01
+held_pos_10p_mv            -199.11    -197.20   -173.58   -225.72
+gain_error_pct             +0.33      -0.92     -0.98     -0.95
+shift_lsb                  +0.20      +0.12     +0.06     +0.17
+=========================  =========  ========  ========  ==========
+
+The held outputs are now symmetric, and the shift is within 0.2 LSB at
+every corner. The 1.2 % left against the schematic at tt is a gain loss,
+which matches the 2.3 fF that the extraction counts in parallel with each
+181.6 fF C_D unit (note 1.12), and it leaves the front-end gain error
+within 0.1 % of the specification's -1 % limit.
+Run: frontend at tt, ss_cold and ff_hot with the extracted core, and at tt
+on the schematic; couplings read from build/extracted/osa_core.spice after
+signoff extract signoff/osa_core.toml osa_core; signoff run
+signoff/osa_core.toml passes, with the core start-up at 7.8 to 12.6 us.
+
 2. Clock generator
 ==================
 
