@@ -221,26 +221,26 @@ or between aip and ain. The wiring in parallel with C_D reads 2.33 and
 2.02 fF (aip to outp, ain to outn) and that with C_X 2.06 and 2.01 fF (ap
 to xp, an to xn), as before.
 
-The front-end figures with the extracted core after the fix are listed
-below, against the schematic core at tt.
+The front-end figures after the fix are listed below, each as extracted
+core / schematic core.
 
-=========================  =========  ========  ========  ==========
-Figure                     Schematic  tt        ss_cold   ff_hot
-=========================  =========  ========  ========  ==========
-held_pos_mv                -200.53    -198.07   -174.03   -226.92
-held_neg_mv                +200.52    +197.98   +173.95   +227.01
-held_pos_10p_mv            -199.11    -197.20   -173.58   -225.72
-gain_error_pct             +0.33      -0.92     -0.98     -0.95
-shift_lsb                  +0.20      +0.12     +0.06     +0.17
-=========================  =========  ========  ========  ==========
+===============  =================  =================  =================
+Figure           tt                 ss_cold            ff_hot
+===============  =================  =================  =================
+held_pos_mv      -198.07 / -200.53  -174.03 / -175.62  -226.92 / -230.07
+held_neg_mv      +197.98 / +200.52  +173.95 / +174.15  +227.01 / +229.95
+held_pos_10p_mv  -197.20 / -199.11  -173.58 / -173.18  -225.72 / -227.76
+gain_error_pct   -0.92 / +0.33      -0.98 / -0.47      -0.95 / +0.38
+shift_lsb        +0.12 / +0.20      +0.06 / +0.35      +0.17 / +0.33
+===============  =================  =================  =================
 
 The held outputs are now symmetric, and the shift is within 0.2 LSB at
 every corner. The 1.2 % left against the schematic at tt is a gain loss,
-which matches the 2.3 fF that the extraction counts in parallel with each
+which matches the 2.0 to 2.3 fF that the extraction counts in parallel with each
 181.6 fF C_D unit (note 1.12), and it leaves the front-end gain error
 within 0.1 % of the specification's -1 % limit.
-Run: frontend at tt, ss_cold and ff_hot with the extracted core, and at tt
-on the schematic; couplings read from build/extracted/osa_core.spice after
+Run: frontend at tt, ss_cold and ff_hot with the extracted core and with
+--schematic; couplings read from build/extracted/osa_core.spice after
 signoff extract signoff/osa_core.toml osa_core; signoff run
 signoff/osa_core.toml passes, with the core start-up at 7.8 to 12.6 us.
 
