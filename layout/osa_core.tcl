@@ -168,9 +168,9 @@ set resistors {
 # ----------------------------------------------------------------------------
 # A MOS row is a list of wells, each a bulk net and its devices from left to
 # right. NAME/k is a k-finger part of a device, so that split devices sit in
-# common centroid; ~NAME is drawn with drain and source exchanged, as the
-# mirror image of its twin; dummy:NAME is a one-finger copy of NAME tied to
-# the bulk.
+# common centroid; ~NAME is drawn as the mirror image of its twin, which
+# exchanges drain and source for an odd finger count only; dummy:NAME is a
+# one-finger copy of NAME tied to the bulk.
 # The generator staggers the gate contacts of 0.15 um fingers to both sides,
 # so such devices are placed one finger at a time.
 set floorplan {
@@ -182,9 +182,10 @@ set floorplan {
     cap 3 {cC11 cC12}
     res {cR1 cR2}
     mos {{vss {cS1N cS4N cS7N cS10N cS3N cS6N cS9N cS12N ~cS11N ~cS8N ~cS5N ~cS2N
-               cM3 cM4 cM5 cM7 cM9 cM11 cM13}}}
+               cM3 cM4 cM5 cM7 cM9 cM11 cM13 nI3N nI1N nI2N}}}
     mos {{vdd {cS1P cS4P cS7P cS10P cS3P cS6P cS9P cS12P ~cS11P ~cS8P ~cS5P ~cS2P
-               cM1 cM2 cM6 cM8 cM10 cM12 cM14}}}
+               cM1 cM2 cM6 cM8 cM10 cM12 cM14 nI3P nI1P}}
+         {vr  {nI2P}}}
     mos {{vss {dummy:oM0 oMNRT oMB2 oMB1 oM0 oMB3 dummy:oM0}}}
     mos {{vss {dummy:oM9 oM9/2 oM10/2 ~oM10/2 ~oM9/2 dummy:oM9 dummy:oM7 oM7/4 oM8/4 ~oM8/4 ~oM7/4 dummy:oM7
                oMNRS oMNRC oMNY oMNX oMNRI}}}
@@ -193,13 +194,11 @@ set floorplan {
     mos {{vss {dummy:oM1 dummy:oM1 oM1/5 oM2/5 ~oM2/5 ~oM1/5 dummy:oM1 dummy:oM1}}}
     mos {{vss {nM1P nS9PN nS8PN nS7PN nS6PN nS5PN nS4PN nS3PN/1 nS3PN/1
                nS2PN/1 nS2PN/1 nS2PN/1 nS2PN/1 nS0PN/1 nS0PN/1 nS0PN/1 nS0PN/1
-               nS1PN nMDP nMIP nI1N nI2N nI3N ~nMIN ~nMDN ~nS1NN
+               nS1PN nMDP nMIP ~nMIN ~nMDN ~nS1NN
                ~nS0NN/1 ~nS0NN/1 ~nS0NN/1 ~nS0NN/1 ~nS2NN/1 ~nS2NN/1 ~nS2NN/1 ~nS2NN/1
                ~nS3NN/1 ~nS3NN/1 ~nS4NN ~nS5NN ~nS6NN ~nS7NN ~nS8NN ~nS9NN ~nM1N}}}
     mos {{vdd {nS9PP nS8PP nS7PP nS6PP nS5PP nS4PP nS3PP nS2PP nS0PP nS1PP
-               nI1P nI3P
-               ~nS1NP ~nS0NP ~nS2NP ~nS3NP ~nS4NP ~nS5NP ~nS6NP ~nS7NP ~nS8NP ~nS9NP}}
-         {vr  {nI2P}}}
+               ~nS1NP ~nS0NP ~nS2NP ~nS3NP ~nS4NP ~nS5NP ~nS6NP ~nS7NP ~nS8NP ~nS9NP}}}
     cap 20.77 {D D D D D D}
     cap 20.77 {D nC1P nC1N nC1N nC1P D}
     cap 20.77 {D nC1N nC1P nC1P nC1N D}
@@ -225,7 +224,8 @@ set halves {{bn bp} {hn hp} {ain aip} {an ap} {outn outp} {dn dp} {xn xp} {xen x
 # The OTA inputs, the C_H plates that join them in ph1 and the inner sense
 # nodes float on their capacitors: every fF on them moves the held output.
 # Their tracks and lines keep empty room to either side instead of ground
-# shields, which would add to their load. Each half sits beside its mirror.
+# shields, which would add to their load; ground bounds the group only on
+# its two outer sides. Each half sits beside its mirror.
 set floating_nets {ain hn bn bp hp aip}
 
 # Supplies, and the switching nets kept apart from the analog ones
@@ -430,8 +430,16 @@ proc channel_nets {terminals} {
     foreach net $quiet_nets {
         if {[lsearch -exact $nets $net] >= 0} { lappend ordered $net }
     }
+    set floating {}
     foreach net $floating_nets {
-        if {[lsearch -exact $nets $net] >= 0} { lappend ordered GAP GAP $net GAP GAP }
+        if {[lsearch -exact $nets $net] >= 0} { lappend floating GAP GAP $net GAP GAP }
+    }
+
+    # A ground track on both sides of the floating group, so that the outer
+    # halves see the same neighbour.
+    if {$floating ne {}} {
+        if {[lindex $ordered end] ne "vss"} { lappend ordered vss }
+        lappend ordered {*}$floating vss
     }
     foreach group [analog_groups $nets] {
         foreach net $group {
@@ -507,7 +515,7 @@ proc mos_row {wells y} {
             set y_top [expr {max($y_top, $by2)}]
             if {$name eq "dummy"} {
                 set d $bulk; set g $bulk; set s $bulk
-            } elseif {$mirror} {
+            } elseif {$mirror && $k % 2 == 1} {
                 lassign $mos($name) - - - - s g d
             } else {
                 lassign $mos($name) - - - - d g s
@@ -687,28 +695,32 @@ proc track_y {index k} {
     return [expr {$channel_base($index) + $k * $pitch_track}]
 }
 
-proc draw_stub {t y_track} {
+# A stub may run on past its own track to y_reach without a via.
+proc draw_stub {t y_track {y_reach ""}} {
     lassign $t x y net kind
+    if {$y_reach eq ""} { set y_reach $y_track }
+    set y_up [expr {max($y_track, $y_reach)}]
+    set y_down [expr {min($y_track, $y_reach)}]
     switch $kind {
         m1 - m1w {
             # stubs that start on an mcon need 0.06 um of metal on both sides
             set h [expr {$kind eq "m1w" ? 0.145 : 0.13}]
             if {$y_track > $y} {
-                paint_rect metal1 [expr {$x - $h}] $y [expr {$x + $h}] [expr {$y_track + 0.16}]
+                paint_rect metal1 [expr {$x - $h}] $y [expr {$x + $h}] [expr {$y_up + 0.16}]
             } else {
-                paint_rect metal1 [expr {$x - $h}] [expr {$y_track - 0.16}] [expr {$x + $h}] $y
+                paint_rect metal1 [expr {$x - $h}] [expr {$y_down - 0.16}] [expr {$x + $h}] $y
             }
             paint_rect via1 [expr {$x - 0.13}] [expr {$y_track - 0.13}] [expr {$x + 0.13}] [expr {$y_track + 0.13}]
         }
         m3 {
-            paint_rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y_track + 0.165}]
+            paint_rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y_up + 0.165}]
             paint_rect via2 [expr {$x - 0.14}] [expr {$y_track - 0.14}] [expr {$x + 0.14}] [expr {$y_track + 0.14}]
         }
         m4 {
             # as narrow as the plate contact over the plate, 0.6 um above it
             set h [expr {[lindex $t 4] / 2}]
             paint_rect metal4 [expr {$x - $h}] $y [expr {$x + $h}] [expr {$y + 0.6}]
-            paint_rect metal4 [expr {$x - 0.3}] [expr {$y + 0.6}] [expr {$x + 0.3}] [expr {$y_track + 0.7}]
+            paint_rect metal4 [expr {$x - 0.3}] [expr {$y + 0.6}] [expr {$x + 0.3}] [expr {$y_up + 0.7}]
             paint_rect via3 [expr {$x - 0.16}] [expr {$y_track + 0.35}] [expr {$x + 0.16}] [expr {$y_track + 0.67}]
             paint_rect metal3 [expr {$x - 0.2}] [expr {$y_track - 0.165}] [expr {$x + 0.2}] [expr {$y_track + 0.7}]
             paint_rect via2 [expr {$x - 0.14}] [expr {$y_track - 0.14}] [expr {$x + 0.14}] [expr {$y_track + 0.14}]
@@ -771,8 +783,9 @@ foreach net $ports {
     if {[lsearch -exact $long_nets $net] < 0} { lappend long_nets $net }
 }
 
-# Spine from the left: ground, the OTA inputs and the other analog groups
-# between ground lines, the other supplies, then the switching nets.
+# Spine from the left: ground, the analog groups between ground lines, the
+# other supplies, the switching nets, then the floating nets with empty room
+# about each and a ground line on both sides.
 set spine {vss}
 foreach group [analog_groups $long_nets] {
     foreach net $group { lappend spine $net SHIELD }
@@ -788,6 +801,7 @@ lappend spine SHIELD
 foreach net $floating_nets {
     if {[lsearch -exact $long_nets $net] >= 0} { lappend spine GAP GAP GAP $net }
 }
+lappend spine GAP GAP GAP SHIELD
 if {[llength $spine] > $spine_count} { error "spine needs [llength $spine] lines" }
 puts "spine: $spine"
 set spine_x [dict create]
@@ -802,6 +816,14 @@ foreach net $spine {
     }
     incr k
 }
+
+# The tracks of the floating nets all start at the first floating line, so
+# that the halves have the same length and cross the same lines.
+set x_floating {}
+foreach net $floating_nets {
+    if {[dict exists $spine_x $net]} { lappend x_floating [dict get $spine_x $net] }
+}
+set x_floating [tcl::mathfunc::min {*}$x_floating]
 
 # tracks, stubs and spine crossings
 set spine_span [dict create]
@@ -824,14 +846,28 @@ foreach ch $channels {
         }
     }
 
+    # The stubs of the floating nets all run across the whole floating group,
+    # so that each half crosses the same tracks and runs beside its
+    # neighbours for the same length as its mirror.
+    set y_float {}
+    set k 0
+    foreach net $nets {
+        if {[lsearch -exact $floating_nets $net] >= 0} { lappend y_float [track_y $index $k] }
+        incr k
+    }
+    if {$y_float ne {}} {
+        set y_float [expr {$side eq "up" ? [tcl::mathfunc::max {*}$y_float] : [tcl::mathfunc::min {*}$y_float]}]
+    }
+
     set k 0
     foreach net $nets {
         set ty [track_y $index $k]
         if {$net eq "GAP"} { incr k; continue }
         set xs $all_x
+        set y_reach [expr {[lsearch -exact $floating_nets $net] >= 0 ? $y_float : $ty}]
         if {[lsearch -exact $nets $net] == $k && [dict exists $reach $net]} {
             foreach t $terminals {
-                if {[lindex $t 2] eq $net} { draw_stub $t $ty }
+                if {[lindex $t 2] eq $net} { draw_stub $t $ty $y_reach }
             }
             set xs [dict get $reach $net]
         }
@@ -839,7 +875,7 @@ foreach ch $channels {
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         if {[dict exists $spine_x $net]} {
             set sx [dict get $spine_x $net]
-            set x1 [expr {$sx - 0.2}]
+            set x1 [expr {[lsearch -exact $floating_nets $net] >= 0 ? $x_floating - 0.2 : $sx - 0.2}]
             paint_rect via2 [expr {$sx - 0.14}] [expr {$ty - 0.14}] [expr {$sx + 0.14}] [expr {$ty + 0.14}]
             dict lappend spine_span $net $ty
             if {$net eq "vss"} {
