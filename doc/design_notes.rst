@@ -90,7 +90,7 @@ Run: the front-end deck at tt with xon lags of 0 and 100 ns, and with C_X
 1 % larger, which moved the gain error by -0.93 %; convert at tt.
 
 1.9 Gain error against the trace resistance
---------------------------------------------
+-------------------------------------------
 Symptom: the gain error followed the trace resistance R_t of the sensing
 cell. The front-end bench (tt, CP = 100 pF, reltol = 1e-4 with Gear, pin
 isolation held closed) read the figures in the table below, and the whole
@@ -321,13 +321,12 @@ bp) the channel reads codes 143 and 86 (ideal 155.9 and 99.1), a gain
 error of -1.00 % and a shift of -10 LSB. In single pos conversions of
 that core the code is 143 as drawn, 153 without the wiring of bp and bn,
 145 without that of aip and ain, and 143 without that of hp and hn. The
-OTA inputs, with about 245 fF each, carry the error; the front end may
-have to hold the C_OSA plates the other way up (BP on the top plate) or be
-designed against that load. The row stays open.
+OTA inputs carry the error. The load itself was not the cause: the
+coupling of the TX driver into these nets was, as note 1.22 traces.
 Run: convert at tt with the extracted core, as in 1.20; single pos
 conversions with edited netlists for the trace.
 
-1.14 TX driver beside the OTA inputs
+1.22 TX driver beside the OTA inputs
 ------------------------------------
 Symptom: with the extracted core the front-end bench at tt read held
 outputs of -106.8 mV (dC = +40 fF, CP = 100 pF), +288.8 mV (-40 fF) and
@@ -392,7 +391,7 @@ shift_lsb        +0.12 / +0.20      +0.06 / +0.35      +0.17 / +0.33
 The held outputs are now symmetric, and the shift is within 0.2 LSB at
 every corner. The 1.2 % left against the schematic at tt is a gain loss,
 which matches the 2.0 to 2.3 fF that the extraction counts in parallel with each
-181.6 fF C_D unit (note 1.12), and it leaves the front-end gain error
+181.6 fF C_D unit (note 1.20), and it leaves the front-end gain error
 within 0.1 % of the specification's -1 % limit.
 Run: frontend at tt, ss_cold and ff_hot with the extracted core and with
 --schematic; couplings read from build/extracted/osa_core.spice after

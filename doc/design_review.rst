@@ -185,6 +185,88 @@ The table below lists the cases of the second review.
        the clock generator from CLK with the logic idle in reset, and its
        rows ``idle_ph2`` and ``idle_reset``.
 
+1.3 Review of the netlists at commit 017ed0f
+--------------------------------------------
+
+The netlists, the CI run and conversions outside CI at commit 017ed0f were
+read and run, and the cases below were found. The table gives each case
+with its fix and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - With the traces of the bench cell at 0 Ohm instead of 1 kOhm the
+       gain error read +2.28 % (tt, CP = 100 pF), and it fell below -1 %
+       above 1 kOhm. The xon lag cancels the pin pulse of C_X for one
+       R_t x CP only.
+     - Serious
+     - Each sense node is split into the pin and an internal node, joined
+       by an NMOS isolation switch that is open while the clock
+       generator's blank is high, so the excitation and replica charges
+       meet behind the pin while the OTA sits in a fast loop. The bench
+       cell has no trace resistance unless a bench sets one.
+     - ``traces.gain_error_pct`` (row ``trace_gain``, 2 kOhm, tt);
+       ``clockgen.blank_after_xon_ns`` and ``guard_min_ns``; the sweep
+       from 0 to 2 kOhm in design note 1.9.
+   * - R6
+     - Seed 1 of the offset bench moved from code 129 at CP = 10 pF to
+       135 at 100 pF: the hold-switch charge on BP and BN reaches the
+       output (CP + C1 + C_D) / C_D times larger.
+     - Serious
+     - Minimum hold switch S1 (the wide gate stays as S0 on rst), C_OSA
+       of 6.9 pF.
+     - ``mismatch.shift_lsb`` (row ``hold_charge_shift``, 10 samples,
+       tt), open: see ``signoff/pending`` and design note 1.11.
+   * - R7
+     - At ff, -40 C, 1.98 V with low R and C, conversions at +100 and
+       -130 fF read 223 and 16 for ideals 209.0 and 21.6: ``sample``
+       pulsed in a SAR cycle.
+     - Serious
+     - The en_sample and en_sar latches are gated NAND latches whose
+       every node is driven by a full gate. The clockgen bench is loaded
+       by the core, the CDAC and the comparator.
+     - ``fastcold.sar_sample_max_mv`` and ``fastcold.code_error_lsb``
+       (rows ``sar_sample_fast_cold``, ``codes_fast_cold``);
+       ``clockgen.extra_edges`` at the same crossing (row
+       ``phase_edges_fast_cold``); design note 2.8.
+   * - R8
+     - m on the kit's MIM capacitors gave each array one mismatch draw
+       sized for one unit.
+     - Serious
+     - Every MIM of osa_network, cmfb and the CDAC is a repeated unit
+       instance.
+     - ``offset.offset_lsb`` over 20 samples; ``mismatch.gain_error_pct``
+       over 10 samples (row ``mismatch_gain``).
+   * - R9
+     - Output common mode 30 mV low; OTA gain 44 dB at 0.45 V a side at
+       105 C and 1.62 V; the fullscale comment claimed 0.45 V a side; the
+       top plates pulled both outputs near ground at sampling.
+     - Moderate
+     - The common mode reads within 1 mV of VDD/2 over the OSA cycles. The
+       OTA gain is stated by corner (design note 1.13) and not mended.
+       The fullscale comment gives the swing by corner. The CDAC tracks
+       the outputs in reset and idle, so its top plates arrive at
+       cycle 32 at VCM.
+     - Design notes 1.13 and 1.14; ``fullscale.code_error_lsb``.
+   * - R10
+     - The comparator drove the logic bridge unloaded; the power leaves out
+       the logic; the C_D replica size was typed twice; the log reader
+       took trailing garbage; noise was reported at 10 pF only.
+     - Minor
+     - Two flip-flop input loads and a wire on the comparator output; the
+       power figure is stated as the transistor blocks' only; the replica
+       takes the C_D unit from the core's schematic netlist; a garbled
+       number fails the run; the noise bench prints 10 pF and 100 pF.
+     - ``tests/test_channel.py``, ``tests/test_frontend.py``;
+       ``noise.noise_ff`` and ``noise.noise_100p_ff``.
+
 2. Resolution of the second review
 ==================================
 
