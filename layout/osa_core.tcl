@@ -122,8 +122,6 @@ set devices {
     nI3P   pfet_01v8      0.84  0.15  1   rangeb range vdd  vdd
     nMIP   nfet_01v8      0.84  0.15  1   ap    blankb aip  vss
     nMIN   nfet_01v8      0.84  0.15  1   an    blankb ain  vss
-    nMDP   nfet_01v8      0.42  0.15  1   aip   blank aip   vss
-    nMDN   nfet_01v8      0.42  0.15  1   ain   blank ain   vss
 }
 
 # ----------------------------------------------------------------------------
@@ -194,7 +192,7 @@ set floorplan {
     mos {{vss {dummy:oM1 dummy:oM1 oM1/5 oM2/5 ~oM2/5 ~oM1/5 dummy:oM1 dummy:oM1}}}
     mos {{vss {nM1P nS9PN nS8PN nS7PN nS6PN nS5PN nS4PN nS3PN/1 nS3PN/1
                nS2PN/1 nS2PN/1 nS2PN/1 nS2PN/1 nS0PN/1 nS0PN/1 nS0PN/1 nS0PN/1
-               nS1PN nMDP nMIP ~nMIN ~nMDN ~nS1NN
+               nS1PN nMIP ~nMIN ~nS1NN
                ~nS0NN/1 ~nS0NN/1 ~nS0NN/1 ~nS0NN/1 ~nS2NN/1 ~nS2NN/1 ~nS2NN/1 ~nS2NN/1
                ~nS3NN/1 ~nS3NN/1 ~nS4NN ~nS5NN ~nS6NN ~nS7NN ~nS8NN ~nS9NN ~nM1N}}}
     mos {{vdd {nS9PP nS8PP nS7PP nS6PP nS5PP nS4PP nS3PP nS2PP nS0PP nS1PP
