@@ -45,11 +45,9 @@ BENCHES = {
 
 # The held output needs the gain runs' tolerance of the convert bench: at the
 # default tolerance one mismatch sample read 1.9 % of gain error where the
-# tight run read 0.24 % (design notes). The mismatch samples keep Gear at the
-# default reltol, which halves their run time and moved one sample by 0.12 %
-# of gain and 0.03 LSB of shift.
-OPTIONS = {"mismatch": ".options method=gear"}
-TIGHT = ".options reltol=1e-4 method=gear"
+# tight run read 0.24 %, and with Gear alone one sample of the extracted
+# core ran away in its 25th step (design notes).
+OPTIONS = ".options reltol=1e-4 method=gear"
 WORKERS = 3
 
 CONTROL = """
@@ -119,14 +117,14 @@ def figures(bench, results):
 def deck(bench, case, values, header, netlist, unit):
     c1, c2, cp, ohms = values
     return "\n".join([
-        f"* front-end conversion {case}",
+        f"* front-end conversion {bench} {case}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f".param c1val={c1} c2val={c2} cpval={cp} rtval={ohms}",
         f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
         f'.include "{ROOT}/benches/loads.inc"',
         f'.include "{ROOT}/benches/frontend.inc"',
-        OPTIONS.get(bench, TIGHT),
+        OPTIONS,
         CONTROL,
         ".end",
         "",

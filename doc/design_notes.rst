@@ -221,10 +221,10 @@ VDD/2 over the OSA cycles and +0.15 mV when the top plates opened. When
 sample rises in cycle 32 the discharged top plates pull OUTP to -15 mV and
 OUTN to 46 mV, and the common mode takes 1.7 us to return within 5 mV, of
 the 2.33 us that sample is high. The held output is not disturbed at tt,
-but the margin is small; precharging the top plates to VCM belongs to the
-CDAC.
+but the margin is small. The top plates are now precharged by the logic
+(note 3.9).
 Run: ``frontend.py frontend`` deck at tt with the outputs saved, default
-tolerance.
+tolerance, before the precharge.
 
 1.15 Noise estimate
 -------------------
@@ -627,3 +627,59 @@ Fix: a common mode still outside 10 mV at the end of the run is printed as
 settling after 60 us, the length of the run, which misses the 20 us row.
 Run: startup at tt on a copy with that label changed, which is now the
 planted fault of the project.
+
+3.9 Common-mode step when the CDAC samples
+------------------------------------------
+Symptom: in a conversion at tt the CDAC top plates sat at -0.21 V before
+cycle 32. When they connected, OUTP fell to 1 mV, OUTN to 68 mV and BP to
+0.64 V, and the output common mode took 1.8 us of the 2.5 us phase to
+return within 10 mV.
+Cause: the top plates float from the supply ramp until the first sample,
+and after a conversion they hold wherever the last SAR step left them.
+Fix: the logic raises en_sample in reset and while idle as well as in
+cycle 32, so the top plates follow the outputs while the OTA holds them at
+VCM and reach cycle 32 precharged. In the same run the top plates read
+0.904 V before sampling, the common mode stays within 1 mV, and only the
+differential part of the held output is shared (OUTN dips by 53 mV). The
+clockgen, start-up and front-end benches drive en_sample in the same way.
+Run: the one bench at tt, rerun by hand with the outputs and top plates
+saved, before and after the change to rtl/sar_logic.sv; one at tt,
+ss_cold and ff_hot after it (codes 156, 152 and 160 for ideals 155.93,
+152.49 and 160.09, schematic).
+
+3.10 Comparator output without a load
+-------------------------------------
+Symptom: the comparator's output drove only the input bridge of the
+co-simulated logic, which takes no current.
+Cause: the logic's gates were left out of the channel netlist.
+Fix: two minimum inverters, each the size of a sky130_fd_sc_hd flip-flop's
+D input (about 2 fF), and 5 fF of wire load the decision in
+spice/sar_digital.spice. The code of the one bench at tt did not move
+(156).
+Run: one at tt, schematic.
+
+3.11 C_D replica size in a flat netlist
+---------------------------------------
+Symptom: with the drawn core in the channel configuration the convert bench
+stopped at once with "no C_D unit (MIM capacitor from aip to outp) in
+osa_network".
+Cause: the benches read the replica's size from the netlist that signoff
+hands them, which for a drawn core is the flat extraction with no
+osa_network subcircuit.
+Fix: the replica's size is read from the core's schematic netlist
+(build/core/osa_core.spice), which is also the netlist that LVS compares
+with the layout.
+Run: one at tt with the extracted core.
+
+3.12 A mismatch sample that ran away at the default tolerance
+-------------------------------------------------------------
+Symptom: with Gear at the default reltol, sample 3 of the mismatch bench
+(extracted core, tt, dC = -40 fF, CP = 100 pF) held +203.5 mV after 20
+steps, then jumped at 137.8 us, 240 ns into a ph2, and ended at +842 mV.
+Cause: the integration at the default tolerance, not the circuit: the same
+deck at reltol = 1e-4 with Gear holds +205.3 mV.
+Fix: the mismatch samples run at the tight tolerance of the gain runs,
+about twice the CPU time.
+Run: mismatch with three samples at tt, and its sample 3 rerun by hand at
+both tolerances with the outputs saved.
+

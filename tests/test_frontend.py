@@ -154,8 +154,7 @@ def test_usage_and_environment(monkeypatch, capsys):
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
 
 
-def test_mismatch_samples_keep_the_default_reltol():
-    loose = frontend.deck("mismatch", "pos", frontend.BENCHES["mismatch"]["pos"], "h.spice", "n.spice", (9.34, 9.34))
-    tight = frontend.deck("frontend", "pos", frontend.BENCHES["frontend"]["pos"], "h.spice", "n.spice", (9.34, 9.34))
-    assert ".options method=gear" in loose and "reltol" not in loose
-    assert ".options reltol=1e-4 method=gear" in tight
+
+def test_mismatch_samples_run_at_the_tight_tolerance():
+    text = frontend.deck("mismatch", "pos", frontend.BENCHES["mismatch"]["pos"], "h.spice", "n.spice", (9.34, 9.34))
+    assert ".options reltol=1e-4 method=gear" in text
