@@ -9,7 +9,7 @@ PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl convert test signoff pytest clean
+.PHONY: all netlists rtl convert test signoff pytest crossings clean
 
 all: netlists rtl core-netlist layout
 
@@ -46,6 +46,11 @@ signoff: all
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# Block benches and +/-100 fF conversions at the crossings of the corners,
+# outside CI
+crossings: all
+	crossings/run.sh clockgen ota_loop cmfb_loop startup crossing
 
 test: all pytest signoff
 

@@ -291,3 +291,34 @@ The list below gives its outcome.
   CMFB and gates only the OSA network's phases; the startup bench runs the
   real clock generator with the logic idle, and the rows ``idle_ph2`` and
   ``idle_reset`` hold ph2 open and the reset short closed while it idles.
+
+3. Resolution of the netlist review
+===================================
+
+Each case of the review at commit 017ed0f was run on the blocks that it
+concerns, with the results below. Figures from the drawn core come from its
+extracted netlist; the others come from the schematic, as each says.
+
+- R5 fixed on the schematic. The gain error of the front end at tt and
+  CP = 100 pF reads +0.196 % at 0 Ohm and -0.042 % at 2 kOhm, against
+  +3.05 % and -3.20 % before (design note 1.9). On the extracted core it
+  reads -0.92 % at 0 Ohm and -1.08 % at 2 kOhm (``traces`` bench), so the
+  row ``trace_gain`` is listed in ``signoff/pending`` with the extraction's
+  share of the loss (design note 1.20).
+- R6 open. The minimum hold switch and the larger C_OSA brought seed 1 from
+  6 codes to within one, but the spread over seeds still gives about
+  -1.8 to +2.1 LSB as mean plus or minus three sigma (design note 1.11).
+  The row ``hold_charge_shift`` stays pending with its three attempts.
+- R7 fixed. The fast cold conversions read 209 and 22 for ideals 208.97 and
+  21.59, with sample below 0.1 mV in the SAR cycles (design note 2.8). The
+  clockgen bench alone did not show the old latch's glitch even with its
+  real loads, so the whole-channel rows carry the case. The xon lag at
+  that crossing, 61.6 ns, stays below the own row's 70 ns and is listed
+  (design note 2.9).
+- R8 fixed. Every MIM of the core and the CDAC is a unit instance. The
+  offset row over 20 samples read -2.11 to +2.01 LSB on the schematic core.
+- R9 fixed in part. The common mode of the outputs stays within 1 mV of
+  VDD/2 over the OSA cycles, and the top plates arrive at sampling at VCM
+  (design note 3.9). The OTA gain at 0.45 V a side is stated by corner
+  (design note 1.13) and not mended.
+- R10 fixed. See the table above and design notes 3.10 and 3.11.
