@@ -128,7 +128,7 @@ One conversion at tt (`make convert`) takes about 1 min 15 s of CPU time
 on one thread with the schematic core. The gain conversions and the
 front-end runs use a tighter tolerance (reltol = 1e-4, Gear) and take
 several CPU minutes each with the extracted core. The `.ci/run` of
-2026-12-23 on a fresh clone with 8 cores took about 50 minutes of wall
+2026-12-23 on a fresh clone with 8 cores took 64 min 44 s of wall
 time, above the 30 minutes aimed at; the ten mismatch samples of the
 front end (30 tight runs) are the largest share.
 
