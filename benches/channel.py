@@ -50,10 +50,10 @@ BENCHES = {
         "pos100": (UNTOUCHED + 100e-15, UNTOUCHED, 100e-12, 0),
         "neg100": (UNTOUCHED, UNTOUCHED + 100e-15, 100e-12, 0),
     },
+    # Either sign drives one output up and the other down, so one sign a
+    # range reaches both output rails, and the two ranges reach both code rails.
     "fullscale": {
         "range0_pos": (UNTOUCHED + 170e-15, UNTOUCHED, 100e-12, 0),
-        "range0_neg": (UNTOUCHED, UNTOUCHED + 170e-15, 100e-12, 0),
-        "range1_pos": (UNTOUCHED + 850e-15, UNTOUCHED, 100e-12, 1),
         "range1_neg": (UNTOUCHED, UNTOUCHED + 850e-15, 100e-12, 1),
     },
 }
@@ -220,7 +220,7 @@ def figures(bench, results):
 # Runs
 # ============================================================================
 
-def deck(bench, case, values, header, netlist, unit, folder):
+def deck(bench, case, values, header, netlist, unit, folder, core=""):
     c1, c2, cp, range_level = values
     logic = (ROOT / "spice/sar_digital.spice").read_text()
     # ngspice lowers the case of sim_args, so the compiled logic is linked beside the deck.
@@ -230,6 +230,7 @@ def deck(bench, case, values, header, netlist, unit, folder):
         f"* channel conversion {case}",
         f'.include "{header}"',
         f'.include "{netlist}"',
+        core,
         f'.include "{folder}/sar_digital.spice"',
         f'.include "{ROOT}/spice/noocel.spice"',
         f".param c1val={c1} c2val={c2} cpval={cp} range_level={range_level}",
@@ -256,13 +257,13 @@ def run_ngspice(folder, case):
     return text
 
 
-def run_case(bench, case, values, header, netlist, unit, base):
+def run_case(bench, case, values, header, netlist, unit, base, core=""):
     folder = base / case
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / "sar_cosim.vvp"
     vvp.unlink(missing_ok=True)
     vvp.symlink_to(ROOT / "build/rtl/sar_cosim.vvp")
-    (folder / "run.sp").write_text(deck(bench, case, values, header, netlist, unit, folder))
+    (folder / "run.sp").write_text(deck(bench, case, values, header, netlist, unit, folder, core))
     text = run_ngspice(folder, case)
     try:
         return conversion(read_values(text), CD_UNITS[values[3]])
@@ -270,32 +271,81 @@ def run_case(bench, case, values, header, netlist, unit, base):
         raise RunFailed(f"{case}: {error}, see {folder}/run.log") from None
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: channel.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    bench = argv[1]
+# ============================================================================
+# Command line
+# ============================================================================
+
+class Usage(Exception):
+    pass
+
+
+def signoff_env():
+    """Header, netlist and run folder that signoff hands a command bench."""
     try:
         header, netlist, base = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     except KeyError as error:
-        print(f"channel.py: {error.args[0]} is not set", file=sys.stderr)
-        return 2
+        raise Usage(f"{error.args[0]} is not set") from None
+    return header, netlist, pathlib.Path(base)
+
+
+def core_include(netlist_text, schematic_core):
+    """The line that adds the schematic core to a deck, or none where the netlist holds the drawn one."""
+    holds = re.search(r"(?im)^\.subckt\s+osa_core\s", netlist_text) is not None
+    if schematic_core and holds:
+        raise RunFailed("the netlist already holds osa_core, so the schematic core can't be added")
+    if not schematic_core and not holds:
+        raise RunFailed("the netlist holds no osa_core; list it in the bench's cells or ask for the schematic core")
+    return f'.include "{SCHEMATIC}"' if schematic_core else ""
+
+
+def run_all(cases, run_one, workers=None):
+    """{case: run_one(case, values)} with the cases run side by side."""
+    with concurrent.futures.ThreadPoolExecutor(workers or len(cases)) as pool:
+        futures = {case: pool.submit(run_one, case, values) for case, values in cases.items()}
+        return {case: future.result() for case, future in futures.items()}
+
+
+def bench_main(tool, argv, benches, run_case, figures_of, workers=None):
+    """Command bench 'tool BENCH [--schematic-core]': runs every case and prints its figures.
+
+    Exits 2 on a wrong command line or a missing signoff variable, and 1
+    when a run or its reading fails.
+    """
+    words = argv[1:]
+    schematic_core = "--schematic-core" in words
+    words = [word for word in words if word != "--schematic-core"]
     try:
+        if len(words) != 1 or words[0] not in benches:
+            raise Usage(f"usage: {tool} {{{'|'.join(benches)}}} [--schematic-core]")
+        bench = words[0]
+        header, netlist, base = signoff_env()
+    except Usage as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 2
+
+    def figures_of_runs():
         unit = cd_unit(SCHEMATIC.read_text())
-    except (OSError, RunFailed) as error:
-        print(f"channel.py: {error}", file=sys.stderr)
+        core = core_include(pathlib.Path(netlist).read_text(), schematic_core)
+        results = run_all(benches[bench], lambda case, values: run_case(bench, case, values, header, netlist, unit, base, core), workers)
+        return figures_of(bench, results)
+
+    return report(tool, figures_of_runs)
+
+
+def report(tool, figures_of_runs):
+    """Prints the figures as 'name = value'; 1 when a run or its reading fails."""
+    try:
+        lines = figures_of_runs()
+    except (OSError, RunFailed, subprocess.TimeoutExpired) as error:
+        print(f"{tool}: {error}", file=sys.stderr)
         return 1
-    cases = BENCHES[bench]
-    with concurrent.futures.ThreadPoolExecutor(len(cases)) as pool:
-        futures = {case: pool.submit(run_case, bench, case, values, header, netlist, unit, pathlib.Path(base)) for case, values in cases.items()}
-        try:
-            results = {case: future.result() for case, future in futures.items()}
-        except (RunFailed, subprocess.TimeoutExpired) as error:
-            print(f"channel.py: {error}", file=sys.stderr)
-            return 1
-    for name, value in figures(bench, results):
+    for name, value in lines:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return bench_main("channel.py", argv, BENCHES, run_case, figures)
 
 
 if __name__ == "__main__":

@@ -6,10 +6,7 @@
 for 32 OSA steps, without the SAR logic, and prints the held-output figures.
 """
 
-import concurrent.futures
-import os
 import pathlib
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -46,8 +43,11 @@ BENCHES = {
 # The held output needs the gain runs' tolerance of the convert bench: at the
 # default tolerance one mismatch sample read 1.9 % of gain error where the
 # tight run read 0.24 %, and with Gear alone one sample of the extracted
-# core ran away in its 25th step (design notes).
-OPTIONS = ".options reltol=1e-4 method=gear"
+# core ran away in its 25th step (design notes). The mismatch samples run on
+# the schematic core, where Gear at the default tolerance keeps the held
+# output within 0.2 mV of the tight run at 2.4 times less CPU time.
+OPTIONS = {"mismatch": ".options method=gear"}
+TIGHT = ".options reltol=1e-4 method=gear"
 WORKERS = 3
 
 CONTROL = """
@@ -114,27 +114,28 @@ def figures(bench, results):
 # Runs
 # ============================================================================
 
-def deck(bench, case, values, header, netlist, unit):
+def deck(bench, case, values, header, netlist, unit, core=""):
     c1, c2, cp, ohms = values
     return "\n".join([
         f"* front-end conversion {bench} {case}",
         f'.include "{header}"',
         f'.include "{netlist}"',
+        core,
         f".param c1val={c1} c2val={c2} cpval={cp} rtval={ohms}",
         f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
         f'.include "{ROOT}/benches/loads.inc"',
         f'.include "{ROOT}/benches/frontend.inc"',
-        OPTIONS,
+        OPTIONS.get(bench, TIGHT),
         CONTROL,
         ".end",
         "",
     ])
 
 
-def run_case(bench, case, values, header, netlist, unit, base):
+def run_case(bench, case, values, header, netlist, unit, base, core=""):
     folder = base / case
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(bench, case, values, header, netlist, unit))
+    (folder / "run.sp").write_text(deck(bench, case, values, header, netlist, unit, core))
     text = channel.run_ngspice(folder, case)
     try:
         return held_output(channel.read_values(text))
@@ -143,31 +144,7 @@ def run_case(bench, case, values, header, netlist, unit, base):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: frontend.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    bench = argv[1]
-    try:
-        header, netlist, base = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as error:
-        print(f"frontend.py: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    try:
-        unit = channel.cd_unit(channel.SCHEMATIC.read_text())
-    except (OSError, RunFailed) as error:
-        print(f"frontend.py: {error}", file=sys.stderr)
-        return 1
-    cases = BENCHES[bench]
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        futures = {case: pool.submit(run_case, bench, case, values, header, netlist, unit, pathlib.Path(base)) for case, values in cases.items()}
-        try:
-            results = {case: future.result() for case, future in futures.items()}
-        except (RunFailed, subprocess.TimeoutExpired) as error:
-            print(f"frontend.py: {error}", file=sys.stderr)
-            return 1
-    for name, value in figures(bench, results):
-        print(f"{name} = {value:.6g}")
-    return 0
+    return channel.bench_main("frontend.py", argv, BENCHES, run_case, figures, WORKERS)
 
 
 if __name__ == "__main__":

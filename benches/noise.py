@@ -6,10 +6,7 @@
 osa_network schematic, and prints noise_ff (10 pF) and noise_100p_ff.
 """
 
-import concurrent.futures
-import os
 import pathlib
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -60,22 +57,16 @@ def run_case(suffix, cp, header, netlist, unit, base):
 
 def main(argv):
     try:
-        header, netlist, base = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as error:
-        print(f"noise.py: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    try:
-        unit = channel.cd_unit(channel.SCHEMATIC.read_text())
-        with concurrent.futures.ThreadPoolExecutor(len(CASES)) as pool:
-            futures = {suffix: pool.submit(run_case, suffix, cp, header, netlist, unit, pathlib.Path(base)) for suffix, cp in CASES.items()}
-            results = {suffix: future.result() for suffix, future in futures.items()}
-        lines = figures(results)
-    except (OSError, RunFailed, subprocess.TimeoutExpired) as error:
+        header, netlist, base = channel.signoff_env()
+    except channel.Usage as error:
         print(f"noise.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+        return 2
+
+    def figures_of_runs():
+        unit = channel.cd_unit(channel.SCHEMATIC.read_text())
+        return figures(channel.run_all(CASES, lambda suffix, cp: run_case(suffix, cp, header, netlist, unit, base)))
+
+    return channel.report("noise.py", figures_of_runs)
 
 
 if __name__ == "__main__":

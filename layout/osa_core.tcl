@@ -248,6 +248,12 @@ set cap_dummy_net vss
 # 9.34 um unit), though the plate lies between them.
 set cap_contact_cover 5
 
+# Of that strip only the top end stays, this long, where the stub to the
+# channel leaves: the extraction counts the strip's edges too (about
+# 1.2 fF a unit beside the 181.6 fF of C_D). The contact carries only the
+# plate's charge, so its length sets no figure of the channel.
+set cap_contact_keep 1.0
+
 # ----------------------------------------------------------------------------
 # Geometry helpers
 # ----------------------------------------------------------------------------
@@ -299,12 +305,44 @@ proc shapes_bbox {shapes} {
     return $box
 }
 
+# Shortens the top-plate contact of a generated MIM cell to its top end,
+# metal4 with it, keeping the generator's metal4 surround of the contact.
+proc trim_cap_contact {def} {
+    global cap_contact_keep
+    set shapes [cell_shapes $def]
+    lassign [lindex [dict get $shapes mimcapcontact] 0] cx1 cy1 cx2 cy2
+    set cut [expr {$cy2 - $cap_contact_keep}]
+    # a cell that several instances share is trimmed once
+    if {$cut <= $cy1 + 0.01} { return }
+    # metal4 about the contact, not that of the bottom plate's end contact
+    set near {}
+    foreach r [dict get $shapes metal4] {
+        lassign $r a b c d
+        if {$a >= $cx1 - 0.1 && $c <= $cx2 + 0.1} { lappend near $r }
+    }
+    lassign [shapes_bbox [dict create m $near]] mx1 my1 mx2 my2
+    set surround [expr {$cx1 - $mx1}]
+    load $def -silent
+    # the contact layer holds the plate under it, so the plate goes back
+    box [um $cx1] [um $cy1] [um $cx2] [um $cut]
+    erase mimcc
+    paint mimcap
+    box [um $mx1] [um $my1] [um $mx2] [um [expr {$cut - $surround}]]
+    erase m4
+    # the surround below the shortened contact
+    box [um $mx1] [um [expr {$cut - $surround}]] [um $mx2] [um $cut]
+    paint m4
+    load osa_core -silent
+}
+
 # Places one generated device with its lower left corner at x y and returns
 # its shapes moved to the top cell, with the key bbox.
 proc put_device {model name x y args} {
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
-    set shapes [cell_shapes [instance list celldef $name]]
+    set def [instance list celldef $name]
+    if {[string match cap_mim* $model]} { trim_cap_contact $def }
+    set shapes [cell_shapes $def]
     select cell $name
     lassign [box values] ax1 ay1 ax2 ay2
     select clear

@@ -128,7 +128,7 @@ def test_expected_code_saturates_at_both_rails():
 
 
 def fullscale_errors(codes, cd_range0):
-    """Code errors of the fullscale bench for codes of its four cases, in order."""
+    """Code errors of the fullscale bench for codes of its two cases, in order."""
     units = {"range0": 1, "range1": 5}
     results = {case: {"code": code, "held": 0, "cd": cd_range0 * units[case[:6]], "power": 0}
                for case, code in zip(channel.BENCHES["fullscale"], codes)}
@@ -137,12 +137,48 @@ def fullscale_errors(codes, cd_range0):
 
 def test_fullscale_figures_catch_a_clipping_output():
     # An output that clips near 0.3 V a side reads about 213 where 248.4 is ideal.
-    errors = fullscale_errors([213, 7, 248, 6], 180e-15)
-    assert errors == pytest.approx([213 - 248.4, 7 - 6.6, 248 - 248.4, 6 - 6.6], abs=0.05)
+    assert fullscale_errors([213, 6], 180e-15) == pytest.approx([213 - 248.4, 6 - 6.6], abs=0.05)
+    assert fullscale_errors([248, 40], 180e-15) == pytest.approx([248 - 248.4, 40 - 6.6], abs=0.05)
 
 
 def test_fullscale_figures_accept_a_saturated_code():
-    assert fullscale_errors([255, 0, 255, 0], 157e-15) == [0, 0, 0, 0]
+    assert fullscale_errors([255, 0], 157e-15) == [0, 0]
+
+
+def test_fullscale_reaches_both_code_rails():
+    cases = channel.BENCHES["fullscale"]
+    ideals = [channel.ideal_code(c1, c2, 180e-15 * channel.CD_UNITS[level]) for c1, c2, _, level in cases.values()]
+    assert max(ideals) > 240 and min(ideals) < 15
+
+
+# ============================================================================
+# Schematic or drawn core
+# ============================================================================
+
+DRAWN = ".subckt osa_core vdd vss vr\nX1 a b c\n.ends\n"
+
+
+def test_drawn_core_needs_no_include():
+    assert channel.core_include(DRAWN, False) == ""
+
+
+def test_schematic_core_is_included():
+    assert channel.core_include(".subckt cdac vdd\n.ends\n", True) == f'.include "{channel.SCHEMATIC}"'
+
+
+def test_both_cores_fail():
+    with pytest.raises(channel.RunFailed, match="already holds"):
+        channel.core_include(DRAWN, True)
+
+
+def test_no_core_fails():
+    with pytest.raises(channel.RunFailed, match="no osa_core"):
+        channel.core_include(".subckt osa_core_replica vdd\n.ends\n", False)
+
+
+def test_schematic_core_lands_in_the_deck(tmp_path):
+    core = channel.core_include("", True)
+    assert core in channel.deck("offset", "zero", channel.BENCHES["offset"]["zero"], "h.spice", "n.spice", UNIT, tmp_path, core)
 
 
 # ============================================================================
