@@ -40,14 +40,12 @@ BENCHES = {
     },
 }
 
-# The held output needs the gain runs' tolerance of the convert bench: at the
-# default tolerance one mismatch sample read 1.9 % of gain error where the
-# tight run read 0.24 %, and with Gear alone one sample of the extracted
-# core ran away in its 25th step (design notes). The mismatch samples run on
-# the schematic core, where Gear at the default tolerance keeps the held
-# output within 0.2 mV of the tight run at 2.4 times less CPU time.
-OPTIONS = {"mismatch": ".options method=gear"}
-TIGHT = ".options reltol=1e-4 method=gear"
+# The held output needs the gain runs' tolerance of the convert bench. At
+# the default tolerance one mismatch sample read 1.9 % of gain error where
+# the tight run read 0.24 %, and with Gear alone one sample in ten ran away
+# and another lost its sampling edge, on the drawn core and on the
+# schematic alike (design notes).
+OPTIONS = ".options reltol=1e-4 method=gear"
 WORKERS = 3
 
 CONTROL = """
@@ -125,7 +123,7 @@ def deck(bench, case, values, header, netlist, unit, core=""):
         f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
         f'.include "{ROOT}/benches/loads.inc"',
         f'.include "{ROOT}/benches/frontend.inc"',
-        OPTIONS.get(bench, TIGHT),
+        OPTIONS,
         CONTROL,
         ".end",
         "",

@@ -398,6 +398,40 @@ Run: frontend at tt, ss_cold and ff_hot with the extracted core and with
 signoff extract signoff/osa_core.toml osa_core; signoff run
 signoff/osa_core.toml passes, with the core start-up at 7.8 to 12.6 us.
 
+1.23 MIM contact strip counted in parallel with C_D
+----------------------------------------------------
+Symptom: with the drawn core the convert bench read a gain error of
+-0.97 % at tt and -1.05 % at ss_cold, against -0.15 % and -0.47 % with
+the core's schematic, while the held outputs were symmetric (note 1.22).
+Cause: the extraction counted 2.33 and 2.02 fF between aip and outp and
+between ain and outn, beside each 181.6 fF C_D unit. About 1.2 fF of that
+came from the edges of the top-plate contact strip, which ran the whole
+length of every unit (note 1.20). The kit's extraction rules keep the MIM
+plate on a plane of its own, so metal4 over the plate still counts
+against the metal3 bottom plate below it, although the top plate lies
+between them.
+Fix: the contact of every MIM unit keeps only its top micron, where the
+stub to the channel leaves (layout/osa_core.tcl, cap_contact_keep). The
+contact carries only the plate's charge, so its length sets no figure.
+The wiring in parallel with C_D fell to 0.88 and 0.58 fF, and that with
+C_X to 0.62 and 0.56 fF.
+
+The convert bench on the extracted core reads, before and after the fix:
+
+========================  ===============  ===============  ===============
+Figure                    tt               ss_cold          ff_hot
+========================  ===============  ===============  ===============
+gain_error_pct, before    -0.97            -1.05            -0.86
+gain_error_pct, after     -0.14            -0.32            +0.09
+codes pos / neg, after    156 / 99         153 / 102        160 / 95
+ideals pos / neg, after   155.93 / 99.08   152.49 / 102.51  160.09 / 94.91
+========================  ===============  ===============  ===============
+
+Run: convert at tt, ss_cold and ff_hot with the extracted core (the CI
+run of a477198 before, ``signoff sim signoff/noocel.toml convert`` after);
+couplings read from build/signoff/osa_core/netlists/osa_core.spice after
+``signoff run signoff/osa_core.toml --only drc,lvs,pex``, which passes.
+
 2. Clock generator
 ==================
 
@@ -683,3 +717,55 @@ about twice the CPU time.
 Run: mismatch with three samples at tt, and its sample 3 rerun by hand at
 both tolerances with the outputs saved.
 
+
+3.13 Mismatch samples on the core's schematic
+---------------------------------------------
+Symptom: the ten mismatch samples of the front end took 30 runs of about
+5 CPU minutes each on the extracted core, the largest share of a 65 minute
+CI run.
+Cause: the tight tolerance that the held output needs (notes 1.12 and
+3.12), on the flat extracted netlist.
+Fix: the mismatch and offset samples run on the core's schematic, as the
+specification states the offset row, which takes 190 CPU seconds a
+front-end run against 303. Gear at the default tolerance took 79 seconds,
+but on the schematic as well one sample in ten ran away (held output
+-303.7 mV at dC = +40 fF where the others read -192 to -208 mV) and
+another lost the falling edge of sample, so the samples keep reltol =
+1e-4. The fullscale bench converts one sign a range (+170 fF at 5 mV/fF,
+-850 fF at 1 mV/fF), which still drives both outputs to both ends of their
+swing and the code to both rails.
+Run: one front-end run at tt on the extracted core and on the schematic,
+at both tolerances, timed with /usr/bin/time; mismatch with ten samples at
+tt on the schematic with Gear at the default tolerance.
+
+4. Crossings of the corners
+===========================
+
+Each block's shortest bench and a pair of conversions at dC = +100 and
+-100 fF (CP1 = CP2 = 100 pF, 5 mV/fF) were run once at the crossings that
+the specification's ranges allow, outside CI, with ``make crossings``
+(crossings/run.sh and crossings/crossings.toml). The conversions use the
+extracted core, and the block benches the schematic as in CI. The table
+lists the worst figure of each bench at each crossing.
+
+===========  ============  ========  ===========  ======  =======  ========  ==========
+Crossing     Devices,      Guard     xon lag      OTA PM  CMFB PM  Start-up  Code error
+             V, C, R/C     (ns)      (ns)         (deg)   (deg)    (us)      (LSB)
+===========  ============  ========  ===========  ======  =======  ========  ==========
+ss_hot       ss 1.62 105   30.1      127.7        93.2    92.9     7.51      0.02
+ff_hot_low   ff 1.62 105   17.8      74.9         87.4    90.7     10.29     0.03
+ff_cold      ff 1.98 -40   14.6      62.0 (miss)  85.7    89.4     7.76      1.03
+ss_low_rc    ss 1.62 -40   18.1      77.3         68.2    97.1     12.60     0.97
+             low R and C
+ff_high_rc   ff 1.98 105   29.4      122.6        87.1    90.6     15.79     0.98
+             high R and C
+===========  ============  ========  ===========  ======  =======  ========  ==========
+
+Every crossing converts within 1.03 LSB of the ideal referred to C_D at
+its MIM corner, and the clock generator counts no extra edge, no ph2
+pulse in the SAR and at least 49.0 ns from xon to blank. The xon lag at
+the fast cold crossing stays below the project's own 70 ns (note 2.9 and
+``signoff/pending``). Since the pin isolation, the lag no longer sets the
+gain. The lowest OTA margin, 68.2 deg, is the ss_low_rc hold configuration.
+Run: ``crossings/run.sh clockgen ota_loop cmfb_loop startup crossing``
+on the commit that cuts the MIM contacts, logs in build/crossings.

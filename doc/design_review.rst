@@ -299,16 +299,18 @@ Each case of the review at commit 017ed0f was run on the blocks that it
 concerns, with the results below. Figures from the drawn core come from its
 extracted netlist; the others come from the schematic, as each says.
 
-- R5 fixed on the schematic. The gain error of the front end at tt and
-  CP = 100 pF reads +0.196 % at 0 Ohm and -0.042 % at 2 kOhm, against
-  +3.05 % and -3.20 % before (design note 1.9). On the extracted core it
-  reads -0.92 % at 0 Ohm and -1.08 % at 2 kOhm (``traces`` bench), so the
-  row ``trace_gain`` is listed in ``signoff/pending`` with the extraction's
-  share of the loss (design note 1.20).
+- R5 fixed. The gain error of the front end at tt and CP = 100 pF reads
+  +0.196 % at 0 Ohm and -0.042 % at 2 kOhm on the schematic, against
+  +3.05 % and -3.20 % before (design note 1.9). On the extracted core,
+  with the MIM contacts cut to their top end (design note 1.23), it reads
+  -0.14 % at 0 Ohm (``convert``) and -0.25 % at 2 kOhm (``traces``, row
+  ``trace_gain``), both at tt.
 - R6 open. The minimum hold switch and the larger C_OSA brought seed 1 from
-  6 codes to within one, but the spread over seeds still gives about
-  -1.8 to +2.1 LSB as mean plus or minus three sigma (design note 1.11).
-  The row ``hold_charge_shift`` stays pending with its three attempts.
+  6 codes to within one, but the spread over ten samples still gives -1.30
+  to +1.43 LSB as mean minus and plus three sigma (design note 1.11). The
+  row ``hold_charge_shift`` stays pending with its three attempts. The
+  gain error under the same samples reads 0.05 to 0.42 % (row
+  ``mismatch_gain``, schematic core).
 - R7 fixed. The fast cold conversions read 209 and 22 for ideals 208.97 and
   21.59, with sample below 0.1 mV in the SAR cycles (design note 2.8). The
   clockgen bench alone did not show the old latch's glitch even with its
@@ -322,3 +324,9 @@ extracted netlist; the others come from the schematic, as each says.
   (design note 3.9). The OTA gain at 0.45 V a side is stated by corner
   (design note 1.13) and not mended.
 - R10 fixed. See the table above and design notes 3.10 and 3.11.
+
+The block benches and a pair of conversions at +/-100 fF were also run at
+the five crossings of the corners. Every crossing converts within 1.03 LSB
+and meets every block row except the xon lag at the fast cold crossing
+(62.0 ns against the project's own 70 ns), which is listed in
+``signoff/pending``. The table is in design notes section 4.

@@ -155,10 +155,9 @@ def test_usage_and_environment(monkeypatch, capsys):
 
 
 
-def test_mismatch_samples_run_with_gear_at_the_default_tolerance():
+def test_mismatch_samples_run_at_the_tight_tolerance():
     text = frontend.deck("mismatch", "pos", frontend.BENCHES["mismatch"]["pos"], "h.spice", "n.spice", (9.34, 9.34))
-    assert ".options method=gear" in text
-    assert "reltol" not in text
+    assert ".options reltol=1e-4 method=gear" in text
 
 
 def test_trace_runs_keep_the_tight_tolerance():
