@@ -40,9 +40,15 @@ build/rtl/sar_cosim.vvp: rtl/sar_logic.sv rtl/sar_cosim.sv
 convert: all
 	signoff sim $(CONFIG) one --corner tt
 
+# The core's own run is short and mostly single-threaded, so it runs beside
+# the channel's; its log follows the channel's.
 signoff: all
-	signoff run signoff/osa_core.toml
-	signoff run $(CONFIG)
+	@mkdir -p build
+	signoff run signoff/osa_core.toml >build/signoff-osa_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); channel=$$?; \
+	wait $$core; core_status=$$?; \
+	cat build/signoff-osa_core.log; \
+	test $$channel -eq 0 && test $$core_status -eq 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -70,6 +70,8 @@ OPTIONS = {True: ".options reltol=1e-4 method=gear", False: ""}
 CONTROL = """
 .control
 set xtrtol=7
+save v(vdd) v(done) v(xdut.sample) v(xdut.outp) v(xdut.outn) v(qvdd) i(vvr) i(vvrefp) i(vcdrep)
+save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 100n 229u
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran icdrep avg i(vcdrep) from=4.2u to=4.8u

@@ -51,6 +51,7 @@ WORKERS = 3
 CONTROL = """
 .control
 set xtrtol=7
+save v(vdd) v(sample) v(outp) v(outn) i(vcdrep)
 tran 100n 184u
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran icdrep avg i(vcdrep) from=4.2u to=4.8u
