@@ -30,8 +30,9 @@ module sar_logic (
     localparam logic [5:0] CYCLE_SAR_LAST  = 6'd40;
     localparam logic [5:0] CYCLE_DONE      = 6'd41;
 
-    // Phase codes follow a Gray sequence, so that the decoded enables change
-    // one bit at a time along a conversion and never glitch together.
+    // Every enable is a flip-flop loaded from the decode of the next cycle,
+    // because a restart can jump between any two phases at once and a
+    // decode of the phase register could then glitch an enable.
     typedef enum logic [1:0] {
         PHASE_RESET  = 2'b00,
         PHASE_OSA    = 2'b01,
@@ -39,8 +40,9 @@ module sar_logic (
         PHASE_SAR    = 2'b10
     } phase_t;
 
-    phase_t     phase;
+    phase_t     phase_next;
     logic [5:0] cycle;
+    logic [5:0] cycle_next;
     logic [1:0] reset_sync;
     logic       reset_n;
     logic [2:0] start_sync;
@@ -74,11 +76,28 @@ module sar_logic (
     // --------------------------------------------------------------------------
     // Sequencer
     // --------------------------------------------------------------------------
+    always_comb begin
+        if (start_edge)
+            cycle_next = '0;
+        else if (cycle < CYCLE_DONE)
+            cycle_next = cycle + 6'd1;
+        else
+            cycle_next = cycle;
+
+        if (cycle_next == CYCLE_DONE || cycle_next < CYCLE_OSA_FIRST)
+            phase_next = PHASE_RESET;
+        else if (cycle_next >= CYCLE_SAR_FIRST)
+            phase_next = PHASE_SAR;
+        else if (cycle_next == CYCLE_SAMPLE)
+            phase_next = PHASE_SAMPLE;
+        else
+            phase_next = PHASE_OSA;
+    end
+
     assign bit_index = 3'(CYCLE_SAR_LAST - cycle);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            phase   <= PHASE_RESET;
             cycle   <= CYCLE_DONE;
             range_q <= 1'b0;
             swp     <= '0;
@@ -86,24 +105,14 @@ module sar_logic (
             code    <= '0;
             done    <= 1'b0;
         end else if (start_edge) begin
-            phase   <= PHASE_RESET;
-            cycle   <= '0;
+            cycle   <= cycle_next;
             range_q <= range;
             swp     <= '0;
             swn     <= '0;
             code    <= '0;
             done    <= 1'b0;
         end else if (cycle < CYCLE_DONE) begin
-            cycle <= cycle + 6'd1;
-
-            if (cycle + 6'd1 == CYCLE_DONE)
-                phase <= PHASE_RESET;
-            else if (cycle + 6'd1 >= CYCLE_SAR_FIRST)
-                phase <= PHASE_SAR;
-            else if (cycle + 6'd1 == CYCLE_SAMPLE)
-                phase <= PHASE_SAMPLE;
-            else if (cycle + 6'd1 >= CYCLE_OSA_FIRST)
-                phase <= PHASE_OSA;
+            cycle <= cycle_next;
 
             // Each SAR cycle's decision is read at the edge that ends it
             if (cycle >= CYCLE_SAR_FIRST) begin
@@ -121,14 +130,23 @@ module sar_logic (
     end
 
     // --------------------------------------------------------------------------
-    // Enable decode
+    // Enable registers
     // --------------------------------------------------------------------------
-    assign en_rst    = (phase == PHASE_RESET);
-    assign en_osa    = phase[0];
-    // The CDAC also tracks the outputs in reset and while idle, when the
-    // OTA holds them at VCM, so the top plates come to cycle 32 precharged
-    // and sampling draws no common-mode step from the OTA.
-    assign en_sample = (phase == PHASE_SAMPLE) || (phase == PHASE_RESET);
-    assign en_sar    = (phase == PHASE_SAR);
+    // The CDAC also tracks the outputs in reset and while idle, when the OTA
+    // holds them at VCM, so the top plates come to cycle 32 precharged and
+    // sampling draws no common-mode step from the OTA.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            en_rst    <= 1'b1;
+            en_osa    <= 1'b0;
+            en_sample <= 1'b1;
+            en_sar    <= 1'b0;
+        end else begin
+            en_rst    <= (phase_next == PHASE_RESET);
+            en_osa    <= (phase_next == PHASE_OSA) || (phase_next == PHASE_SAMPLE);
+            en_sample <= (phase_next == PHASE_SAMPLE) || (phase_next == PHASE_RESET);
+            en_sar    <= (phase_next == PHASE_SAR);
+        end
+    end
 
 endmodule
