@@ -52,11 +52,6 @@ module sar_bench;
     logic [6:0] swp;
     logic [6:0] swn;
 
-    real        held;
-    real        sampled;
-    real        top;
-    integer     steps;
-
     noocel_model dut (
         .clk       (clk),
         .rst_n     (rst_n),
@@ -75,11 +70,7 @@ module sar_bench;
         .en_sar    (en_sar),
         .range_q   (range_q),
         .swp       (swp),
-        .swn       (swn),
-        .held      (held),
-        .sampled   (sampled),
-        .top       (top),
-        .steps     (steps)
+        .swn       (swn)
     );
 
     always #(PERIOD / 2.0) clk = ~clk;

@@ -21,8 +21,9 @@ export SLOW_LIB_FILES    = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES    = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# The stock repair after the clock tree runs before the tree's latency is
-# in the SDC, so it is skipped and run again from the post-CTS script.
+# The SDC propagates the clock only once the tree is built, so the stock
+# repair after the tree is skipped and run again from the post-CTS script,
+# which reads the SDC with the tree in place.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(NOOCEL_ROOT)/flow/post_cts.tcl
 

@@ -45,7 +45,7 @@ set_input_delay -clock clk -min 2500.0 [get_ports comp]
 set_input_delay -clock clk -max 2500.0 [get_ports {rst_n start range}]
 set_input_delay -clock clk -min 0.0    [get_ports {rst_n start range}]
 
-# The enables must settle within 10 ns of CLK rising, no later than the
-# bridges and buffers of the co-simulated logic in the channel benches.
+# The outputs are given 10 ns after CLK rises. The channel benches run the
+# co-simulated logic with 3 ns bridge edges, well inside that budget.
 set_output_delay -clock clk -max [expr {$period - 10.0}] $outputs
 set_output_delay -clock clk -min 0.0 $outputs
