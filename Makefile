@@ -92,3 +92,17 @@ build/core/osa_core.spice: layout/core_netlist.py spice/osa_core.spice \
 layout-png: build/layout/osa_core.gds
 	$(PYTHON_EXE) layout/render_png.py build/layout/osa_core.gds doc/osa_core_layout.png \
 	    --width 700 --height 1100
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+RUN    ?= build/signoff
+COMMIT ?=
+DATE   ?=
+
+.PHONY: datasheet
+
+# Tables, plots and the README's results from the run in RUN; the commit and
+# date of the run are read from git when not given.
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RUN) $(if $(COMMIT),--commit $(COMMIT)) $(if $(DATE),--date $(DATE))

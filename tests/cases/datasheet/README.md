@@ -1,0 +1,9 @@
+# Demo
+
+Text before the results.
+
+<!-- results:begin -->
+an old table
+<!-- results:end -->
+
+Text after the results.
