@@ -80,6 +80,11 @@ class Row:
     def bench(self):
         return self.figure.split(".")[0]
 
+    @property
+    def size(self):
+        """A size of a drawn cell, which no corner bears on."""
+        return self.figure.endswith((".area_um2", ".width_um", ".height_um"))
+
 
 def read_toml(path):
     try:
@@ -151,7 +156,7 @@ def view_of(config, bench_name, root):
 
 
 def row_view(config, row, root):
-    if row.figure.endswith(".area_um2"):
+    if row.size:
         return "layout", ""
     return view_of(config, row.bench, root), row.bench
 
@@ -190,7 +195,10 @@ def read_values(path, config):
             raise DatasheetError(f"{path}:{number}: unit {unit!r}, the row's is {rows[name].unit!r}")
         corner, _, qualifier = where.partition(" ")
         corner = corner.rstrip(",")
-        if corner not in corners:
+        if rows[name].size:
+            # A size is printed with the shape that it measures, in the first corner's column.
+            corner, qualifier = corners[0], where
+        elif corner not in corners:
             raise DatasheetError(f"{path}:{number}: corner {corner!r} is not in {config['path'].name}")
         values.setdefault(name, []).append((corner, qualifier.strip(" ,"), value))
     return values
@@ -271,20 +279,20 @@ def number(value):
     if value == int(value) and abs(value) < 1e7:
         return f"{int(value):,}"
     decimals = max(0, 2 - math.floor(math.log10(abs(value))))
-    return f"{value:.{decimals}f}"
+    return f"{value:,.{decimals}f}"
 
 
 def limit_text(row):
     unit = f" {row.unit}" if row.unit else ""
     if row.minimum is not None and row.maximum is not None:
         if row.minimum == -row.maximum:
-            text = f"+/-{number(row.maximum)}{unit}"
+            text = f"+/-{row.maximum:g}{unit}"
         else:
-            text = f"{number(row.minimum)} to {number(row.maximum)}{unit}"
+            text = f"{row.minimum:g} to {row.maximum:g}{unit}"
     elif row.maximum is not None:
-        text = f"at most {number(row.maximum)}{unit}"
+        text = f"at most {row.maximum:g}{unit}"
     elif row.minimum is not None:
-        text = f"at least {number(row.minimum)}{unit}"
+        text = f"at least {row.minimum:g}{unit}"
     else:
         return "reported"
     return text + " (stretch)" * row.stretch
@@ -310,7 +318,7 @@ def judge(row, values, corners):
     cells, missed = {}, []
     for corner in corners:
         found = [entry for entry in values if entry[0] == corner]
-        applies = row.corners is None or corner in row.corners
+        applies = (row.corners is None or corner in row.corners) and not (row.size and corner != corners[0])
         if not found:
             cells[corner] = "not measured" if applies else "-"
             continue
@@ -393,15 +401,18 @@ GROUPS = {
 }
 
 
-def results_rst(lines, corners, run_name):
+def results_rst(lines, corners, run_name, section="4"):
     text = [run_sentence(run_name) + " Each cell gives the worst figure at that corner, "
             "a dash marks a corner where the row is not set, and a row that no run measured "
             "reads not measured.", ""]
+    count = 0
     for group, (title, sentence) in GROUPS.items():
         chosen = [line for line in lines if line["row"].group == group]
         if not chosen:
             continue
-        text += [title, "~" * len(title), "", sentence, ""]
+        count += 1
+        heading = f"{section}.{count} {title}"
+        text += [heading, "-" * len(heading), "", sentence, ""]
         header = ["Row", "Condition", "Limit", *corners, "Status", "View (bench)"]
         rows = [[line["row"].name, line["row"].about, limit_text(line["row"]),
                  *[line["cells"][corner] for corner in corners], line["status"],
@@ -461,7 +472,7 @@ def figure_of(lines, name, corner):
     return "not in the configuration"
 
 
-def extras(run, configs, lines, run_name):
+def extras(run, configs, results, lines, run_name):
     """Noise, power and area tables, from the rows and the bench logs."""
     channel = configs[0]
     corners = [corner["name"] for corner in channel["corners"]]
@@ -487,7 +498,15 @@ def extras(run, configs, lines, run_name):
         [20, *[16] * len(corners), 18]))
     noise = "\n".join(text)
 
-    power_row = [figure_of(lines, "power", corner) for corner in corners]
+    # The power row is bound at the typical corner only, but the convert bench
+    # prints the power at every corner.
+    power_row = []
+    for corner in corners:
+        cell = figure_of(lines, "power", corner)
+        values = bench_figures(run, channel["name"], "convert", corner).get("power_uw")
+        if cell in ("-", "not measured") and values:
+            cell = f"{number(values[0])} (not bound)"
+        power_row.append(cell)
     text = ["The supply power of the transistor blocks is averaged over a whole conversion "
             "and includes VR and VREFP. " + run_sentence(run_name), ""]
     rows = [["Channel in transistors, extracted core (uW)", *power_row],
@@ -502,8 +521,9 @@ def extras(run, configs, lines, run_name):
 
     area = [line for line in lines if line["row"].figure.endswith(".area_um2")]
     if area and area[0]["status"] != "not measured":
-        cell = next(cell for cell in area[0]["cells"].values() if cell not in ("-", "not measured"))
-        area_text = f"The drawn core covers {cell} um2 by its layout. {run_sentence(run_name)}\n"
+        value = results[area[0]["config"]][area[0]["row"].name][0][2]
+        area_text = (f"The drawn core covers {number(value)} um2, the area of its bounding box "
+                     f"in the layout. {run_sentence(run_name)}\n")
     else:
         area_text = "The area of the drawn core is not in this run.\n"
     return noise, power, area_text
@@ -602,7 +622,7 @@ def generate(root, run, run_name, command, configs=CONFIGS, readme=True):
     lines = table_rows(configs, results, root)
     corners = [corner["name"] for corner in configs[0]["corners"]]
     pending = read_pending(root / "signoff" / "pending")
-    noise, power, area = extras(run, configs, lines, run_name)
+    noise, power, area = extras(run, configs, results, lines, run_name)
 
     out = root / "doc" / "generated"
     out.mkdir(parents=True, exist_ok=True)

@@ -88,8 +88,10 @@ def test_core_rows_from_their_own_run(root):
 
 
 def test_area_is_reported_from_the_layout(root):
-    generate(root)
-    assert "163,530 um2" in (root / "doc" / "generated" / "area.rst").read_text()
+    line = generate(root)["core_area"]
+    assert line["cells"] == {"tt": "163,528 (the bounding box of osa_core)", "ss_cold": "-", "ff_hot": "-"}
+    assert line["view"] == "layout"
+    assert "163,528 um2" in (root / "doc" / "generated" / "area.rst").read_text()
 
 
 def test_noise_at_100p_from_the_bench_log(root):
@@ -257,11 +259,17 @@ def test_missing_run_exits_non_zero(root):
 # ============================================================================
 
 @pytest.mark.parametrize("value, text", [
-    (-0.97234, "-0.972"), (87.6341, "87.6"), (112.463, "112"), (163530.0, "163,530"),
+    (-0.97234, "-0.972"), (87.6341, "87.6"), (112.463, "112"), (163530.0, "163,530"), (163528.47, "163,528"),
     (0.0535355, "0.0535"), (0.0, "0"), (7.8, "7.80"),
 ])
 def test_numbers(value, text):
     assert datasheet.number(value) == text
+
+
+def test_channel_power_at_every_corner(root):
+    generate(root)
+    text = (root / "doc" / "generated" / "power.rst").read_text()
+    assert "   * - Channel in transistors, extracted core (uW)\n     - 87.6\n     - 74.0 (not bound)\n     - -\n" in text
 
 
 def test_clock_generator_power_from_its_deck_log(root):
