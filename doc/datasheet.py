@@ -550,7 +550,7 @@ def model_rst(root, key):
 def inl_rst(path):
     try:
         with open(path, newline="") as stream:
-            rows = list(csv.DictReader(stream))
+            rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
     except OSError as error:
         raise DatasheetError(f"{path}: {error.strerror}") from None
     needed = ["range", "cp_pf", "inl_lsb"]

@@ -181,6 +181,7 @@ def test_model_plots_absent_give_a_sentence(root):
 def test_model_inl_table_per_range(root):
     (root / "doc").mkdir(exist_ok=True)
     (root / "doc" / "model_linearity.csv").write_text(
+        "# model_linearity.csv   written by the model's sweep\n"
         "range,cp_pf,code,transition_ff,inl_lsb\n"
         "0,100,1,-179,0.2\n0,100,2,-178,-0.45\n1,100,1,-899,0.1\n1,100,2,-898,-0.05\n")
     generate(root)
@@ -276,3 +277,26 @@ def test_clock_generator_power_from_its_deck_log(root):
     generate(root)
     text = (root / "doc" / "generated" / "power.rst").read_text()
     assert "   * - Clock generator alone, schematic (uW)\n     - 12.5\n     - not measured" in text
+
+
+def test_model_plot_present_is_shown(root):
+    (root / "doc").mkdir(exist_ok=True)
+    (root / "doc" / "model_cp_sweep.png").write_bytes(b"")
+    generate(root)
+    text = (root / "doc" / "generated" / "model_cp_sweep.rst").read_text()
+    assert ".. figure:: model_cp_sweep.png" in text
+    assert "not made yet" not in text
+
+
+def test_garbled_inl_table_fails(root):
+    (root / "doc").mkdir(exist_ok=True)
+    (root / "doc" / "model_linearity.csv").write_text("range,cp_pf,code,transition_ff,inl_lsb\n0,100,1,-179,x\n")
+    with pytest.raises(datasheet.DatasheetError, match="garbled row"):
+        generate(root)
+
+
+def test_inl_table_without_its_column_fails(root):
+    (root / "doc").mkdir(exist_ok=True)
+    (root / "doc" / "model_linearity.csv").write_text("range,cp_pf,code,transition_ff\n0,100,1,-179\n")
+    with pytest.raises(datasheet.DatasheetError, match="inl_lsb"):
+        generate(root)
