@@ -38,9 +38,10 @@ VIEWS = {
 # Model sweeps, written by the model's make targets
 MODEL_PLOTS = {
     "transfer": ("doc/model_linearity.png", "make linearity",
-                 "Transfer and INL on both ranges at CP1 = CP2 = 100 pF"),
+                 "Transfer and INL on both ranges at tt"),
     "cp_sweep": ("doc/model_cp_sweep.png", "make cp-sweep",
-                 "Gain error and codes against CP1 = CP2 from 1 pF to 1 nF"),
+                 "Gain error and codes against CP1 = CP2 from 1 pF to 1 nF at tt, "
+                 "with the transistor conversions of the same sweep as points"),
 }
 LINEARITY_TABLE = "doc/model_linearity.csv"
 
@@ -566,7 +567,8 @@ def inl_rst(path):
     header = ["RANGE", "CP1 = CP2 (pF)", "Largest INL (LSB)"]
     lines = [[key[0], number(key[1]), number(value)] for key, value in sorted(largest.items())]
     return ("The largest INL of the model over the full code range is listed below "
-            f"(model, ``{path.name}``).\n\n" + list_table(header, lines, [20, 30, 30]))
+            f"(model at tt, ``{path.name}`` from ``make linearity``).\n\n"
+            + list_table(header, lines, [20, 30, 30]))
 
 
 def plot_codes(run, config, run_name, output):
