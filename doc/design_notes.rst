@@ -738,6 +738,29 @@ Run: one front-end run at tt on the extracted core and on the schematic,
 at both tolerances, timed with /usr/bin/time; mismatch with ten samples at
 tt on the schematic with Gear at the default tolerance.
 
+3.14 Two-bit phase change on a restart
+--------------------------------------
+Symptom: a restart in cycle 32 took the phase register from 11 to 00, and
+each enable was a gate decode of that register, so skew between its two
+flip-flops could pulse en_sar or en_sample. A zero-delay RTL run can't
+show the pulse, but Yosys found three enables driven by gates.
+Fix: each enable is a flip-flop of its own, loaded from the phase of the
+next cycle. The old and new RTL matched at every clock edge over 200,000
+random cycles with restarts, range changes and resets.
+Run: ``sar_bench`` (``decoded_enables`` 3 before, 0 after); ``one`` at tt
+(code 156, ideal 155.93); ``fastcold`` at ff, -40 C (codes 210 and 21
+before and after).
+
+3.15 Hold and removal at the fast corner of the logic
+-----------------------------------------------------
+Symptom: after clock-tree synthesis the flow found 16 hold endpoints, the
+worst at -0.867 ns on the RESET_B pin of the first reset synchroniser
+flip-flop.
+Cause: RST_N is taken at 0 ns input delay against the propagated clock.
+Fix: the post-CTS repair (flow/post_cts.tcl) adds six hold buffers, which
+leave 0.158 ns at the fast corner.
+Run: ``sar_flow``, log 4_1_cts.log of the flow.
+
 4. Crossings of the corners
 ===========================
 

@@ -68,8 +68,10 @@ The table below lists the findings of the first review.
      - Serious
      - RST_N pin, START through two flops as a restart, enables decoded
        from one state, RANGE latched at START.
-     - Every channel bench drives RST_N after the ramp. The logic bench of
-       reset, restart and RANGE change is open.
+     - Every channel bench drives RST_N after the ramp. ``sar_bench``
+       checks restart, RANGE changed during a conversion, START held high
+       and RST_N in the middle of a conversion (row ``logic_bench``) and
+       counts unknown outputs after reset (row ``logic_reset``).
    * - DR6
      - At 1.62 V and -40 C regular-Vt switches at VCM are nearly off; the
        HP to BP switch at 40 kOhm leaves 34 deg of margin.
@@ -330,3 +332,40 @@ the five crossings of the corners. Every crossing converts within 1.03 LSB
 and meets every block row except the xon lag at the fast cold crossing
 (62.0 ns against the project's own 70 ns), which is listed in
 ``signoff/pending``. The table is in design notes section 4.
+
+4. Checks added with the logic and the model
+============================================
+
+The SAR logic's own verification and the model brought the checks below.
+Each gives the case it guards and its covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - A START seen in the sample cycle moved the phase code from 11 to
+       00, two bits at once, and each enable was a gate decode of the
+       phase register, so skew between the two flip-flops could pulse
+       en_sar or en_sample.
+     - Moderate
+     - Every enable is a flip-flop loaded from the next cycle's phase;
+       the cycle timing of every output is unchanged.
+     - ``sar_bench.decoded_enables`` (3 on the old RTL, 0 now), its
+       enable monitor and its restart cases in cycles 10, 32, 36 and
+       after DONE; ``one`` at tt still reads 156 (design note 3.14).
+   * - R12
+     - The logic had no placed and routed view, so its setup and hold
+       margins at the kit's slow and fast corners were not known.
+     - Moderate
+     - ``flow/sar_flow.py`` runs the stock OpenROAD flow on sky130hd with
+       a 5 % derate and a post-CTS hold repair.
+     - ``sar_flow.setup_slack_ns``, ``hold_slack_ns`` and
+       ``route_violations`` (rows ``logic_setup_slack``,
+       ``logic_hold_slack``, ``logic_route_violations``); design note
+       3.15.

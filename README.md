@@ -44,9 +44,12 @@ The blocks and their sources are listed below.
 
 The core is drawn by one Magic script and signed off on its own in
 `signoff/osa_core.toml` (DRC, LVS, capacitance extraction and a start-up
-row). Every channel bench of `signoff/noocel.toml` simulates its extracted
-netlist. The OTA and CMFB loop benches break the loop between the OTA and
-the network, inside the drawn core, so they run on the schematic blocks.
+row). The channel benches of `signoff/noocel.toml` simulate its extracted
+netlist, except the mismatch samples (the offset row and the front-end
+mismatch rows), which run on the core's schematic as the specification
+states the offset row. The OTA and CMFB loop benches break the loop between
+the OTA and the network, inside the drawn core, so they run on the
+schematic blocks.
 The layout is shown in `doc/osa_core_layout.png`, made by
 `make layout-png`.
 
