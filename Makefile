@@ -9,7 +9,7 @@ PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl convert test signoff pytest crossings clean
+.PHONY: all netlists rtl convert test signoff pytest crossings cp-sweep linearity clean
 
 all: netlists rtl core-netlist layout
 
@@ -51,6 +51,30 @@ pytest:
 # outside CI
 crossings: all
 	crossings/run.sh clockgen ota_loop cmfb_loop startup crossing
+
+# ----------------------------------------------------------------------------
+# Model sweeps, outside CI
+# ----------------------------------------------------------------------------
+# Each keeps its table and plot under doc/; the run folder stays in build/.
+SWEEPS := model/sweeps.toml
+
+cp-sweep: all
+	@mkdir -p build/sweeps
+	signoff sim $(SWEEPS) cp_sweep --corner tt --out build/sweeps/cp_sweep -j 2 \
+	    >build/sweeps/cp_sweep.log 2>&1 || { cat build/sweeps/cp_sweep.log; exit 1; }
+	cat build/sweeps/cp_sweep.log
+	cp build/sweeps/cp_sweep/spec/cp_sweep/tt/cp_sweep.csv doc/model_cp_sweep.csv
+	$(PYTHON) model/plot.py cp-sweep doc/model_cp_sweep.csv doc/model_cp_sweep.png \
+	    --title "Gain error and code against CP, tt (model and transistors)"
+
+linearity: all
+	@mkdir -p build/sweeps
+	signoff sim $(SWEEPS) linearity --corner tt --out build/sweeps/linearity -j 2 \
+	    >build/sweeps/linearity.log 2>&1 || { cat build/sweeps/linearity.log; exit 1; }
+	cat build/sweeps/linearity.log
+	cp build/sweeps/linearity/spec/linearity/tt/linearity.csv doc/model_linearity.csv
+	$(PYTHON) model/plot.py linearity doc/model_linearity.csv doc/model_linearity.png \
+	    --title "Transfer and INL, tt (model)"
 
 test: all pytest signoff
 

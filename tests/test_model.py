@@ -1,0 +1,226 @@
+# ----------------------------------------------------------------------------
+# test_model.py   Model fit, linearity and the model in Icarus
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit  # noqa: E402
+import model  # noqa: E402
+from channel import RunFailed  # noqa: E402
+
+IDEAL = {
+    "C_OSA": model.C_OSA, "C_H": model.C_H, "C_D": 180e-15, "C_X": 180e-15, "A0": 1e9, "V_OS": 0.0,
+    "K_SETTLE": 1e6, "K_CM": 1.0, "C_TP": 0.0, "V_OS_CMP": 0.0,
+}
+
+
+# ============================================================================
+# Front-end fit
+# ============================================================================
+
+def converging(fixed, contraction, start=0.0, steps=10):
+    return [fixed + (start - fixed) * contraction ** step for step in range(steps + 1)]
+
+
+def test_geometric_known_answer():
+    contraction, fixed = fit.geometric(converging(-0.2, 0.7, 0.001))
+    assert contraction == pytest.approx(0.7, rel=1e-6)
+    assert fixed == pytest.approx(-0.2, rel=1e-6)
+
+
+def test_geometric_fast_and_slow():
+    assert fit.geometric(converging(0.3, 0.05))[0] == pytest.approx(0.05, rel=1e-6)
+    assert fit.geometric(converging(0.3, 0.95, steps=8))[1] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_geometric_rejects_bad_input():
+    with pytest.raises(fit.FitFailed):
+        fit.geometric([0.0, 0.1])
+    with pytest.raises(fit.FitFailed):
+        fit.geometric([0.0, 0.1, float("nan"), 0.2])
+    with pytest.raises(fit.FitFailed):
+        fit.geometric([0.0, 0.1, 0.3, 0.7, 1.5])
+    with pytest.raises(fit.FitFailed):
+        fit.geometric([0.0, 0.0, 0.0, 0.0])
+
+
+def test_settling_round_trip():
+    sigma = fit.sigma(64.4e-15, 24.4e-15, 100e-12, 180e-15, 180e-15)
+    assert sigma == pytest.approx((44.4e-15 + 100e-12 + 360e-15) / 180e-15)
+    value = fit.k_settle(0.7, sigma, 3000.0)
+    assert fit.settling(value, sigma, 3000.0) == pytest.approx(0.3, rel=1e-9)
+    with pytest.raises(fit.FitFailed):
+        fit.k_settle(0.01, sigma, 300.0)
+
+
+def fixed_point(c_x, c_d, a0, v_os, settled, cp, delta_c=40e-15):
+    """Held output at the model's fixed point, solved directly."""
+    c1, c2 = 24.4e-15 + delta_c, 24.4e-15
+    sense = 0.5 * (c1 + c2) * fit.VR / (0.5 * (c1 + c2) + cp + c_x + c_d)
+    # held / A0 - V_OS = s (-C_X held - dC (VR - sense)) / C_D
+    return (v_os - settled * delta_c * (fit.VR - sense) / c_d) / (1 / a0 + settled * c_x / c_d)
+
+
+def test_c_x_known_answer():
+    held = fixed_point(183e-15, 180e-15, 3000.0, 1e-3, 0.3, 100e-12)
+    value = fit.c_x(held, 64.4e-15, 24.4e-15, 100e-12, 180e-15, 3000.0, 1e-3, 0.3)
+    assert value == pytest.approx(183e-15, rel=1e-6)
+    # a swapped offset sign lands elsewhere
+    other = fit.c_x(held, 64.4e-15, 24.4e-15, 100e-12, 180e-15, 3000.0, -1e-3, 0.3)
+    assert abs(other - 183e-15) > 0.2e-15
+
+
+# ============================================================================
+# CDAC and comparator
+# ============================================================================
+
+def test_top_parasitic_known_answer():
+    step = 0.45 * 128 / (128 + 2.56)
+    c_tp, attenuation = fit.top_parasitic(step)
+    assert c_tp == pytest.approx(2.56 * fit.C_U, rel=1e-6)
+    assert attenuation == pytest.approx(128 / 130.56, rel=1e-9)
+
+
+def test_top_parasitic_rejects_bad_steps():
+    for step in (0.0, -0.45, 0.6):
+        with pytest.raises(fit.FitFailed):
+            fit.top_parasitic(step)
+
+
+def test_comparator_offset_both_signs():
+    levels = [-4e-3 + 0.2e-3 * index for index in range(40)]
+    high_from = [index for index, level in enumerate(levels) if level > 1.0e-3][0]
+    decisions = [index >= high_from for index in range(40)]
+    assert fit.comparator_offset(levels, decisions) == pytest.approx(-1.1e-3, abs=1e-9)
+    high_from = [index for index, level in enumerate(levels) if level > -2.0e-3][0]
+    decisions = [index >= high_from for index in range(40)]
+    assert fit.comparator_offset(levels, decisions) == pytest.approx(1.9e-3, abs=1e-9)
+
+
+def test_comparator_offset_rejects_bad_decisions():
+    levels = [0.1e-3 * index for index in range(10)]
+    with pytest.raises(fit.FitFailed):
+        fit.comparator_offset(levels, [False] * 10)
+    with pytest.raises(fit.FitFailed):
+        fit.comparator_offset(levels, [True] * 10)
+    with pytest.raises(fit.FitFailed):
+        fit.comparator_offset(levels, [False, False, True, False, True, True, True, True, True, True])
+    with pytest.raises(fit.FitFailed):
+        fit.comparator_offset(levels, [False, True])
+
+
+# ============================================================================
+# Linearity
+# ============================================================================
+
+def quantize(inputs, bump=None):
+    """Codes of an ideal quantizer of 1 LSB = 1, its transitions moved by bump {code: LSB}."""
+    bump = bump or {}
+    transitions = [code - 128 + bump.get(code, 0.0) for code in range(1, 256)]
+    return [sum(1 for level in transitions if value >= level) for value in inputs]
+
+
+def ramp(step=0.01):
+    count = int(270 / step)
+    return [-135 + index * step for index in range(count + 1)]
+
+
+def test_inl_ideal_is_zero():
+    inputs = ramp()
+    assert model.inl_lsb(inputs, quantize(inputs)) < 0.02
+
+
+def test_inl_known_bumps_both_orders():
+    inputs = ramp()
+    assert model.inl_lsb(inputs, quantize(inputs, {100: 0.5})) == pytest.approx(0.5, abs=0.02)
+    assert model.inl_lsb(inputs, quantize(inputs, {50: -0.7, 200: 0.3})) == pytest.approx(0.7, abs=0.02)
+    assert model.inl_lsb(inputs, quantize(inputs, {50: 0.3, 200: -0.7})) == pytest.approx(0.7, abs=0.02)
+
+
+def test_inl_gain_and_offset_removed():
+    inputs = ramp()
+    codes = quantize([1.05 * value + 0.4 for value in inputs])
+    assert model.inl_lsb(inputs, codes) < 0.03
+
+
+def test_inl_rejects_bad_ramps():
+    inputs = ramp(0.05)
+    codes = quantize(inputs)
+    with pytest.raises(RunFailed):
+        model.inl_lsb(inputs[:-1], codes)
+    with pytest.raises(RunFailed):
+        model.inl_lsb(list(reversed(inputs)), codes)
+    falling = list(codes)
+    falling[3000] = falling[2999] - 1
+    with pytest.raises(RunFailed):
+        model.inl_lsb(inputs, falling)
+    short = [value for value in inputs if value < 100]
+    with pytest.raises(RunFailed):
+        model.inl_lsb(short, quantize(short))
+
+
+# ============================================================================
+# Model in Icarus
+# ============================================================================
+
+def test_model_ideal_codes(tmp_path):
+    cells = [
+        model.cell_of(0, 40e-15, 100e-12), model.cell_of(0, -40e-15, 100e-12),
+        (1, 213.1e-15, 24.4e-15, 100e-12, 100e-12), (1, 144.8e-15, 24.4e-15, 100e-12, 100e-12),
+    ]
+    results = model.run_model(tmp_path, IDEAL, cells)
+    # ideal codes 155.95, 99.05, 154.3 and 144.6 on floor(128 + u)
+    assert [result["code"] for result in results] == [156, 99, 154, 145]
+    assert results[0]["held"] == pytest.approx(-0.2, rel=2e-3)
+    assert results[1]["held"] == pytest.approx(0.2, rel=2e-3)
+    assert all(result["steps"] == 32 for result in results)
+
+
+def test_model_converges_as_the_step_equation(tmp_path):
+    # settling s per step from reset at zero: held = target (1 - (1 - s)^32)
+    parameters = dict(IDEAL, A0=1e12, K_SETTLE=30.0)
+    cp = 100e-12
+    sigma = fit.sigma(64.4e-15, 24.4e-15, cp, 180e-15, 180e-15)
+    settled = fit.settling(30.0, sigma, 1e12)
+    target = fixed_point(180e-15, 180e-15, 1e12, 0.0, settled, cp)
+    held = model.run_model(tmp_path, parameters, [model.cell_of(0, 40e-15, cp)])[0]["held"]
+    assert held == pytest.approx(target * (1 - (1 - settled) ** 32), rel=1e-4)
+
+
+def test_model_fit_recovers_c_x(tmp_path):
+    parameters = dict(IDEAL, C_X=183e-15, A0=3000.0, V_OS=1e-3, K_SETTLE=200.0)
+    held = model.run_model(tmp_path, parameters, [model.cell_of(0, 40e-15, 100e-12)])[0]["held"]
+    sigma = fit.sigma(64.4e-15, 24.4e-15, 100e-12, 180e-15, 180e-15)
+    settled = fit.settling(200.0, sigma, 3000.0)
+    value = fit.c_x(held, 64.4e-15, 24.4e-15, 100e-12, 180e-15, 3000.0, 1e-3, settled)
+    assert value == pytest.approx(183e-15, rel=2e-3)
+
+
+def test_model_top_plate_and_comparator_offset(tmp_path):
+    # a 5 % attenuation raises the code of +40 fF by 5 % of 28.45 LSB
+    attenuated = dict(IDEAL, C_TP=128 * fit.C_U * (1 / 0.95 - 1))
+    assert model.run_model(tmp_path, attenuated, [model.cell_of(0, 40e-15, 100e-12)])[0]["code"] == 157
+    # a comparator offset of +3 LSB moves the code up by 3
+    shifted = dict(IDEAL, V_OS_CMP=3 * model.LSB)
+    assert model.run_model(tmp_path, shifted, [model.cell_of(0, 40e-15, 100e-12)])[0]["code"] == 159
+
+
+def test_model_rejects_garbled_cells(tmp_path):
+    vvp = model.compile_model(tmp_path, IDEAL)
+    (tmp_path / "cells.txt").write_text("0 6.44e-14 2.44e-14 1e-10\n")
+    import subprocess
+    done = subprocess.run(["vvp", "-n", str(vvp), "+cells=cells.txt"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode != 0 or "error" in done.stdout
+
+
+def test_block_parameters_need_every_measure():
+    with pytest.raises(RunFailed):
+        model.block_parameters({"ota": {"offset": 0.0}, "cdac": {}, "comparator": {}})
