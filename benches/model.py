@@ -240,10 +240,11 @@ def block_parameters(results):
     a0 = ota["gain"]
     contraction, fixed_pos = fit.geometric(held["frontend_100p"])
     _, fixed_neg = fit.geometric(held["frontend_100p_neg"])
-    sigma_main = fit.sigma(POSITIVE, UNTOUCHED, CP_MAIN, c_d, c_d)
-    k_value = fit.k_settle(contraction, sigma_main, a0)
-    settled = fit.settling(k_value, sigma_main, a0)
-    c_x = fit.c_x(0.5 * (fixed_pos - fixed_neg), POSITIVE, UNTOUCHED, CP_MAIN, c_d, a0, 0.0, settled)
+    c_x = c_d
+    for _ in range(5):
+        settled = fit.step_settling(contraction, a0, C_OSA / C_H, c_d, c_x)
+        c_x = fit.c_x(0.5 * (fixed_pos - fixed_neg), POSITIVE, UNTOUCHED, CP_MAIN, c_d, a0, 0.0, settled)
+    k_value = fit.k_settle(settled, fit.sigma(POSITIVE, UNTOUCHED, CP_MAIN, c_d, c_x), a0)
     v_os = settled * 0.5 * (fixed_pos + fixed_neg)
 
     c_tp, attenuation = fit.top_parasitic(cdac["after"] - cdac["before"], cdac["vrefp_level"])
@@ -413,9 +414,8 @@ def bench_figures(header, netlist, base):
 
 def cdac_figures(header, netlist, base):
     """Top-plate attenuation and comparator offset, the CDAC side of the model alone."""
-    unit = channel.cd_unit(channel.SCHEMATIC.read_text())
-    step = run_deck(base, "cdac", cdac_deck(header, netlist, unit))
-    comparator = run_deck(base, "comparator", comparator_deck(header, netlist, unit))
+    step = run_deck(base, "cdac", cdac_deck(header, netlist, None))
+    comparator = run_deck(base, "comparator", comparator_deck(header, netlist, None))
     need(step, ["before", "after", "vrefp_level"], "cdac")
     c_tp, attenuation = fit.top_parasitic(step["after"] - step["before"], step["vrefp_level"])
     return [("ctp_ff", c_tp * 1e15), ("top_attenuation_pct", 100 * (1 - attenuation)),

@@ -52,13 +52,23 @@ def sigma(c1, c2, cp, c_d, c_x):
     return (0.5 * (c1 + c2) + cp + c_x + c_d) / c_d
 
 
-def k_settle(contraction, sigma_value, a0):
-    """K_SETTLE that gives the measured step contraction at this sigma and gain."""
+def step_settling(contraction, a0, ratio, c_d, c_x):
+    """Settling s of one transfer that gives the measured step contraction.
+
+    In the model one step maps the held output h to
+    ((1 - s C_X / C_D) h + (C_OSA / C_H) h / A0) / (1 + (1 + C_OSA / C_H) / A0)
+    plus a constant, where ratio is C_OSA / C_H.
+    """
+    return (1.0 + ratio / a0 - contraction * (1.0 + (1.0 + ratio) / a0)) * c_d / c_x
+
+
+def k_settle(settled, sigma_value, a0):
+    """K_SETTLE that gives the settling s of one transfer at this sigma and gain."""
     loop_gain = a0 / sigma_value
-    settled = (1.0 - contraction) * (1.0 + loop_gain) / loop_gain
-    if not 0.0 < settled < 1.0:
-        raise FitFailed(f"step contraction {contraction:.4g} can't be met with A0 = {a0:.4g} at sigma = {sigma_value:.4g}")
-    return -sigma_value * math.log(1.0 - settled)
+    settled_time = settled * (1.0 + loop_gain) / loop_gain
+    if not 0.0 < settled_time < 1.0:
+        raise FitFailed(f"step settling {settled:.4g} can't be met with A0 = {a0:.4g} at sigma = {sigma_value:.4g}")
+    return -sigma_value * math.log(1.0 - settled_time)
 
 
 def settling(k_value, sigma_value, a0):

@@ -55,10 +55,17 @@ def test_geometric_rejects_bad_input():
 def test_settling_round_trip():
     sigma = fit.sigma(64.4e-15, 24.4e-15, 100e-12, 180e-15, 180e-15)
     assert sigma == pytest.approx((44.4e-15 + 100e-12 + 360e-15) / 180e-15)
-    value = fit.k_settle(0.7, sigma, 3000.0)
+    value = fit.k_settle(0.3, sigma, 3000.0)
     assert fit.settling(value, sigma, 3000.0) == pytest.approx(0.3, rel=1e-9)
     with pytest.raises(fit.FitFailed):
-        fit.k_settle(0.01, sigma, 300.0)
+        fit.k_settle(0.99, sigma, 300.0)
+
+
+def test_step_settling_known_answer():
+    # ideal OTA and C_X = C_D: the contraction is 1 - s
+    assert fit.step_settling(0.7, 1e12, 4.0, 180e-15, 180e-15) == pytest.approx(0.3, rel=1e-9)
+    # a larger C_X removes more of the error each step
+    assert fit.step_settling(0.7, 1e12, 4.0, 180e-15, 200e-15) == pytest.approx(0.27, rel=1e-9)
 
 
 def fixed_point(c_x, c_d, a0, v_os, settled, cp, delta_c=40e-15):
@@ -224,3 +231,67 @@ def test_model_rejects_garbled_cells(tmp_path):
 def test_block_parameters_need_every_measure():
     with pytest.raises(RunFailed):
         model.block_parameters({"ota": {"offset": 0.0}, "cdac": {}, "comparator": {}})
+
+
+# ============================================================================
+# Block-run fit
+# ============================================================================
+
+def held_sequence(delta_c, cp, steps, c_d=180e-15, c_x=182e-15, a0=3900.0, v_os=1e-3, k_value=230.0):
+    """Held outputs of the model's step equation, equal parasitics, from zero."""
+    c1, c2 = (24.4e-15 + delta_c, 24.4e-15) if delta_c >= 0 else (24.4e-15, 24.4e-15 - delta_c)
+    mean = 0.5 * (c1 + c2)
+    sense = mean * fit.VR / (mean + cp + c_x + c_d)
+    settled = fit.settling(k_value, (mean + cp + c_x + c_d) / c_d, a0)
+    ratio = model.C_OSA / model.C_H
+    held = [0.0]
+    for _ in range(steps):
+        before = held[-1]
+        transfer = before + settled * (-c_x * before - (c1 - c2) * (fit.VR - sense)) / c_d
+        held.append((transfer + v_os + ratio * before / a0) / (1 + (1 + ratio) / a0))
+    return held
+
+
+def synthetic_results(offset_level=0.5e-3, parasitic=32e-15):
+    results = {}
+    for name, delta_c, cp in (("frontend_100p", 40e-15, 100e-12), ("frontend_100p_neg", -40e-15, 100e-12), ("frontend_10p", 40e-15, 10e-12)):
+        held = held_sequence(delta_c, cp, model.STEPS[cp])
+        results[name] = {f"held{step}": value for step, value in enumerate(held)}
+        results[name]["icdrep"] = -180e-15 * 1e6
+    results["ota"] = {"offset": 0.0, "gain": 3900.0}
+    step = 0.9 * 64 / (128 + parasitic / fit.C_U)
+    results["cdac"] = {"before": 0.0, "after": step, "vrefp_level": 0.9}
+    comparator = {"vhalf": 0.9}
+    for cycle in range(model.COMPARATOR_CYCLES):
+        level = -4e-3 + 8e-3 * cycle / model.COMPARATOR_CYCLES
+        comparator[f"decision{cycle}"] = 1.8 if level >= offset_level else 0.0
+    results["comparator"] = comparator
+    return results
+
+
+def test_block_parameters_known_answer():
+    parameters, _ = model.block_parameters(synthetic_results())
+    assert parameters["C_D"] == pytest.approx(180e-15, rel=1e-9)
+    assert parameters["A0"] == pytest.approx(3900.0)
+    assert parameters["C_X"] == pytest.approx(182e-15, rel=1e-3)
+    assert parameters["K_SETTLE"] == pytest.approx(230.0, rel=1e-2)
+    assert parameters["V_OS"] == pytest.approx(1e-3, rel=2e-2)
+    assert parameters["C_TP"] == pytest.approx(32e-15, rel=1e-6)
+    # flips between +0.4 and +0.6 mV, so the model adds -0.5 mV
+    assert parameters["V_OS_CMP"] == pytest.approx(-0.5e-3, abs=1e-9)
+
+
+def test_block_parameters_comparator_offset_other_sign():
+    parameters, _ = model.block_parameters(synthetic_results(offset_level=-0.9e-3))
+    assert parameters["V_OS_CMP"] == pytest.approx(0.9e-3, abs=1e-9)
+
+
+def test_block_parameters_reject_a_garbled_run():
+    results = synthetic_results()
+    del results["frontend_100p_neg"]["held3"]
+    with pytest.raises(RunFailed):
+        model.block_parameters(results)
+    results = synthetic_results()
+    results["frontend_100p"]["held5"] = float("nan")
+    with pytest.raises(fit.FitFailed):
+        model.block_parameters(results)
