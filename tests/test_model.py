@@ -295,3 +295,25 @@ def test_block_parameters_reject_a_garbled_run():
     results["frontend_100p"]["held5"] = float("nan")
     with pytest.raises(fit.FitFailed):
         model.block_parameters(results)
+
+
+# ============================================================================
+# Plots
+# ============================================================================
+
+def test_plot_rejects_missing_columns(tmp_path):
+    import plot
+    table = tmp_path / "table.csv"
+    table.write_text("view,cp_pf\nmodel,1\n")
+    assert plot.main(["plot.py", "cp-sweep", str(table), str(tmp_path / "out.png")]) == 1
+    assert plot.main(["plot.py", "cp-sweep", str(tmp_path / "missing.csv"), str(tmp_path / "out.png")]) == 1
+    assert not (tmp_path / "out.png").exists()
+
+
+def test_plot_cp_sweep(tmp_path):
+    import plot
+    table = tmp_path / "table.csv"
+    table.write_text("view,cp_pf,gain_error_pct,code_pos40,code_neg40\nmodel,1,-3,153,102\nmodel,10,-0.4,156,99\n"
+                     "transistors,10,-0.5,156,99\n")
+    assert plot.main(["plot.py", "cp-sweep", str(table), str(tmp_path / "out.png")]) == 0
+    assert (tmp_path / "out.png").stat().st_size > 1000
