@@ -683,3 +683,55 @@ about twice the CPU time.
 Run: mismatch with three samples at tt, and its sample 3 rerun by hand at
 both tolerances with the outputs saved.
 
+
+4. Real-number model
+====================
+
+The model and its fit are described in ``doc/model.rst``. The notes below
+come from building the model bench.
+
+4.1 Measures on a node difference
+---------------------------------
+Symptom: the CDAC block run of the model bench stopped with "no such vector
+as v(topp)-v(topn)", and again with the node pair v(topp,topn).
+Cause: this ngspice's ``meas ... find`` takes a vector, not an expression.
+Fix: the difference is made a vector with ``let`` before it is measured, in
+every block deck of ``benches/model.py``.
+Run: ``model_cdac`` at tt.
+
+4.2 Step settling read as one minus the step ratio
+--------------------------------------------------
+Symptom: on held outputs made by the model's own step equation with
+K_SETTLE = 230, the fit returned 233, 1.3 % high.
+Cause: the ratio of successive steps is 1 - s C_X / C_D, and the hold adds
+(C_OSA / C_H) / A0 of the previous output, so it is not 1 - s.
+Fix: the fit solves the whole step for s (``fit.step_settling``), with C_X
+and s found together in a few passes.
+Run: ``tests/test_model.py``, the known-answer test of the block fit.
+
+4.3 Hold offset against the parasitic
+-------------------------------------
+The model shows that an offset added in the hold phase, such as the OTA's
+offset or a hold-switch charge, reaches the held output divided by the
+settling s of one transfer, because each transfer removes only s of it. At
+tt, s is 0.30 at CP = 100 pF and about 0.97 at 10 pF, so 1 mV of hold offset
+reads 3.34 mV at 100 pF and 1.03 mV at 10 pF, a code shift of 0.33 LSB
+between them. The shift spread of the ``hold_charge_shift`` row (sigma of
+0.64 LSB) would need about 2 mV of hold offset sigma by this mechanism. This
+is a model figure, not a transistor run.
+Run: the model with the tt parameters of the model bench and V_OS of 0, 1
+and 2 mV, at dC = 40 fF.
+
+4.4 Default tolerance of the front-end block runs
+-------------------------------------------------
+Symptom: the model bench's front-end runs at +/-40 fF (extracted core, Gear
+at the default reltol) give a held output of -199.61 and +199.54 mV at tt,
+a gain error of -0.15 % against C_D at the corner, where the convert bench
+at reltol = 1e-4 with Gear reads -0.97 %. The transistor conversion of the
+model bench (default tolerance, trapezoidal) holds -199.66 mV.
+Cause: not traced. Note 1.12 found 0.12 % between Gear at the default
+tolerance and the tight runs on the schematic core.
+Fix: none yet. The model follows its block runs at the default tolerance,
+and its reference conversion runs at the same tolerance. At 28.45 LSB the
+difference is 0.24 LSB of code.
+Run: model at tt, and the CI run of a477198 for the convert figure.

@@ -108,17 +108,20 @@ def top_parasitic(step, vref=VREF, unit=C_U):
     return UNITS_ARRAY * unit * (1.0 / attenuation - 1.0), attenuation
 
 
-def comparator_offset(levels, decisions):
+def comparator_offset(levels, decisions, window=1e-3):
     """Offset at the comparator input, from decisions over a rising input.
 
-    The offset is minus the midpoint between the last input read low and
-    the first read high; it is what the model adds to the input.
+    Near its balance a comparator may decide either way for a few levels.
+    The offset is minus the midpoint between the first level read high and
+    the last read low, which must lie within window of each other; it is
+    what the model adds to the input.
     """
     if len(levels) != len(decisions) or len(levels) < 2:
         raise FitFailed("comparator levels and decisions do not pair up")
-    first_high = next((index for index, decision in enumerate(decisions) if decision), None)
-    if first_high is None or first_high == 0:
+    if decisions[0] or not decisions[-1]:
         raise FitFailed("comparator decision does not flip inside the ramp")
-    if not all(decisions[first_high:]) or any(decisions[:first_high]):
-        raise FitFailed("comparator decisions flip more than once over a rising input")
-    return -0.5 * (levels[first_high - 1] + levels[first_high])
+    first_high = decisions.index(True)
+    last_low = len(decisions) - 1 - decisions[::-1].index(False)
+    if abs(levels[last_low] - levels[first_high]) > window:
+        raise FitFailed(f"comparator decisions mixed over {abs(levels[last_low] - levels[first_high]) * 1e3:.3g} mV")
+    return -0.5 * (levels[first_high] + levels[last_low])

@@ -112,14 +112,21 @@ def test_comparator_offset_both_signs():
     assert fit.comparator_offset(levels, decisions) == pytest.approx(1.9e-3, abs=1e-9)
 
 
+def test_comparator_offset_mixed_near_balance():
+    levels = [0.2e-3 * index for index in range(10)]
+    decisions = [False, False, False, True, False, False, True, True, True, True]
+    # first high at 0.6 mV, last low at 1.0 mV
+    assert fit.comparator_offset(levels, decisions) == pytest.approx(-0.8e-3, abs=1e-9)
+
+
 def test_comparator_offset_rejects_bad_decisions():
-    levels = [0.1e-3 * index for index in range(10)]
+    levels = [0.2e-3 * index for index in range(10)]
     with pytest.raises(fit.FitFailed):
         fit.comparator_offset(levels, [False] * 10)
     with pytest.raises(fit.FitFailed):
         fit.comparator_offset(levels, [True] * 10)
     with pytest.raises(fit.FitFailed):
-        fit.comparator_offset(levels, [False, False, True, False, True, True, True, True, True, True])
+        fit.comparator_offset(levels, [False, True, False, False, False, False, False, False, True, True])
     with pytest.raises(fit.FitFailed):
         fit.comparator_offset(levels, [False, True])
 

@@ -122,6 +122,16 @@ CI:
 
     make crossings
 
+The real-number model (`model/noocel_model.sv`) takes its parameters from
+block runs at a corner in the `model` bench, which also converts one cell in
+transistors as its reference. Two sweeps of the fitted model run outside CI
+at tt and keep their tables and plots under `doc/`: the gain error and codes
+against CP from 1 pF to 1 nF with transistor conversions at 1 pF, 10 pF,
+100 pF and 1 nF, and the full-code transfer and INL on both ranges:
+
+    make cp-sweep
+    make linearity
+
 ## 4. Run time
 
 One conversion at tt (`make convert`) takes about 1 min 15 s of CPU time
@@ -136,5 +146,6 @@ front end (30 tight runs) are the largest share.
 
 - `doc/design_review.rst`: the review findings of the plan and the runs
   that cover them.
+- `doc/model.rst`: the real-number model, its fit and its results.
 - `doc/design_notes.rst`: the design failures met while building the
   channel.
