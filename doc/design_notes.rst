@@ -735,3 +735,18 @@ Fix: none yet. The model follows its block runs at the default tolerance,
 and its reference conversion runs at the same tolerance. At 28.45 LSB the
 difference is 0.24 LSB of code.
 Run: model at tt, and the CI run of a477198 for the convert figure.
+
+4.5 Settling of the model at 1 nF
+---------------------------------
+Symptom: at CP = 1 nF the model read a gain error of -57.9 % (code 140 at
+dC = +40 fF) where the transistor conversions read -30.6 % (code 148), with
+the two within 0.05 % at 100 pF.
+Cause: the model's transfer settled with the time constant sigma C_L / gm.
+A single-pole OTA in a loop of feedback factor 1 / sigma settles with its
+own pole over 1 + A0 / sigma, which adds a 1 / A0 term to the exponent. Once
+sigma passes A0 (near 700 pF) that term dominates, and without it the
+model's transfer was more than twice too slow.
+Fix: the settling exponent is K_SETTLE (1 / sigma + 1 / A0), in the model
+and in its fit.
+Run: ``make cp-sweep`` at tt before the change; the figures after it are in
+``doc/model.rst``.

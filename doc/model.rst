@@ -28,11 +28,16 @@ under the common-mode charge C0 VR (C0 = (C1 + C2) / 2), which the CMFB keeps
 off the outputs. With unequal parasitics the same charge adds
 a (CP1 - CP2) / C_D. The settling s of one transfer is
 
-    s = (1 - exp(-K_SETTLE / sigma)) (A0 / sigma) / (1 + A0 / sigma)
+    s = (1 - exp(-K_SETTLE (1 / sigma + 1 / A0))) (A0 / sigma) / (1 + A0 / sigma)
 
-with sigma = (C0 + CP + C_X + C_D) / C_D, so the held output converges as
-1 - (1 - s)^n over n steps, and 1 - s = 1 / (1 + A0 / sigma) when the
-transfer settles within its phase. The hold phase adds the OTA offset V_OS
+with sigma = (C0 + CP + C_X + C_D) / C_D. This is a single-pole OTA in a
+loop of feedback factor 1 / sigma: its closed-loop time constant is the
+OTA's own pole over 1 + A0 / sigma, and K_SETTLE is the transfer time
+times gm over the output load. The held output converges as
+1 - (1 - s)^n over n transfers, and 1 - s = 1 / (1 + A0 / sigma) when the
+transfer settles within its phase. A conversion makes 32 transfers, cycles
+1 to 32, because cycle 0 only resets, so the specification's exponent N + 1
+reads 32 here. The hold phase adds the OTA offset V_OS
 through C_H, with the finite gain A0 and the charge C_OSA stores from the
 previous step. At the fixed point the gain is set by C_X, not C_D, and a hold
 offset appears as V_OS / s, because each transfer removes only s of it.
@@ -70,7 +75,7 @@ Parameter  Meaning                                         Source
 C_D        one C_D unit                                    kit MIM replica in the front-end run
 C_X        one C_X unit as it returns charge, wiring in    fixed point of the held output, +/-40 fF, 100 pF
 A0         OTA DC gain                                     OTA schematic, 10 Hz, unity feedback
-K_SETTLE   ph2 time over the loop time constant at beta 1  step-to-step ratio of the held output, 100 pF
+K_SETTLE   ph2 time x OTA gm over its load                step-to-step ratio of the held output, 100 pF
 V_OS       hold offset of the OTA                          mean of the +/-40 fF fixed points
 C_OSA      sense node to OTA input, 7.03 pF                schematic value
 C_H        hold capacitor, 1.76 pF                         schematic value

@@ -68,12 +68,13 @@ def k_settle(settled, sigma_value, a0):
     settled_time = settled * (1.0 + loop_gain) / loop_gain
     if not 0.0 < settled_time < 1.0:
         raise FitFailed(f"step settling {settled:.4g} can't be met with A0 = {a0:.4g} at sigma = {sigma_value:.4g}")
-    return -sigma_value * math.log(1.0 - settled_time)
+    return -math.log(1.0 - settled_time) / (1.0 / sigma_value + 1.0 / a0)
 
 
 def settling(k_value, sigma_value, a0):
+    """Settling s of one transfer: a single-pole OTA of gain a0 in a loop of 1 / sigma."""
     loop_gain = a0 / sigma_value
-    return (1.0 - math.exp(-k_value / sigma_value)) * loop_gain / (1.0 + loop_gain)
+    return (1.0 - math.exp(-k_value * (1.0 / sigma_value + 1.0 / a0))) * loop_gain / (1.0 + loop_gain)
 
 
 def c_x(fixed, c1, c2, cp, c_d, a0, v_os, settled):

@@ -16,7 +16,7 @@ module noocel_model #(
     parameter real C_X       = 180.0e-15,  // one C_X unit, as it returns charge
     parameter real A0        = 3000.0,     // OTA DC gain
     parameter real V_OS      = 0.0,        // OTA offset, at OUTP - OUTN in hold
-    parameter real K_SETTLE  = 200.0,      // ph2 time over the loop's time constant at beta = 1
+    parameter real K_SETTLE  = 200.0,      // ph2 time x OTA gm over its load
     parameter real K_CM      = 1.0,        // CMFB correction of the output common mode per step
     // CDAC and comparator
     parameter real VREF      = 0.9,        // VREFP - VREFN
@@ -84,11 +84,13 @@ module noocel_model #(
     endfunction
 
     // Fraction of the remaining error that one transfer removes: the finite
-    // loop gain A0 / sigma and the partial settling of the ph2 loop.
+    // loop gain A0 / sigma and the partial settling of the ph2 loop. The
+    // closed loop's time constant is the OTA's own pole over 1 + A0 / sigma,
+    // so the exponent keeps a 1 / A0 term that dominates once sigma passes A0.
     function automatic real settling(input real sigma);
         real loop_gain;
         loop_gain = A0 / sigma;
-        return (1.0 - $exp(-K_SETTLE / sigma)) * loop_gain / (1.0 + loop_gain);
+        return (1.0 - $exp(-K_SETTLE * (1.0 / sigma + 1.0 / A0))) * loop_gain / (1.0 + loop_gain);
     endfunction
 
     // ------------------------------------------------------------------------

@@ -61,6 +61,14 @@ def test_settling_round_trip():
         fit.k_settle(0.99, sigma, 300.0)
 
 
+def test_settling_known_answer():
+    # loop gain 1: half the step at most, reached with the time constant of
+    # the OTA's pole over 1 + A0 / sigma = 2
+    assert fit.settling(500.0, 1000.0, 1000.0) == pytest.approx(0.5 * (1 - math.exp(-1.0)), rel=1e-9)
+    # ideal gain: the exponent is K / sigma alone
+    assert fit.settling(300.0, 100.0, 1e15) == pytest.approx(1 - math.exp(-3.0), rel=1e-9)
+
+
 def test_step_settling_known_answer():
     # ideal OTA and C_X = C_D: the contraction is 1 - s
     assert fit.step_settling(0.7, 1e12, 4.0, 180e-15, 180e-15) == pytest.approx(0.3, rel=1e-9)
