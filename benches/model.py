@@ -314,7 +314,7 @@ def cell_of(range_level, delta_c, cp):
     return (range_level, UNTOUCHED, UNTOUCHED - delta_c, cp, cp)
 
 
-def ramp_inputs(range_level, c_d, points_per_lsb=8):
+def ramp_inputs(range_level, c_d, points_per_lsb=16):
     """dC values that cover the full code range with margin, in F."""
     lsb_in_farad = LSB * c_d * (5 if range_level else 1) / fit.VR
     count = 264 * points_per_lsb
@@ -378,7 +378,7 @@ BLOCK_DECKS = {
 }
 
 
-def block_runs(header, netlist, base, extra=None, workers=1):
+def block_runs(header, netlist, base, extra=None, workers=2):
     """Measures of every block run, and of the extra runs {name: function() -> result}."""
     unit = channel.cd_unit(channel.SCHEMATIC.read_text())
     jobs = dict(extra or {})

@@ -30,9 +30,9 @@ def plot_cp_sweep(rows, title, output):
     for view, style in (("model", "-"), ("transistors", "o")):
         chosen = [row for row in rows if row["view"] == view]
         cp = [float(row["cp_pf"]) for row in chosen]
-        gain_axis.semilogx(cp, [float(row["gain_error_pct"]) for row in chosen], style, label=view)
-        code_axis.semilogx(cp, [int(row["code_pos40"]) for row in chosen], style, label=f"{view}, +40 fF")
-        code_axis.semilogx(cp, [int(row["code_neg40"]) for row in chosen], style, label=f"{view}, -40 fF")
+        gain_axis.semilogx(cp, [float(row["gain_error_pct"]) for row in chosen], style, color="C0", label=view)
+        code_axis.semilogx(cp, [int(row["code_pos40"]) for row in chosen], style, color="C0", label=f"{view}, +40 fF")
+        code_axis.semilogx(cp, [int(row["code_neg40"]) for row in chosen], style, color="C1", label=f"{view}, -40 fF")
     gain_axis.set_ylabel("gain error (%)")
     gain_axis.axhspan(-1, 1, color="0.9")
     gain_axis.legend()
