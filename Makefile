@@ -63,7 +63,8 @@ cp-sweep: all
 	signoff sim $(SWEEPS) cp_sweep --corner tt --out build/sweeps/cp_sweep -j 2 \
 	    >build/sweeps/cp_sweep.log 2>&1 || { cat build/sweeps/cp_sweep.log; exit 1; }
 	cat build/sweeps/cp_sweep.log
-	cp build/sweeps/cp_sweep/spec/cp_sweep/tt/cp_sweep.csv doc/model_cp_sweep.csv
+	{ echo '# model_cp_sweep.csv   written by make cp-sweep, tt'; \
+	  cat build/sweeps/cp_sweep/spec/cp_sweep/tt/cp_sweep.csv; } >doc/model_cp_sweep.csv
 	$(PYTHON) model/plot.py cp-sweep doc/model_cp_sweep.csv doc/model_cp_sweep.png \
 	    --title "Gain error and code against CP, tt (model and transistors)"
 
@@ -72,7 +73,8 @@ linearity: all
 	signoff sim $(SWEEPS) linearity --corner tt --out build/sweeps/linearity -j 2 \
 	    >build/sweeps/linearity.log 2>&1 || { cat build/sweeps/linearity.log; exit 1; }
 	cat build/sweeps/linearity.log
-	cp build/sweeps/linearity/spec/linearity/tt/linearity.csv doc/model_linearity.csv
+	{ echo '# model_linearity.csv   written by make linearity, tt'; \
+	  cat build/sweeps/linearity/spec/linearity/tt/linearity.csv; } >doc/model_linearity.csv
 	$(PYTHON) model/plot.py linearity doc/model_linearity.csv doc/model_linearity.png \
 	    --title "Transfer and INL, tt (model)"
 

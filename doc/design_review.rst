@@ -108,13 +108,15 @@ The table below lists the findings of the first review.
        about a third of the signal missing.
      - Minor
      - The supported parasitic is stated; 1 nF is a make target.
-     - Open (model and make target).
+     - ``make cp-sweep``: -30.6 % at 1 nF in transistors and -32.1 % in
+       the model, tt (``doc/model.rst``).
    * - DR11
      - The common-mode charge gives an odd nonlinearity that grows as CP
        falls.
      - Minor
      - INL is stated at 100 pF and plotted against CP.
-     - Open (``model.inl_lsb``).
+     - ``model.inl_lsb`` at every corner, and ``make linearity`` at 10 pF
+       and 100 pF (1.26 LSB on range 1 at 10 pF, model, tt).
    * - DR12
      - A monotonic SAR returns floor(128 + u), and C_D moves with the MIM
        corner.

@@ -69,20 +69,20 @@ The parameters are the channel's own symbols. Each is set at one corner by
 the block run in the table below, which the model bench makes at that
 corner.
 
-=========  ==============================================  =================================
-Parameter  Meaning                                         Source
-=========  ==============================================  =================================
-C_D        one C_D unit                                    kit MIM replica in the front-end run
-C_X        one C_X unit as it returns charge, wiring in    fixed point of the held output, +/-40 fF, 100 pF
-A0         OTA DC gain                                     OTA schematic, 10 Hz, unity feedback
-K_SETTLE   ph2 time x OTA gm over its load                step-to-step ratio of the held output, 100 pF
-V_OS       hold offset of the OTA                          mean of the +/-40 fF fixed points
-C_OSA      sense node to OTA input, 7.03 pF                schematic value
-C_H        hold capacitor, 1.76 pF                         schematic value
-K_CM       CMFB correction of the output common mode       1, the CMFB holds VCM in every step
-C_TP       top-plate parasitic a side                      CDAC MSB step, comparator as load
-V_OS_CMP   comparator offset                               comparator decisions on a 0.2 mV ramp
-=========  ==============================================  =================================
+=========  ==================================================  ================================================
+Parameter  Meaning                                             Source
+=========  ==================================================  ================================================
+C_D        one C_D unit                                        kit MIM replica in the front-end run
+C_X        one C_X unit as it returns charge, wiring in        fixed point of the held output, +/-40 fF, 100 pF
+A0         OTA DC gain                                         OTA schematic, 10 Hz, unity feedback
+K_SETTLE   ph2 time x OTA gm over its load                     step-to-step ratio of the held output, 100 pF
+V_OS       hold offset of the OTA                              mean of the +/-40 fF fixed points
+C_OSA      sense node to OTA input, 7.03 pF                    schematic value
+C_H        hold capacitor, 1.76 pF                             schematic value
+K_CM       share of the common-mode charge on the sense nodes  1, the CMFB holds VCM in every step
+C_TP       top-plate parasitic a side                          CDAC MSB step, comparator as load
+V_OS_CMP   comparator offset                                   comparator decisions on a 0.2 mV ramp
+=========  ==================================================  ================================================
 
 2. Parameter runs
 =================
@@ -105,12 +105,101 @@ top-plate attenuation holds the architecture's budget of 2 %.
 ==========
 
 The figures below come from ``signoff sim signoff/noocel.toml model`` at each
-CI corner, one run each, on the extracted core with the other blocks as
-schematics (model parameters) and from the model (codes and INL).
+CI corner, one run each at commit 52d3eab. The parameters come from the
+block runs (extracted core, the other blocks as schematics, the OTA's gain
+from its schematic), the codes and the INL from the model, and the
+transistor code and held output from the bench's transistor conversion at
+dC = +40 fF, CP = 100 pF.
 
-RESULTS_TABLE
+=============================  ========  ========  ========
+Figure                         tt        ss_cold   ff_hot
+=============================  ========  ========  ========
+C_D (fF)                       180.12    204.88    157.11
+C_X (fF)                       180.15    205.22    156.71
+A0 (dB)                        71.89     71.64     71.48
+Step ratio at 100 pF           0.701     0.676     0.739
+K_SETTLE                       203.9     197.3     199.2
+V_OS (mV)                      -0.010    -0.003    +0.021
+Top-plate attenuation (%)      0.63      0.58      0.73
+Comparator offset (mV)         0.1       0.1       0.1
+Held output, model (mV)        -199.61   -175.21   -229.29
+Held output, transistors (mV)  -199.66   -175.23   -229.22
+Model minus run, 10 pF (mV)    -0.25     +0.13     -1.04
+Ideal code                     155.93    152.49    160.09
+Code, model                    156       153       160
+Code, transistors              156       153       161
+agreement_lsb                  0         0         -1
+INL, range 0 (LSB)             0.072     0.079     0.063
+INL, range 1 (LSB)             0.167     0.201     0.176
+CPU time of the bench (min)    4.2       3.5       4.4
+=============================  ========  ========  ========
+
+The 10 pF line compares the model's held output with the front-end block
+run's after its third step, where that run has settled. The comparator
+offset reads the resolution of its ramp, so the comparator
+decides within 0.2 mV of balance at every corner. The model and the
+transistors agree on the code at tt and ss_cold. At ff_hot the transistor
+channel reads one code higher although its held output is within 0.07 mV
+of the model's. The model puts this input 0.15 LSB below the transition to
+161, so about 1 mV is missing between the held output and the comparator in
+the model. A hand run of the CDAC deck at ff_hot found 0.2 mV of sampling
+error on a 229 mV input and 0.04 mV of top-plate droop over 40 us, so
+neither accounts for it, and the cause is not traced.
+
+The INL is that of the model's ramp over the full code range, with
+transitions resolved to 1/16 LSB and an endpoint fit. Its main term on
+range 1 is the common-mode charge, which makes the gain fall with the size
+of dC.
 
 4. Sweeps
 =========
 
-SWEEPS_TABLE
+Two sweeps of the fitted model run outside CI, each from its own block runs
+at tt. ``make cp-sweep`` writes ``doc/model_cp_sweep.csv`` and
+``doc/model_cp_sweep.png``, and ``make linearity`` writes
+``doc/model_linearity.csv`` and ``doc/model_linearity.png``. The figures
+below come from one run of each at commit 52d3eab.
+
+4.1 Gain error against the parasitic
+------------------------------------
+
+The cp-sweep runs the model at 25 values of CP1 = CP2 from 1 pF to 1 nF at
+dC = +40 and -40 fF, and the whole channel in transistors (extracted core,
+default tolerance) at four of them. The gain error is taken from the held
+outputs against VR x dC / C_D at the corner. The points with transistor runs
+are listed below.
+
+=========  ==============  ==============  =============  =============
+CP (pF)    Gain, model     Gain, trans.    Codes, model   Codes, trans.
+=========  ==============  ==============  =============  =============
+1          -3.20 %         -1.64 %         155 / 100      155 / 99
+10         -0.47 %         -0.58 %         156 / 99       155 / 100
+100        -0.15 %         -0.10 %         156 / 99       156 / 99
+1000       -32.1 %         -30.6 %         147 / 108      148 / 108
+=========  ==============  ==============  =============  =============
+
+The model's gain error is within 1 % at every sweep point from 5.6 pF to
+178 pF, and just past it at 4.2 pF and 237 pF. At 1 nF one transfer removes
+only 3.5 % of the error, and the transistors confirm a gain error near
+-31 %, so 1 nF is outside the supported parasitic. Below 10 pF the model overstates the common-mode term:
+at 1 pF it reads -3.20 % where the transistors read -1.64 %, and the cause
+is not traced. The model's code at 1 nF is one below the transistors'.
+
+4.2 Linearity
+-------------
+
+The linearity sweep ramps the model over the full code range of both
+ranges at CP = 10 pF and 100 pF, in steps of 1/16 LSB, and fits a line
+through the first and last transitions. The largest INL is listed below.
+
+=========  ===========  ===========
+CP (pF)    Range 0      Range 1
+=========  ===========  ===========
+10         0.32 LSB     1.26 LSB
+100        0.07 LSB     0.17 LSB
+=========  ===========  ===========
+
+The INL is the odd bow of the common-mode charge, which grows as CP falls
+and as the full scale in dC grows. At 10 pF on range 1 it passes 1 LSB, as
+the plan's review estimated, so the INL row is taken at 100 pF. The small
+steps along each curve are the 1/16 LSB resolution of the ramp.

@@ -17,7 +17,7 @@ module noocel_model #(
     parameter real A0        = 3000.0,     // OTA DC gain
     parameter real V_OS      = 0.0,        // OTA offset, at OUTP - OUTN in hold
     parameter real K_SETTLE  = 200.0,      // ph2 time x OTA gm over its load
-    parameter real K_CM      = 1.0,        // CMFB correction of the output common mode per step
+    parameter real K_CM      = 1.0,        // share of the common-mode charge on the sense nodes
     // CDAC and comparator
     parameter real VREF      = 0.9,        // VREFP - VREFN
     parameter real C_U       = 39.6e-15,   // CDAC unit

@@ -19,7 +19,7 @@ class PlotFailed(Exception):
 
 def read_rows(path, columns):
     with open(path, newline="") as table:
-        rows = list(csv.DictReader(table))
+        rows = list(csv.DictReader(line for line in table if not line.startswith("#")))
     if not rows or any(column not in rows[0] for column in columns):
         raise PlotFailed(f"{path}: columns {', '.join(columns)} expected")
     return rows

@@ -332,3 +332,28 @@ def test_plot_cp_sweep(tmp_path):
                      "transistors,10,-0.5,156,99\n")
     assert plot.main(["plot.py", "cp-sweep", str(table), str(tmp_path / "out.png")]) == 0
     assert (tmp_path / "out.png").stat().st_size > 1000
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def test_main_needs_signoff_variables(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["model.py", "bench"]) == 2
+
+
+def test_main_fails_without_its_tools(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert model.main(["model.py", "cdac"]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_model_without_icarus_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(OSError):
+        model.run_model(tmp_path, IDEAL, [model.cell_of(0, 40e-15, 100e-12)])

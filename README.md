@@ -95,6 +95,15 @@ about 2 fF of wiring in parallel with each C_X and C_D unit (design notes
 `hold_charge_shift` are not met either. Every open item, with its figure,
 is listed in `signoff/pending`.
 
+The real-number model was not part of that CI run. Run alone by
+`signoff sim` at commit 52d3eab, the model bench fits the model at each CI
+corner from block runs (extracted core) and reads a model code minus
+transistor code of 0, 0 and -1 LSB at tt, ss_cold and ff_hot (dC = +40 fF,
+CP = 100 pF, limit +/-2 LSB). The model's INL over both ranges at 100 pF is
+at most 0.20 LSB (stretch limit 1 LSB). The model, its fit, these figures
+and the sweeps against CP and over the full code range are in
+`doc/model.rst`.
+
 ## 3. Usage
 
 One conversion at the typical corner, dC = +40 fF and CP1 = CP2 = 100 pF,
@@ -140,7 +149,9 @@ front-end runs use a tighter tolerance (reltol = 1e-4, Gear) and take
 several CPU minutes each with the extracted core. The `.ci/run` of
 2026-12-23 on a fresh clone with 8 cores took 64 min 44 s of wall
 time, above the 30 minutes aimed at; the ten mismatch samples of the
-front end (30 tight runs) are the largest share.
+front end (30 tight runs) are the largest share. The model bench, which
+was not in that run, takes 3.5 to 4.4 CPU minutes a corner, and 1 min 55 s
+to 2 min 30 s of wall time on two threads.
 
 ## 5. Documents
 
