@@ -27,6 +27,8 @@ CP_MAIN = 100e-12
 CP_LOW = 10e-12
 STEPS = {CP_MAIN: 8, CP_LOW: 3}
 LSB = 2 * fit.VREF / 256
+# C_OSA and C_H enter the model only over A0, so their schematic values
+# serve: 8 and 2 MIM units of 20.77 um.
 C_OSA = 8 * 878.6e-15
 C_H = 2 * 878.6e-15
 SOURCES = ["model/noocel_model.sv", "model/model_run.sv", "rtl/sar_logic.sv"]
@@ -43,7 +45,6 @@ FRONTEND = """
 .control
 set xtrtol=7
 tran 100n {stop}u
-let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran icdrep avg i(vcdrep) from=4.2u to=4.8u
 let held = v(outp) - v(outn)
 meas tran held0 find held at=22.4u
