@@ -7,6 +7,7 @@ import math
 
 VR = 0.9
 VREF = 0.9
+UNITS = 5
 UNITS_MSB = 64
 UNITS_ARRAY = 128
 C_U = 39.6e-15
@@ -47,9 +48,14 @@ def geometric(held):
     return contraction, fixed
 
 
+def sense_node(c1, c2, cp, c_d, c_x):
+    """Capacitance of a sense node: the cell, and every C_D and C_X unit, parked or not."""
+    return 0.5 * (c1 + c2) + cp + UNITS * (c_x + c_d)
+
+
 def sigma(c1, c2, cp, c_d, c_x):
-    """Inverse feedback factor of the transfer loop, C_OSA taken as large."""
-    return (0.5 * (c1 + c2) + cp + c_x + c_d) / c_d
+    """Inverse feedback factor of the transfer loop at RANGE = 0, C_OSA taken as large."""
+    return sense_node(c1, c2, cp, c_d, c_x) / c_d
 
 
 def step_settling(contraction, a0, ratio, c_d, c_x):
@@ -89,7 +95,7 @@ def c_x(fixed, c1, c2, cp, c_d, a0, v_os, settled):
     delta_c = c1 - c2
     value = c_d
     for _ in range(20):
-        sense = 0.5 * (c1 + c2) * VR / (0.5 * (c1 + c2) + cp + value + c_d)
+        sense = 0.5 * (c1 + c2) * VR / sense_node(c1, c2, cp, c_d, value)
         value = (-delta_c * (VR - sense) - c_d * (fixed / a0 - v_os) / settled) / fixed
     if value <= 0.0:
         raise FitFailed(f"C_X of {value:.4g} F from a held output of {fixed:.4g} V")

@@ -15,6 +15,7 @@ module model_run;
     parameter real C_H      = 1.76e-12;
     parameter real C_D      = 180.0e-15;
     parameter real C_X      = 180.0e-15;
+    parameter real UNITS    = 5.0;
     parameter real A0       = 3000.0;
     parameter real V_OS     = 0.0;
     parameter real K_SETTLE = 200.0;
@@ -39,7 +40,7 @@ module model_run;
     integer     steps;
 
     noocel_model #(
-        .VR(VR), .C_OSA(C_OSA), .C_H(C_H), .C_D(C_D), .C_X(C_X), .A0(A0),
+        .VR(VR), .C_OSA(C_OSA), .C_H(C_H), .C_D(C_D), .C_X(C_X), .UNITS(UNITS), .A0(A0),
         .V_OS(V_OS), .K_SETTLE(K_SETTLE), .K_CM(K_CM), .VREF(VREF), .C_U(C_U),
         .C_TP(C_TP), .V_OS_CMP(V_OS_CMP)
     ) channel (

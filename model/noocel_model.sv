@@ -14,6 +14,7 @@ module noocel_model #(
     parameter real C_H       = 1.76e-12,   // hold, output to OTA input
     parameter real C_D       = 180.0e-15,  // one C_D unit at the corner
     parameter real C_X       = 180.0e-15,  // one C_X unit, as it returns charge
+    parameter real UNITS     = 5.0,        // units in each C_D and C_X array
     parameter real A0        = 3000.0,     // OTA DC gain
     parameter real V_OS      = 0.0,        // OTA offset, at OUTP - OUTN in hold
     parameter real K_SETTLE  = 200.0,      // ph2 time x OTA gm over its load
@@ -76,11 +77,11 @@ module noocel_model #(
     real sense_cm;
 
     function automatic real c_d_array(input logic range_level);
-        return range_level ? 5.0 * C_D : C_D;
+        return range_level ? UNITS * C_D : C_D;
     endfunction
 
     function automatic real c_x_array(input logic range_level);
-        return range_level ? 5.0 * C_X : C_X;
+        return range_level ? UNITS * C_X : C_X;
     endfunction
 
     // Fraction of the remaining error that one transfer removes: the finite
@@ -105,10 +106,12 @@ module noocel_model #(
         real c_d, c_x, sum_p, sum_n, sum_mean, sigma;
         real common_free, jump_p, jump_n, transfer, ratio;
 
+        // Units left out by RANGE are parked at VCM, so every unit loads the
+        // sense node whatever the range.
         c_d      = c_d_array(range_q);
         c_x      = c_x_array(range_q);
-        sum_p    = C1 + CP1 + c_x + c_d;
-        sum_n    = C2 + CP2 + c_x + c_d;
+        sum_p    = C1 + CP1 + UNITS * (C_X + C_D);
+        sum_n    = C2 + CP2 + UNITS * (C_X + C_D);
         sum_mean = 0.5 * (sum_p + sum_n);
         sigma    = sum_mean / c_d;
 

@@ -54,7 +54,8 @@ def test_geometric_rejects_bad_input():
 
 def test_settling_round_trip():
     sigma = fit.sigma(64.4e-15, 24.4e-15, 100e-12, 180e-15, 180e-15)
-    assert sigma == pytest.approx((44.4e-15 + 100e-12 + 360e-15) / 180e-15)
+    # the four parked units of each array load the sense node too
+    assert sigma == pytest.approx((44.4e-15 + 100e-12 + 1800e-15) / 180e-15)
     value = fit.k_settle(0.3, sigma, 3000.0)
     assert fit.settling(value, sigma, 3000.0) == pytest.approx(0.3, rel=1e-9)
     with pytest.raises(fit.FitFailed):
@@ -79,7 +80,7 @@ def test_step_settling_known_answer():
 def fixed_point(c_x, c_d, a0, v_os, settled, cp, delta_c=40e-15):
     """Held output at the model's fixed point, solved directly."""
     c1, c2 = 24.4e-15 + delta_c, 24.4e-15
-    sense = 0.5 * (c1 + c2) * fit.VR / (0.5 * (c1 + c2) + cp + c_x + c_d)
+    sense = 0.5 * (c1 + c2) * fit.VR / (0.5 * (c1 + c2) + cp + 5 * (c_x + c_d))
     # held / A0 - V_OS = s (-C_X held - dC (VR - sense)) / C_D
     return (v_os - settled * delta_c * (fit.VR - sense) / c_d) / (1 / a0 + settled * c_x / c_d)
 
@@ -256,8 +257,8 @@ def held_sequence(delta_c, cp, steps, c_d=180e-15, c_x=182e-15, a0=3900.0, v_os=
     """Held outputs of the model's step equation, equal parasitics, from zero."""
     c1, c2 = (24.4e-15 + delta_c, 24.4e-15) if delta_c >= 0 else (24.4e-15, 24.4e-15 - delta_c)
     mean = 0.5 * (c1 + c2)
-    sense = mean * fit.VR / (mean + cp + c_x + c_d)
-    settled = fit.settling(k_value, (mean + cp + c_x + c_d) / c_d, a0)
+    sense = mean * fit.VR / (mean + cp + 5 * (c_x + c_d))
+    settled = fit.settling(k_value, (mean + cp + 5 * (c_x + c_d)) / c_d, a0)
     ratio = model.C_OSA / model.C_H
     held = [0.0]
     for _ in range(steps):
@@ -357,3 +358,12 @@ def test_model_without_icarus_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(OSError):
         model.run_model(tmp_path, IDEAL, [model.cell_of(0, 40e-15, 100e-12)])
+
+
+def test_model_common_mode_charge_at_1pf(tmp_path):
+    # the sense nodes rise by C0 VR over the cell, CP and all ten array
+    # units: 14.05 mV at 1 pF, which takes 1.56 % off the held output
+    sense = 44.4e-15 * 0.9 / (44.4e-15 + 1e-12 + 10 * 180e-15)
+    held = model.run_model(tmp_path, IDEAL, [model.cell_of(0, 40e-15, 1e-12)])[0]["held"]
+    assert sense == pytest.approx(14.05e-3, rel=1e-3)
+    assert held == pytest.approx(-40e-15 * (0.9 - sense) / 180e-15, rel=1e-4)
