@@ -714,8 +714,8 @@ Run: ``tests/test_model.py``, the known-answer test of the block fit.
 The model shows that an offset added in the hold phase, such as the OTA's
 offset or a hold-switch charge, reaches the held output divided by the
 settling s of one transfer, because each transfer removes only s of it. At
-tt, s is 0.30 at CP = 100 pF and about 0.97 at 10 pF, so 1 mV of hold offset
-reads 3.34 mV at 100 pF and 1.03 mV at 10 pF, a code shift of 0.33 LSB
+tt, s is 0.30 at CP = 100 pF and 0.94 at 10 pF, so 1 mV of hold offset
+reads 3.34 mV at 100 pF and 1.06 mV at 10 pF, a code shift of 0.32 LSB
 between them. The shift spread of the ``hold_charge_shift`` row (sigma of
 0.64 LSB) would need about 2 mV of hold offset sigma by this mechanism. This
 is a model figure, not a transistor run.
@@ -750,3 +750,19 @@ Fix: the settling exponent is K_SETTLE (1 / sigma + 1 / A0), in the model
 and in its fit.
 Run: ``make cp-sweep`` at tt before the change; the figures after it are in
 ``doc/model.rst``.
+
+4.6 Parked array units on the sense node
+----------------------------------------
+Symptom: at CP = 1 pF the model read a gain error of -3.20 % where the
+transistor conversions read -1.64 %. A front-end run at 1 pF (tt, extracted
+core, dC = +40 fF) raised the sense nodes' common mode by 13.1 mV in the
+third transfer, where the model put it at 28.4 mV.
+Cause: the model counted only the active C_D and C_X units on each sense
+node. At RANGE = 0 the other four units of each array are parked at VCM,
+which adds 1.44 pF a side to the capacitance that takes the common-mode
+charge. With it the model's rise is 14.0 mV.
+Fix: the sense-node capacitance in the model and its fit counts all five
+units of each array at either range (parameter UNITS).
+Run: the front-end block deck of the model bench at CP = 1 pF, run by hand
+with the pins' and outputs' common mode measured at the end of ph2; the
+figures after the change are in ``doc/model.rst``.

@@ -108,7 +108,7 @@ The table below lists the findings of the first review.
        about a third of the signal missing.
      - Minor
      - The supported parasitic is stated; 1 nF is a make target.
-     - ``make cp-sweep``: -30.6 % at 1 nF in transistors and -32.1 % in
+     - ``make cp-sweep``: -30.6 % at 1 nF in transistors and -31.7 % in
        the model, tt (``doc/model.rst``).
    * - DR11
      - The common-mode charge gives an odd nonlinearity that grows as CP

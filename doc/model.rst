@@ -23,14 +23,16 @@ by
 
     h' = h + s (-C_X h - dC (VR - a)) / C_D
 
-where a = C0 VR / (C0 + CP + C_X + C_D) is the rise of both sense nodes
+where a = C0 VR / (C0 + CP + 5 (C_X + C_D)) is the rise of both sense nodes
 under the common-mode charge C0 VR (C0 = (C1 + C2) / 2), which the CMFB keeps
-off the outputs. With unequal parasitics the same charge adds
+off the outputs. C_D and C_X here are one unit each, and all five units of
+each array load the sense node, because RANGE parks the unused ones at
+VCM. With unequal parasitics the same charge adds
 a (CP1 - CP2) / C_D. The settling s of one transfer is
 
     s = (1 - exp(-K_SETTLE (1 / sigma + 1 / A0))) (A0 / sigma) / (1 + A0 / sigma)
 
-with sigma = (C0 + CP + C_X + C_D) / C_D. This is a single-pole OTA in a
+with sigma = (C0 + CP + 5 (C_X + C_D)) / C_D at RANGE = 0. This is a single-pole OTA in a
 loop of feedback factor 1 / sigma: its closed-loop time constant is the
 OTA's own pole over 1 + A0 / sigma, and K_SETTLE is the transfer time
 times gm over the output load. The held output converges as
@@ -79,6 +81,7 @@ K_SETTLE   ph2 time x OTA gm over its load                     step-to-step rati
 V_OS       hold offset of the OTA                              mean of the +/-40 fF fixed points
 C_OSA      sense node to OTA input, 7.03 pF                    schematic value
 C_H        hold capacitor, 1.76 pF                             schematic value
+UNITS      units in each C_D and C_X array, 5                  schematic value
 K_CM       share of the common-mode charge on the sense nodes  1, the CMFB holds VCM in every step
 C_TP       top-plate parasitic a side                          CDAC MSB step, comparator as load
 V_OS_CMP   comparator offset                                   comparator decisions on a 0.2 mV ramp
@@ -105,7 +108,7 @@ top-plate attenuation holds the architecture's budget of 2 %.
 ==========
 
 The figures below come from ``signoff sim signoff/noocel.toml model`` at each
-CI corner, one run each at commit 52d3eab. The parameters come from the
+CI corner, one run each at commit 9516487. The parameters come from the
 block runs (extracted core, the other blocks as schematics, the OTA's gain
 from its schematic), the codes and the INL from the model, and the
 transistor code and held output from the bench's transistor conversion at
@@ -115,23 +118,23 @@ dC = +40 fF, CP = 100 pF.
 Figure                         tt        ss_cold   ff_hot
 =============================  ========  ========  ========
 C_D (fF)                       180.12    204.88    157.11
-C_X (fF)                       180.15    205.22    156.71
+C_X (fF)                       180.15    205.23    156.71
 A0 (dB)                        71.89     71.64     71.48
 Step ratio at 100 pF           0.701     0.676     0.739
-K_SETTLE                       203.9     197.3     199.2
+K_SETTLE                       206.9     200.7     201.8
 V_OS (mV)                      -0.010    -0.003    +0.021
 Top-plate attenuation (%)      0.63      0.58      0.73
 Comparator offset (mV)         0.1       0.1       0.1
 Held output, model (mV)        -199.61   -175.21   -229.29
 Held output, transistors (mV)  -199.66   -175.23   -229.22
-Model minus run, 10 pF (mV)    -0.25     +0.13     -1.04
+Model minus run, 10 pF (mV)    -0.35     +0.03     -1.14
 Ideal code                     155.93    152.49    160.09
 Code, model                    156       153       160
 Code, transistors              156       153       161
 agreement_lsb                  0         0         -1
 INL, range 0 (LSB)             0.072     0.079     0.063
-INL, range 1 (LSB)             0.167     0.201     0.176
-CPU time of the bench (min)    4.2       3.5       4.4
+INL, range 1 (LSB)             0.167     0.200     0.174
+CPU time of the bench (min)    4.4       3.5       4.4
 =============================  ========  ========  ========
 
 The 10 pF line compares the model's held output with the front-end block
@@ -158,7 +161,7 @@ Two sweeps of the fitted model run outside CI, each from its own block runs
 at tt. ``make cp-sweep`` writes ``doc/model_cp_sweep.csv`` and
 ``doc/model_cp_sweep.png``, and ``make linearity`` writes
 ``doc/model_linearity.csv`` and ``doc/model_linearity.png``. The figures
-below come from one run of each at commit 52d3eab.
+below come from one run of each at commit 9516487.
 
 4.1 Gain error against the parasitic
 ------------------------------------
@@ -172,18 +175,19 @@ are listed below.
 =========  ==============  ==============  =============  =============
 CP (pF)    Gain, model     Gain, trans.    Codes, model   Codes, trans.
 =========  ==============  ==============  =============  =============
-1          -3.20 %         -1.64 %         155 / 100      155 / 99
-10         -0.47 %         -0.58 %         156 / 99       155 / 100
+1          -1.60 %         -1.64 %         156 / 99       155 / 99
+10         -0.42 %         -0.58 %         156 / 99       155 / 100
 100        -0.15 %         -0.10 %         156 / 99       156 / 99
-1000       -32.1 %         -30.6 %         147 / 108      148 / 108
+1000       -31.7 %         -30.6 %         147 / 108      148 / 108
 =========  ==============  ==============  =============  =============
 
-The model's gain error is within 1 % at every sweep point from 5.6 pF to
-178 pF, and just past it at 4.2 pF and 237 pF. At 1 nF one transfer removes
-only 3.5 % of the error, and the transistors confirm a gain error near
--31 %, so 1 nF is outside the supported parasitic. Below 10 pF the model overstates the common-mode term:
-at 1 pF it reads -3.20 % where the transistors read -1.64 %, and the cause
-is not traced. The model's code at 1 nF is one below the transistors'.
+The model's gain error is within 1 % at every sweep point from 3.2 pF to
+237 pF, and -1.10 % at 2.4 pF and -1.60 % at 1 pF, where the common-mode
+charge dominates. At 1 nF one transfer removes only 3.6 % of the error, and
+the transistors confirm a gain error near -31 %, so 1 nF is outside the
+supported parasitic. The model and the transistors differ by one code at
+1 pF, 10 pF and 1 nF. At 10 pF the transistors lose 0.16 % more gain than
+the model, and the cause is not traced.
 
 4.2 Linearity
 -------------
@@ -195,7 +199,7 @@ through the first and last transitions. The largest INL is listed below.
 =========  ===========  ===========
 CP (pF)    Range 0      Range 1
 =========  ===========  ===========
-10         0.32 LSB     1.26 LSB
+10         0.28 LSB     1.26 LSB
 100        0.07 LSB     0.17 LSB
 =========  ===========  ===========
 

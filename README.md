@@ -96,7 +96,7 @@ about 2 fF of wiring in parallel with each C_X and C_D unit (design notes
 is listed in `signoff/pending`.
 
 The real-number model was not part of that CI run. Run alone by
-`signoff sim` at commit 52d3eab, the model bench fits the model at each CI
+`signoff sim` at commit 9516487, the model bench fits the model at each CI
 corner from block runs (extracted core) and reads a model code minus
 transistor code of 0, 0 and -1 LSB at tt, ss_cold and ff_hot (dC = +40 fF,
 CP = 100 pF, limit +/-2 LSB). The model's INL over both ranges at 100 pF is
@@ -151,7 +151,7 @@ several CPU minutes each with the extracted core. The `.ci/run` of
 time, above the 30 minutes aimed at; the ten mismatch samples of the
 front end (30 tight runs) are the largest share. The model bench, which
 was not in that run, takes 3.5 to 4.4 CPU minutes a corner, and 1 min 55 s
-to 2 min 30 s of wall time on two threads.
+to 2 min 27 s of wall time on two threads.
 
 ## 5. Documents
 
