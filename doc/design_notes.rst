@@ -762,7 +762,7 @@ leave 0.158 ns at the fast corner.
 Run: ``sar_flow``, log 4_1_cts.log of the flow.
 
 4. Crossings of the corners
-===========================
+====================
 
 Each block's shortest bench and a pair of conversions at dC = +100 and
 -100 fF (CP1 = CP2 = 100 pF, 5 mV/fF) were run once at the crossings that
@@ -792,3 +792,88 @@ the fast cold crossing stays below the project's own 70 ns (note 2.9 and
 gain. The lowest OTA margin, 68.2 deg, is the ss_low_rc hold configuration.
 Run: ``crossings/run.sh clockgen ota_loop cmfb_loop startup crossing``
 on the commit that cuts the MIM contacts, logs in build/crossings.
+=======
+5. Real-number model
+====================
+
+The model and its fit are described in ``doc/model.rst``. The notes below
+come from building the model bench.
+
+5.1 Measures on a node difference
+---------------------------------
+Symptom: the CDAC block run of the model bench stopped with "no such vector
+as v(topp)-v(topn)", and again with the node pair v(topp,topn).
+Cause: this ngspice's ``meas ... find`` takes a vector, not an expression.
+Fix: the difference is made a vector with ``let`` before it is measured, in
+every block deck of ``benches/model.py``.
+Run: ``model_cdac`` at tt.
+
+5.2 Step settling read as one minus the step ratio
+--------------------------------------------------
+Symptom: on held outputs made by the model's own step equation with
+K_SETTLE = 230, the fit returned 233, 1.3 % high.
+Cause: the ratio of successive steps is 1 - s C_X / C_D, and the hold adds
+(C_OSA / C_H) / A0 of the previous output, so it is not 1 - s.
+Fix: the fit solves the whole step for s (``fit.step_settling``), with C_X
+and s found together in a few passes.
+Run: ``tests/test_model.py``, the known-answer test of the block fit.
+
+5.3 Hold offset against the parasitic
+-------------------------------------
+The model shows that an offset added in the hold phase, such as the OTA's
+offset or a hold-switch charge, reaches the held output divided by the
+settling s of one transfer, because each transfer removes only s of it. At
+tt, s is 0.30 at CP = 100 pF and 0.94 at 10 pF, so 1 mV of hold offset
+reads 3.34 mV at 100 pF and 1.06 mV at 10 pF, a code shift of 0.32 LSB
+between them. The shift spread of the ``hold_charge_shift`` row (sigma of
+0.64 LSB) would need about 2 mV of hold offset sigma by this mechanism. This
+is a model figure, not a transistor run.
+Run: the model with the tt parameters of the model bench and V_OS of 0, 1
+and 2 mV, at dC = 40 fF.
+
+5.4 Default tolerance of the front-end block runs
+-------------------------------------------------
+Symptom: the model bench's front-end runs at +/-40 fF (extracted core, Gear
+at the default reltol) give a held output of -199.61 and +199.54 mV at tt,
+a gain error of -0.15 % against C_D at the corner, where the convert bench
+at reltol = 1e-4 with Gear read -0.97 % in the CI run of a477198. The
+transistor conversion of the model bench (default tolerance, trapezoidal)
+holds -199.66 mV.
+Cause: the convert figure came from the drawn core before its MIM contacts
+were cut to their top end (note 1.23). On the same drawn core as the model
+bench, the convert bench reads -199.57 and +199.59 mV, -0.14 % (CI run of
+15361b6), within 0.01 % of the block runs.
+Fix: none needed. The model follows its block runs at the default
+tolerance, and its reference conversion runs at the same tolerance.
+Run: model at tt; convert at tt in the CI runs of a477198 and 15361b6.
+
+5.5 Settling of the model at 1 nF
+---------------------------------
+Symptom: at CP = 1 nF the model read a gain error of -57.9 % (code 140 at
+dC = +40 fF) where the transistor conversions read -30.6 % (code 148), with
+the two within 0.05 % at 100 pF.
+Cause: the model's transfer settled with the time constant sigma C_L / gm.
+A single-pole OTA in a loop of feedback factor 1 / sigma settles with its
+own pole over 1 + A0 / sigma, which adds a 1 / A0 term to the exponent. Once
+sigma passes A0 (near 700 pF) that term dominates, and without it the
+model's transfer was more than twice too slow.
+Fix: the settling exponent is K_SETTLE (1 / sigma + 1 / A0), in the model
+and in its fit.
+Run: ``make cp-sweep`` at tt before the change; the figures after it are in
+``doc/model.rst``.
+
+5.6 Parked array units on the sense node
+----------------------------------------
+Symptom: at CP = 1 pF the model read a gain error of -3.20 % where the
+transistor conversions read -1.64 %. A front-end run at 1 pF (tt, extracted
+core, dC = +40 fF) raised the sense nodes' common mode by 13.1 mV in the
+third transfer, where the model put it at 28.4 mV.
+Cause: the model counted only the active C_D and C_X units on each sense
+node. At RANGE = 0 the other four units of each array are parked at VCM,
+which adds 1.44 pF a side to the capacitance that takes the common-mode
+charge. With it the model's rise is 14.0 mV.
+Fix: the sense-node capacitance in the model and its fit counts all five
+units of each array at either range (parameter UNITS).
+Run: the front-end block deck of the model bench at CP = 1 pF, run by hand
+with the pins' and outputs' common mode measured at the end of ph2; the
+figures after the change are in ``doc/model.rst``.

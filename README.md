@@ -120,6 +120,15 @@ its start-up row), and its area is the core_area row.
 Every open item, with its figure, is listed in `signoff/pending` and in
 section 10 of the datasheet.
 
+The real-number model was not part of that CI run. Run alone by
+`signoff sim` at commit 9516487, the model bench fits the model at each CI
+corner from block runs (extracted core) and reads a model code minus
+transistor code of 0, 0 and -1 LSB at tt, ss_cold and ff_hot (dC = +40 fF,
+CP = 100 pF, limit +/-2 LSB). The model's INL over both ranges at 100 pF is
+at most 0.20 LSB (stretch limit 1 LSB). The model, its fit, these figures
+and the sweeps against CP and over the full code range are in
+`doc/model.rst`.
+
 ## 3. Usage
 
 One conversion at the typical corner, dC = +40 fF and CP1 = CP2 = 100 pF,
@@ -147,6 +156,16 @@ CI:
 
     make crossings
 
+The real-number model (`model/noocel_model.sv`) takes its parameters from
+block runs at a corner in the `model` bench, which also converts one cell in
+transistors as its reference. Two sweeps of the fitted model run outside CI
+at tt and keep their tables and plots under `doc/`: the gain error and codes
+against CP from 1 pF to 1 nF with transistor conversions at 1 pF, 10 pF,
+100 pF and 1 nF, and the full-code transfer and INL on both ranges:
+
+    make cp-sweep
+    make linearity
+
 The datasheet's tables and plots and the results table above are made from
 a sign-off run's figures (`build/signoff` by default) by one command, which
 names the run by the commit and date given or read from git:
@@ -161,7 +180,9 @@ front-end runs use a tighter tolerance (reltol = 1e-4, Gear) and take
 several CPU minutes each with the extracted core. The `.ci/run` of
 2026-12-23 on a fresh clone with 8 cores took 64 min 44 s of wall
 time, above the 30 minutes aimed at; the ten mismatch samples of the
-front end (30 tight runs) are the largest share.
+front end (30 tight runs) are the largest share. The model bench, which
+was not in that run, takes 3.5 to 4.4 CPU minutes a corner, and 1 min 55 s
+to 2 min 27 s of wall time on two threads.
 
 ## 5. Documents
 
@@ -169,5 +190,6 @@ front end (30 tight runs) are the largest share.
   every row by corner.
 - `doc/design_review.rst`: the review findings of the plan and the runs
   that cover them.
+- `doc/model.rst`: the real-number model, its fit and its results.
 - `doc/design_notes.rst`: the design failures met while building the
   channel.
