@@ -334,6 +334,16 @@ def bench_main(tool, argv, benches, run_case, figures_of, workers=None):
     return report(tool, figures_of_runs)
 
 
+def env_main(tool, figures_from_env):
+    """Runs figures_from_env(header, netlist, base) and prints its figures; 2 without signoff's variables."""
+    try:
+        header, netlist, base = signoff_env()
+    except Usage as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 2
+    return report(tool, lambda: figures_from_env(header, netlist, base))
+
+
 def report(tool, figures_of_runs):
     """Prints the figures as 'name = value'; 1 when a run or its reading fails."""
     try:

@@ -490,19 +490,14 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="model.py")
     parser.add_argument("what", choices=sorted(FIGURES))
     arguments = parser.parse_args(argv[1:])
-    try:
-        header, netlist, base = channel.signoff_env()
-    except channel.Usage as error:
-        print(f"model.py: {error}", file=sys.stderr)
-        return 2
 
-    def figures_of_runs():
+    def figures_from_env(header, netlist, base):
         try:
             return FIGURES[arguments.what](header, netlist, base)
         except fit.FitFailed as error:
             raise RunFailed(f"fit: {error}") from None
 
-    return channel.report("model.py", figures_of_runs)
+    return channel.env_main("model.py", figures_from_env)
 
 
 if __name__ == "__main__":

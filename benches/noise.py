@@ -56,17 +56,11 @@ def run_case(suffix, cp, header, netlist, unit, base):
 
 
 def main(argv):
-    try:
-        header, netlist, base = channel.signoff_env()
-    except channel.Usage as error:
-        print(f"noise.py: {error}", file=sys.stderr)
-        return 2
-
-    def figures_of_runs():
+    def figures_from_env(header, netlist, base):
         unit = channel.cd_unit(channel.SCHEMATIC.read_text())
         return figures(channel.run_all(CASES, lambda suffix, cp: run_case(suffix, cp, header, netlist, unit, base)))
 
-    return channel.report("noise.py", figures_of_runs)
+    return channel.env_main("noise.py", figures_from_env)
 
 
 if __name__ == "__main__":
