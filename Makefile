@@ -63,26 +63,24 @@ crossings: all
 # ----------------------------------------------------------------------------
 # Each keeps its table and plot under doc/; the run folder stays in build/.
 SWEEPS := model/sweeps.toml
+comma  := ,
+
+# $(1) sweep and file name, $(2) plot kind, $(3) plot title
+define model_sweep
+	@mkdir -p build/sweeps
+	signoff sim $(SWEEPS) $(1) --corner tt --out build/sweeps/$(1) -j 2 \
+	    >build/sweeps/$(1).log 2>&1 || { cat build/sweeps/$(1).log; exit 1; }
+	cat build/sweeps/$(1).log
+	{ echo '# model_$(1).csv   written by make $(2), tt'; \
+	  cat build/sweeps/$(1)/spec/$(1)/tt/$(1).csv; } >doc/model_$(1).csv
+	$(PYTHON) model/plot.py $(2) doc/model_$(1).csv doc/model_$(1).png --title "$(3)"
+endef
 
 cp-sweep: all
-	@mkdir -p build/sweeps
-	signoff sim $(SWEEPS) cp_sweep --corner tt --out build/sweeps/cp_sweep -j 2 \
-	    >build/sweeps/cp_sweep.log 2>&1 || { cat build/sweeps/cp_sweep.log; exit 1; }
-	cat build/sweeps/cp_sweep.log
-	{ echo '# model_cp_sweep.csv   written by make cp-sweep, tt'; \
-	  cat build/sweeps/cp_sweep/spec/cp_sweep/tt/cp_sweep.csv; } >doc/model_cp_sweep.csv
-	$(PYTHON) model/plot.py cp-sweep doc/model_cp_sweep.csv doc/model_cp_sweep.png \
-	    --title "Gain error and code against CP, tt (model and transistors)"
+	$(call model_sweep,cp_sweep,cp-sweep,Gain error and code against CP$(comma) tt (model and transistors))
 
 linearity: all
-	@mkdir -p build/sweeps
-	signoff sim $(SWEEPS) linearity --corner tt --out build/sweeps/linearity -j 2 \
-	    >build/sweeps/linearity.log 2>&1 || { cat build/sweeps/linearity.log; exit 1; }
-	cat build/sweeps/linearity.log
-	{ echo '# model_linearity.csv   written by make linearity, tt'; \
-	  cat build/sweeps/linearity/spec/linearity/tt/linearity.csv; } >doc/model_linearity.csv
-	$(PYTHON) model/plot.py linearity doc/model_linearity.csv doc/model_linearity.png \
-	    --title "Transfer and INL, tt (model)"
+	$(call model_sweep,linearity,linearity,Transfer and INL$(comma) tt (model))
 
 test: all pytest signoff
 

@@ -316,22 +316,18 @@ def bench_main(tool, argv, benches, run_case, figures_of, workers=None):
     words = argv[1:]
     schematic_core = "--schematic-core" in words
     words = [word for word in words if word != "--schematic-core"]
-    try:
-        if len(words) != 1 or words[0] not in benches:
-            raise Usage(f"usage: {tool} {{{'|'.join(benches)}}} [--schematic-core]")
-        bench = words[0]
-        header, netlist, base = signoff_env()
-    except Usage as error:
-        print(f"{tool}: {error}", file=sys.stderr)
+    if len(words) != 1 or words[0] not in benches:
+        print(f"{tool}: usage: {tool} {{{'|'.join(benches)}}} [--schematic-core]", file=sys.stderr)
         return 2
+    bench = words[0]
 
-    def figures_of_runs():
+    def figures_from_env(header, netlist, base):
         unit = cd_unit(SCHEMATIC.read_text())
         core = core_include(pathlib.Path(netlist).read_text(), schematic_core)
         results = run_all(benches[bench], lambda case, values: run_case(bench, case, values, header, netlist, unit, base, core), workers)
         return figures_of(bench, results)
 
-    return report(tool, figures_of_runs)
+    return env_main(tool, figures_from_env)
 
 
 def env_main(tool, figures_from_env):

@@ -414,7 +414,11 @@ Fix: the contact of every MIM unit keeps only its top micron, where the
 stub to the channel leaves (layout/osa_core.tcl, cap_contact_keep). The
 contact carries only the plate's charge, so its length sets no figure.
 The wiring in parallel with C_D fell to 0.88 and 0.58 fF, and that with
-C_X to 0.62 and 0.56 fF.
+C_X to 0.62 and 0.56 fF. The first cuts failed DRC: erasing the contact
+layer also erased the MIM plate under it (capm.1, capm.7), and the metal4
+left about the cut, or painted across to the bottom plate's end contact,
+gave slivers (met4.1) and shorted the plates. The script now paints the
+plate back and takes only the metal4 about the contact.
 
 The convert bench on the extracted core reads, before and after the fix:
 
@@ -760,6 +764,19 @@ Cause: RST_N is taken at 0 ns input delay against the propagated clock.
 Fix: the post-CTS repair (flow/post_cts.tcl) adds six hold buffers, which
 leave 0.158 ns at the fast corner.
 Run: ``sar_flow``, log 4_1_cts.log of the flow.
+
+3.16 Convert bench past its time-out under the whole run's load
+----------------------------------------------------------------
+Symptom: in the CI run of 445ad08 the convert bench at tt had not finished
+after its 30 minutes of wall time, so its five rows gave no value, while
+the same bench finished in 23 minutes in the CI run of 15361b6.
+Cause: each of its three tight-tolerance conversions takes 7.3 CPU
+minutes on the drawn core, and the model bench and the logic's flow added
+to a load of 12 to 18 processes on 8 cores.
+Fix: the tight-tolerance benches (convert, traces, mismatch, model) may
+take an hour. The bench alone meets every row at the three corners.
+Run: the CI run of 445ad08; ``signoff sim signoff/noocel.toml convert`` at
+tt, ss_cold and ff_hot on the same circuit.
 
 4. Crossings of the corners
 ====================
