@@ -72,4 +72,5 @@ cwire_topn  topn  0  5f
 xcdrep crep 0 sky130_fd_pr__cap_mim_m3_1 w={cd_unit_w} l={cd_unit_l}
 vcdrep crep 0 pwl(0 0 4u 0 5u 1)
 
-.options klu
+* The linear solver is ngspice's own sparse one: with KLU, latches of the
+* clock generator flipped at the default step control (frontend.py).

@@ -40,12 +40,15 @@ BENCHES = {
     },
 }
 
-# The held output needs the gain runs' tolerance of the convert bench. At
-# the default tolerance one mismatch sample read 1.9 % of gain error where
-# the tight run read 0.24 %, and with Gear alone one sample in ten ran away
-# and another lost its sampling edge, on the drawn core and on the
-# schematic alike (design notes).
-OPTIONS = ".options reltol=1e-4 method=gear"
+# The held output builds over 32 steps from charges of a few aC, so one
+# wrong step ruins it. With KLU as the linear solver, runs at the default
+# step control (Gear at the default reltol, or reltol = 1e-4 with trtol =
+# 70) lost the sampling edge or ran away in about one run in ten: an enable
+# latch of the clock generator flipped in one 0.3 ns step with both of its
+# inputs idle in the run traced. The same decks on ngspice's own sparse solver held every
+# sample, so these runs use it, with Gear at the default tolerance, about
+# half the CPU time of reltol = 1e-4 (design note 3.17).
+OPTIONS = ".options method=gear"
 WORKERS = 3
 
 CONTROL = """

@@ -182,6 +182,35 @@ osa_network or a later block, not from the value of C_OSA, and S1 alone
 accounts for about 0.23 LSB of sigma by hand. The device that sets it is
 not traced yet.
 
+Trace. Runs without mismatch (front end at tt on the core's schematic,
+dC = +40 fF, Gear at reltol = 1e-4 and trtol = 70) read a shift of +0.146
+LSB, the mean of the row. One deliberate change at a time moved it by:
+
+=======================================================  ================
+Change                                                   Shift moves by
+=======================================================  ================
+1 mV in series with the OTA's input                      -0.235 LSB
+S1's NMOS on the P side 20 % wider (0.504 um)            -0.521 LSB
+one unit of C_H, C_OSA or a CMFB capacitor 1 % larger    under 0.005 LSB
+=======================================================  ================
+
+The OTA's offset passes the hold phase 1:1 (C_H samples OUTP against VCM
+in ph2 and is put back against BP in ph1) and each ph2 removes only the
+share s of it, so the held output carries V_OS / s: 2.70 mV a mV at 100 pF
+and 1.05 at 10 pF, as model note 5.3 gives. The OTA alone in differential
+unity feedback (an ideal common-mode loop, 40 fixed seeds at tt, DC) has
+an input offset sigma of 1.69 mV, which is 0.40 LSB of shift sigma against
+the 0.46 LSB of the row; the rest, about 0.23 LSB, fits the charge of S1.
+With the input pair at four times its area (W = 200 um, L = 0.5 um) the
+OTA's sigma reads 1.09 mV, with the fold sources at four times their area
+(W = 64 um, L = 4 um) 1.50 mV, and with both 0.87 mV. Both together would
+bring the shift sigma to about 0.30 LSB, so mean plus three sigma to about
+1.05 LSB: still at the limit, with the drawn core's input pair and fold
+sources redrawn at four times their area and the OTA's loop rerun. That
+change is not made; the row stays listed.
+Run: the front end at CP = 10 pF and 100 pF with each change above, and
+the OTA offset deck with 40 seeds for each size, outside CI.
+
 1.12 Tolerance of the front-end runs
 ------------------------------------
 Symptom: the same front-end run read different held outputs at the default
@@ -777,6 +806,34 @@ Fix: the tight-tolerance benches (convert, traces, mismatch, model) may
 take an hour. The bench alone meets every row at the three corners.
 Run: the CI run of 445ad08; ``signoff sim signoff/noocel.toml convert`` at
 tt, ss_cold and ff_hot on the same circuit.
+
+3.17 Latch states lost on the KLU solver
+----------------------------------------
+Symptom: the ten mismatch samples of the front end at tt (schematic core,
+30 runs) were tried at cheaper step controls. With Gear at the default
+tolerance, sample 7 at dC = +40 fF held -303.7 mV where the others read
+-192 to -208 mV, and sample 8 lost the sampling edge. At reltol = 1e-4 with
+trtol = 70, sample 3 at -40 fF held +336.5 mV, sample 9 at +40 fF -293.4
+mV, and sample 4 lost the sampling edge.
+Cause: in sample 8, the clock generator's sample_en latch fell from 1.80 to
+0.29 V in one step of 0.3 ns at 180.159 us, with both its set and reset
+inputs high and no input moving, so sample never rose in cycle 32. Every
+deck had KLU as its linear solver; on ngspice's own sparse solver the same
+three decks held -200.6, -200.2 and +191.7 mV and sampled.
+Fix: the front-end runs (mismatch, traces and the model's block runs) use
+the sparse solver with Gear at the default tolerance. Its ten samples held
+in all 30 runs and read a shift of -1.32 to +1.41 LSB and a gain error of
+-0.06 to +0.37 % as mean -/+ three sigma, against -1.30 to +1.43 LSB and
+0.05 to 0.42 % at reltol = 1e-4, at about 0.6 of the CPU time a run. The
+conversions keep KLU: the tight convert runs held in every run so far, and
+the trapezoidal rule at the default tolerance on the sparse solver read the
+codes at ff_hot one code further out (161 and 94 for ideals 160.09 and
+94.91) and a shift of 1 LSB, so the convert bench keeps reltol = 1e-4 with
+Gear.
+Run: mismatch with ten samples at tt with each option set, the three
+failing decks rerun on the sparse solver with their nodes saved, and
+convert at tt, ss_cold and ff_hot with the trapezoidal rule on the sparse
+solver, outside CI.
 
 4. Crossings of the corners
 ====================

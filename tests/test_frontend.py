@@ -14,6 +14,8 @@ import channel  # noqa: E402
 import frontend  # noqa: E402
 import noise  # noqa: E402
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
 NETLIST = """* osa_network
 .subckt osa_network vdd vss vr vcm ap an bp bn outp outn
 XC1P1 aip bp sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77 mf=1 m=1
@@ -82,9 +84,15 @@ def test_deck_takes_the_replica_size_and_the_traces(tmp_path):
     assert "rtval=2000" in text
 
 
-def test_front_end_runs_at_the_tight_tolerance():
+def test_front_end_runs_use_gear_on_the_sparse_solver():
     text = frontend.deck("frontend", "pos", frontend.BENCHES["frontend"]["pos"], "h.spice", "n.spice", (9.34, 9.34))
-    assert ".options reltol=1e-4 method=gear" in text
+    assert ".options method=gear" in text
+    assert "klu" not in text.lower()
+
+
+def test_front_end_include_leaves_klu_off():
+    text = (ROOT / "benches/frontend.inc").read_text()
+    assert not [line for line in text.splitlines() if line.lower().startswith(".option") and "klu" in line.lower()]
 
 
 def test_noise_figures_at_both_parasitics():
@@ -155,11 +163,7 @@ def test_usage_and_environment(monkeypatch, capsys):
 
 
 
-def test_mismatch_samples_run_at_the_tight_tolerance():
-    text = frontend.deck("mismatch", "pos", frontend.BENCHES["mismatch"]["pos"], "h.spice", "n.spice", (9.34, 9.34))
-    assert ".options reltol=1e-4 method=gear" in text
-
-
-def test_trace_runs_keep_the_tight_tolerance():
-    text = frontend.deck("traces", "pos", frontend.BENCHES["traces"]["pos"], "h.spice", "n.spice", (9.34, 9.34))
-    assert ".options reltol=1e-4 method=gear" in text
+def test_mismatch_and_trace_runs_use_gear():
+    for bench in ("mismatch", "traces"):
+        text = frontend.deck(bench, "pos", frontend.BENCHES[bench]["pos"], "h.spice", "n.spice", (9.34, 9.34))
+        assert ".options method=gear" in text

@@ -191,8 +191,8 @@ machine that ran CI, is listed below with the number of such runs in CI.
 | Runs | Core | Tolerance | CPU time a run | Runs in CI |
 |---|---|---|---|---|
 | convert, gain and shift conversions | extracted | reltol = 1e-4, Gear | 7.3 min | 9 |
-| mismatch, front end to the held output | schematic | reltol = 1e-4, Gear | 3.0 min | 30 |
-| traces, front end to the held output | extracted | reltol = 1e-4, Gear | 5.1 min | 2 |
+| mismatch, front end to the held output | schematic | Gear, default reltol, sparse solver | about 1.9 min (0.63 of the 3.0 min at reltol = 1e-4, run side by side) | 30 |
+| traces, front end to the held output | extracted | Gear, default reltol, sparse solver | about 3.2 min, estimated at the same share of its 5.1 min, not timed alone | 2 |
 | range1, fullscale, fastcold conversions | extracted | default | 1.7 min | 14 |
 | offset conversions | schematic | default | 1.1 min | 20 |
 | model bench, a corner | extracted | default | 3.5 to 4.4 min | 3 |
