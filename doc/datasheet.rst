@@ -243,23 +243,6 @@ items with their reasons.
 
 .. include:: generated/results.rst
 
-In the run named above, the convert bench at tt did not finish within its
-time-out of 30 minutes of wall time under the load of the whole run, so
-its five rows read as not measured there (the time-out is now one hour).
-The same bench, run alone at the three corners with ``signoff sim
-signoff/noocel.toml convert`` on the same circuit (extracted core), gives
-the figures below.
-
-=============================  ==========  ==========  ==========
-Figure                         tt          ss_cold     ff_hot
-=============================  ==========  ==========  ==========
-Gain error (limit +/-1 %)      -0.143 %    -0.323 %    +0.091 %
-Code shift, 10 to 100 pF       0           0           0
-Code error at +/-40 fF (LSB)   0.075       0.509       0.088
-Codes, dC = +40 / -40 fF       156 / 99    153 / 102   160 / 95
-Power                          87.6 uW     74.0 uW     112.5 uW
-=============================  ==========  ==========  ==========
-
 5. Transfer and linearity
 =========================
 
