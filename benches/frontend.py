@@ -43,11 +43,11 @@ BENCHES = {
 # The held output builds over 32 steps from charges of a few aC, so one
 # wrong step ruins it. With KLU as the linear solver, runs at the default
 # step control (Gear at the default reltol, or reltol = 1e-4 with trtol =
-# 70) lost the sampling edge or ran away in about one run in ten: an enable
-# latch of the clock generator flipped in one 0.3 ns step with both of its
-# inputs idle in the run traced. The same decks on ngspice's own sparse solver held every
-# sample, so these runs use it, with Gear at the default tolerance, about
-# half the CPU time of reltol = 1e-4 (design note 3.17).
+# 70) lost the sampling edge or ran away in about one run in ten; in the run
+# traced, an enable latch of the clock generator flipped in one 0.3 ns step
+# with both of its inputs idle. The same decks on ngspice's own sparse
+# solver held every sample, so these runs use it, with Gear at the default
+# tolerance, at about 0.6 of the CPU time of reltol = 1e-4 (design note 3.17).
 OPTIONS = ".options method=gear"
 WORKERS = 3
 

@@ -829,7 +829,8 @@ conversions keep KLU: the tight convert runs held in every run so far, and
 the trapezoidal rule at the default tolerance on the sparse solver read the
 codes at ff_hot one code further out (161 and 94 for ideals 160.09 and
 94.91) and a shift of 1 LSB, so the convert bench keeps reltol = 1e-4 with
-Gear.
+Gear. This replaces the tolerance that notes 1.12, 3.12 and 3.13 set for
+the front-end runs.
 Run: mismatch with ten samples at tt with each option set, the three
 failing decks rerun on the sparse solver with their nodes saved, and
 convert at tt, ss_cold and ff_hot with the trapezoidal rule on the sparse

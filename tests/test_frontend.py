@@ -85,9 +85,10 @@ def test_deck_takes_the_replica_size_and_the_traces(tmp_path):
 
 
 def test_front_end_runs_use_gear_on_the_sparse_solver():
-    text = frontend.deck("frontend", "pos", frontend.BENCHES["frontend"]["pos"], "h.spice", "n.spice", (9.34, 9.34))
-    assert ".options method=gear" in text
-    assert "klu" not in text.lower()
+    for bench in ("frontend", "mismatch", "traces"):
+        text = frontend.deck(bench, "pos", frontend.BENCHES[bench]["pos"], "h.spice", "n.spice", (9.34, 9.34))
+        assert ".options method=gear" in text
+        assert "klu" not in text.lower()
 
 
 def test_front_end_include_leaves_klu_off():
@@ -161,9 +162,3 @@ def test_usage_and_environment(monkeypatch, capsys):
     assert frontend.main(["frontend.py", "frontend"]) == 2
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
 
-
-
-def test_mismatch_and_trace_runs_use_gear():
-    for bench in ("mismatch", "traces"):
-        text = frontend.deck(bench, "pos", frontend.BENCHES[bench]["pos"], "h.spice", "n.spice", (9.34, 9.34))
-        assert ".options method=gear" in text
