@@ -28,6 +28,9 @@ vstart start_src 0  pwl(0 0 8u 0 8.005u {vdd} 23u {vdd} 23.005u 0)
 rstart start_src start  50
 vrange range_src 0  {range_level*vdd}
 rrange range_src range  50
+* CM_EN low, so conversions take 42 cycles without the common-mode pass
+vcmen  cmen_src  0  0
+rcmen  cmen_src  cm_en  50
 
 * ============================================================================
 * Sensing cell
@@ -37,18 +40,31 @@ xcell  tx ap an sense_cell cplate1={c1val} cplate2={c2val} cpar={cpval}
 * ============================================================================
 * Channel and its loads
 * ============================================================================
-xdut vdd 0 vr vrefp vrefn ibias clk rst_n start range tx ap an
+xdut vdd 0 vr vrefp vrefn ibias clk rst_n start range cm_en tx ap an
 + done code7 code6 code5 code4 code3 code2 code1 code0
++ cm_code7 cm_code6 cm_code5 cm_code4 cm_code3 cm_code2 cm_code1 cm_code0
++ status2 status1 status0
 + noocel
-cdone  done   0  50f
-ccode7 code7  0  50f
-ccode6 code6  0  50f
-ccode5 code5  0  50f
-ccode4 code4  0  50f
-ccode3 code3  0  50f
-ccode2 code2  0  50f
-ccode1 code1  0  50f
-ccode0 code0  0  50f
+cdone    done      0  50f
+ccode7   code7     0  50f
+ccode6   code6     0  50f
+ccode5   code5     0  50f
+ccode4   code4     0  50f
+ccode3   code3     0  50f
+ccode2   code2     0  50f
+ccode1   code1     0  50f
+ccode0   code0     0  50f
+ccmcode7 cm_code7  0  50f
+ccmcode6 cm_code6  0  50f
+ccmcode5 cm_code5  0  50f
+ccmcode4 cm_code4  0  50f
+ccmcode3 cm_code3  0  50f
+ccmcode2 cm_code2  0  50f
+ccmcode1 cm_code1  0  50f
+ccmcode0 cm_code0  0  50f
+cstatus2 status2   0  50f
+cstatus1 status1   0  50f
+cstatus0 status0   0  50f
 
 * ============================================================================
 * C_D replica

@@ -15,7 +15,7 @@ RTL      = ROOT / "rtl" / "sar_logic.sv"
 BENCH    = ROOT / "benches" / "sar_bench.sv"
 MODEL    = ROOT / "model"
 TOP      = "noocel_model"
-ENABLES  = ("en_rst", "en_osa", "en_sample", "en_sar")
+ENABLES  = ("en_rst", "en_osa", "en_sample", "en_sar", "en_cm")
 COUNTS   = ("checks", "failures", "unknown_outputs")
 FINISHED = "sar_bench finished"
 

@@ -25,7 +25,7 @@ set_timing_derate -late  1.05 -cell_delay -net_delay
 # ----------------------------------------------------------------------------
 # Drivers and loads
 # ----------------------------------------------------------------------------
-set inputs  [get_ports {rst_n start range comp}]
+set inputs  [get_ports {rst_n start range cm_en comp}]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
@@ -39,11 +39,12 @@ set_load 0.01 $outputs
 set_input_delay -clock clk -max 3000.0 [get_ports comp]
 set_input_delay -clock clk -min 2500.0 [get_ports comp]
 
-# RST_N, START and RANGE come from the bench at any time. RST_N and START
-# pass two flops, and RANGE is read two cycles after START, so they are
-# timed as if they changed anywhere in the first half of the cycle.
-set_input_delay -clock clk -max 2500.0 [get_ports {rst_n start range}]
-set_input_delay -clock clk -min 0.0    [get_ports {rst_n start range}]
+# RST_N, START, RANGE and CM_EN come from the bench at any time. RST_N and
+# START pass two flops, and RANGE and CM_EN are read two cycles after START,
+# so they are timed as if they changed anywhere in the first half of the
+# cycle.
+set_input_delay -clock clk -max 2500.0 [get_ports {rst_n start range cm_en}]
+set_input_delay -clock clk -min 0.0    [get_ports {rst_n start range cm_en}]
 
 # The outputs are given 10 ns after CLK rises. The channel benches run the
 # co-simulated logic with 3 ns bridge edges, well inside that budget.

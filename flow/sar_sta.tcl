@@ -43,8 +43,8 @@ report_checks -path_delay min -format full_clock -group_path_count 5 > $reports/
 # Power at the typical corner
 # ----------------------------------------------------------------------------
 # Activity per clock cycle: the comparator decides 8 times in 44 cycles,
-# START pulses once a conversion, and RANGE and RST_N stay put.
+# START pulses once a conversion, and RANGE, CM_EN and RST_N stay put.
 set_power_activity -input -activity 0.1
 set_power_activity -input_ports [get_ports start] -activity 0.05
-set_power_activity -input_ports [get_ports {range rst_n}] -activity 0.0
+set_power_activity -input_ports [get_ports {range cm_en rst_n}] -activity 0.0
 report_power -corner typical > $reports/power.rpt

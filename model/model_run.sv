@@ -7,7 +7,8 @@
 // Each line of the cell list (cells.txt by default, +cells=FILE) holds
 // RANGE C1 C2 CP1 CP2, in F, and gives one conversion, printed as one line
 // "conversion RANGE C1 C2 CP1 CP2 CODE HELD STEPS". Model parameters are set
-// with iverilog -P on this module.
+// with iverilog -P on this module. CM_EN stays low, so every conversion is
+// the differential one of 42 cycles.
 module model_run;
 
     parameter real VR       = 0.9;
@@ -31,12 +32,15 @@ module model_run;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic       range = 1'b0;
+    logic       cm_en = 1'b0;
     real        c1, c2, cp1, cp2;
     logic [7:0] code;
     logic       done;
-    logic       comp, en_rst, en_osa, en_sample, en_sar, range_q;
+    logic       comp, en_rst, en_osa, en_sample, en_sar, en_cm, range_q, cm_en_q;
     logic [6:0] swp, swn;
-    real        held, sampled, top;
+    logic [7:0] cm_code;
+    logic [2:0] status;
+    real        held, cm_held, sampled, top;
     integer     steps;
 
     noocel_model #(
@@ -44,12 +48,13 @@ module model_run;
         .V_OS(V_OS), .K_SETTLE(K_SETTLE), .K_CM(K_CM), .VREF(VREF), .C_U(C_U),
         .C_TP(C_TP), .V_OS_CMP(V_OS_CMP)
     ) channel (
-        .clk(clk), .rst_n(rst_n), .start(start), .range(range),
+        .clk(clk), .rst_n(rst_n), .start(start), .range(range), .cm_en(cm_en),
         .C1(c1), .C2(c2), .CP1(cp1), .CP2(cp2),
         .code(code), .done(done), .comp(comp),
         .en_rst(en_rst), .en_osa(en_osa), .en_sample(en_sample), .en_sar(en_sar),
-        .range_q(range_q), .swp(swp), .swn(swn),
-        .held(held), .sampled(sampled), .top(top), .steps(steps)
+        .en_cm(en_cm), .range_q(range_q), .cm_en_q(cm_en_q), .swp(swp), .swn(swn),
+        .cm_code(cm_code), .status(status),
+        .held(held), .cm_held(cm_held), .sampled(sampled), .top(top), .steps(steps)
     );
 
     always #(PERIOD / 2.0) clk = ~clk;

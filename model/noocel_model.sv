@@ -19,6 +19,7 @@ module noocel_model #(
     parameter real V_OS      = 0.0,        // OTA offset, at OUTP - OUTN in hold
     parameter real K_SETTLE  = 200.0,      // ph2 time x OTA gm over its load
     parameter real K_CM      = 1.0,        // share of the common-mode charge on the sense nodes
+    parameter real C_CM      = 500.0e-15,  // common-mode feedback, both halves
     // CDAC and comparator
     parameter real VREF      = 0.9,        // VREFP - VREFN
     parameter real C_U       = 39.6e-15,   // CDAC unit
@@ -29,6 +30,7 @@ module noocel_model #(
     input  logic       rst_n,
     input  logic       start,
     input  logic       range,
+    input  logic       cm_en,
     input  real        C1,
     input  real        C2,
     input  real        CP1,
@@ -41,9 +43,14 @@ module noocel_model #(
     output logic       en_sample,
     output logic       en_sar,
     output logic       range_q,
+    output logic       en_cm,
+    output logic       cm_en_q,
     output logic [6:0] swp,
     output logic [6:0] swn,
+    output logic [7:0] cm_code,
+    output logic [2:0] status,
     output real        held,
+    output real        cm_held,
     output real        sampled,
     output real        top,
     output integer     steps
@@ -57,15 +64,20 @@ module noocel_model #(
         .rst_n     (rst_n),
         .start     (start),
         .range     (range),
+        .cm_en     (cm_en),
         .comp      (comp),
         .en_rst    (en_rst),
         .en_osa    (en_osa),
         .en_sample (en_sample),
         .en_sar    (en_sar),
+        .en_cm     (en_cm),
         .range_q   (range_q),
+        .cm_en_q   (cm_en_q),
         .swp       (swp),
         .swn       (swn),
         .code      (code),
+        .cm_code   (cm_code),
+        .status    (status),
         .done      (done)
     );
 
@@ -132,12 +144,23 @@ module noocel_model #(
     endtask
 
     // ------------------------------------------------------------------------
+    // Common-mode output
+    // ------------------------------------------------------------------------
+    // Held after each OSA step as V_CM = VR (C1 + C2) / C_CM, against VCM,
+    // and at VCM while the common-mode channel is off.
+    function automatic real common_output();
+        return cm_en_q ? VR * (C1 + C2) / C_CM : 0.0;
+    endfunction
+
+    // ------------------------------------------------------------------------
     // Front end on the enables
     // ------------------------------------------------------------------------
     // The enables are read at the CLK edge that ends their cycle. The CDAC
-    // tracks the outputs while en_sample is high and keeps the last value.
+    // tracks the outputs while en_sample is high and keeps the last value,
+    // and en_cm switches it from the differential to the common-mode outputs.
     initial begin
         held     = 0.0;
+        cm_held  = 0.0;
         common   = 0.0;
         sense_cm = 0.0;
         sampled  = 0.0;
@@ -149,12 +172,14 @@ module noocel_model #(
             held     = V_OS * A0 / (1.0 + A0);
             common   = 0.0;
             sense_cm = 0.0;
+            cm_held  = 0.0;
             steps    = 0;
         end else if (en_osa) begin
             osa_step();
+            cm_held = common_output();
         end
         if (en_sample)
-            sampled = -held;
+            sampled = en_cm ? cm_held : -held;
     end
 
     // ------------------------------------------------------------------------

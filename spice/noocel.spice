@@ -2,8 +2,10 @@
 * noocel.spice   Noocel channel, front end to SAR code
 * ----------------------------------------------------------------------------
 
-.subckt noocel vdd vss vr vrefp vrefn ibias clk rst_n start range tx ap an
+.subckt noocel vdd vss vr vrefp vrefn ibias clk rst_n start range cm_en tx ap an
 + done code7 code6 code5 code4 code3 code2 code1 code0
++ cm_code7 cm_code6 cm_code5 cm_code4 cm_code3 cm_code2 cm_code1 cm_code0
++ status2 status1 status0
 
 * front end
 xcore vdd vss vr ibias tx ap an outp outn range_q
@@ -26,9 +28,14 @@ xdac vdd vss outn outp topp topn sample sampleb
 xcomp vdd vss topp topn cmp_clk comp compb comparator
 
 * SAR logic
-xsar vdd vss clk rst_n start range comp en_rst en_osa en_sample en_sar range_q
+* en_cm and cm_en_q drive no block yet. The common-mode channel's CDAC
+* sampling gates take en_cm, and its loop takes cm_en_q.
+xsar vdd vss clk rst_n start range cm_en comp
++ en_rst en_osa en_sample en_sar en_cm range_q cm_en_q
 + swp6 swp5 swp4 swp3 swp2 swp1 swp0 swn6 swn5 swn4 swn3 swn2 swn1 swn0
 + code7 code6 code5 code4 code3 code2 code1 code0 done
++ cm_code7 cm_code6 cm_code5 cm_code4 cm_code3 cm_code2 cm_code1 cm_code0
++ status2 status1 status0
 + sar_digital
 
 * wire estimates

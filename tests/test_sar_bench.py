@@ -56,7 +56,7 @@ def test_flop_enables_pass():
     assert sar_bench.decoded_enables(netlist()) == []
 
 
-@pytest.mark.parametrize("decoded", [("en_rst",), ("en_sar",), ("en_osa", "en_sample")])
+@pytest.mark.parametrize("decoded", [("en_rst",), ("en_sar",), ("en_osa", "en_sample"), ("en_cm",)])
 def test_decoded_enable_found(decoded):
     assert sar_bench.decoded_enables(netlist(decoded)) == list(decoded)
 
@@ -107,10 +107,11 @@ def test_netlist_without_module_fails():
         sar_bench.decoded_enables({"modules": {}})
 
 
-def test_netlist_without_enable_port_fails():
+@pytest.mark.parametrize("name", ["en_sar", "en_cm"])
+def test_netlist_without_enable_port_fails(name):
     design = netlist()
-    del design["modules"]["sar_logic"]["ports"]["en_sar"]
-    with pytest.raises(sar_bench.BenchError, match="no port en_sar"):
+    del design["modules"]["sar_logic"]["ports"][name]
+    with pytest.raises(sar_bench.BenchError, match=f"no port {name}"):
         sar_bench.decoded_enables(design)
 
 
