@@ -137,6 +137,12 @@ through 50 Ohm.
      - digital
      - low or high
      - Low for 5 mV/fF, high for 1 mV/fF, latched at START
+   * - CM_EN
+     - input
+     - digital
+     - low or high
+     - High adds the common-mode conversion, 51 CLK periods in all, low
+       gives the 42 of the differential one; latched at START
    * - TX
      - output
      - analog
@@ -162,6 +168,59 @@ through 50 Ohm.
      - digital
      - 0 to 255
      - Conversion result, offset binary, 128 at dC = 0
+   * - CM_CODE[7:0]
+     - output
+     - digital
+     - 0 to 255
+     - Common-mode result, 127.5 + VR (C1 + C2) / (C_CM x LSB) with
+       C_CM = 500 fF, 1.95 fF of C_cm = (C1 + C2) / 2 a code; 0 when
+       CM_EN was low at START
+   * - STATUS[2:0]
+     - output
+     - digital
+     - 0 to 4
+     - Touch status from CODE and CM_CODE, valid with DONE; 0 when CM_EN
+       was low at START
+
+STATUS follows the status table of the reference paper (Section III.B,
+Table I), with thresholds in code space that keep the paper's five cells in
+their status at every MIM corner. A
+common-mode code of 154 to 217 counts as 30 to 200 fF and one of 218 or more
+as above 200 fF. The differential code counts as above 30 fF at 149 or more
+or 106 or less with RANGE low, and at 138 or more or 117 or less with RANGE
+high. The thresholds are derived in section 3.18 of the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 42 24 24
+
+   * - STATUS
+     - Touch status
+     - CM_CODE
+     - CODE
+   * - 0
+     - A, not touched
+     - 153 or less
+     - inside the band
+   * - 1
+     - B, fully touched by finger
+     - 218 or more
+     - any
+   * - 2
+     - C, partly touched (Y)
+     - 154 to 217
+     - inside the band
+   * - 3
+     - D, partly touched (X)
+     - 153 or less
+     - outside the band
+   * - 4
+     - E, partly touched (X and Y)
+     - 154 to 217
+     - outside the band
+
+The band is 107 to 148 with RANGE low and 118 to 137 with RANGE high. The
+benches of this datasheet run with CM_EN low.
 
 3. Operating conditions
 =======================

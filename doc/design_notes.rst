@@ -836,6 +836,124 @@ failing decks rerun on the sparse solver with their nodes saved, and
 convert at tt, ss_cold and ff_hot with the trapezoidal rule on the sparse
 solver, outside CI.
 
+3.18 Touch status thresholds
+----------------------------
+
+The logic judges the touch status from the two codes when DONE rises, with
+four thresholds that are parameters of ``rtl/sar_logic.sv`` in code space.
+The status table is the reference paper's (Section III.B, Table I). A
+common-mode code at or above the low threshold counts as 30 to 200 fF, and
+one at or above the high threshold as above 200 fF. The differential code
+counts as above 30 fF when it is at least 128 + T or at most 127 - T, where
+T is the threshold of the latched RANGE.
+
+======  ========================================  ========================  ===================
+STATUS  Touch status                              Common mode               dC
+======  ========================================  ========================  ===================
+0       A, not touched                            below the low threshold   below T
+1       B, fully touched by finger                at or above the high      either
+2       C, partly touched (Y)                     between the two           below T
+3       D, partly touched (X)                     below the low threshold   T or more
+4       E, partly touched (X and Y)               between the two           T or more
+======  ========================================  ========================  ===================
+
+With CM_EN low at START, CM_CODE and STATUS stay cleared, so STATUS reads 0
+and carries no judgement.
+
+The codes are designed against the nominal common-mode transfer, code =
+127.5 + VR (C1 + C2) / (C_CM LSB) with C_CM = 500 fF, which reads 1.95 fF
+of C_cm = (C1 + C2) / 2 a code, and against the differential code 127.5 +
+VR dC / (C_D LSB) with C_D = 180 or 900 fF. The SAR returns the ideal code
+rounded, so a threshold T takes effect where the ideal passes T - 0.5 (in
+the common mode) or 127.5 +/- T (in dC). C_CM and C_D move with the MIM
+corner against the fixed cell. The table scales both by the C_D of the
+model bench at each corner (204.88 and 157.11 fF against 180.12 fF at tt,
+so +13.7 % at ss_cold and -12.8 % at ff_hot) and gives the ideal codes of
+the five cells at the three MIM scales. The margin is the smallest distance
+in codes, over the three scales, from the cell's ideal to the threshold
+named. For the cells with dC = 0 it is taken after the 4 LSB of the offset
+row.
+
+=====================  =====  =====  ===========  =======  =======  =======  =========  =======
+Cell                   C_cm   dC     Code         ss_cold  tt       ff_hot   Threshold  Margin
+                       (fF)   (fF)                                                      (codes)
+=====================  =====  =====  ===========  =======  =======  =======  =========  =======
+untouched (A)          24.4   0      common mode  138.48   139.99   141.82   154        11.7
+untouched (A)          24.4   0      range 0      127.50   127.50   127.50   T = 21     17.0
+untouched (A)          24.4   0      range 1      127.50   127.50   127.50   T = 10     6.0
+water (C)              144.8  0      common mode  192.68   201.64   212.50   218        5.0
+water (C)              144.8  0      range 0      127.50   127.50   127.50   T = 21     17.0
+water (C)              144.8  0      range 1      127.50   127.50   127.50   T = 10     6.0
+finger (B)             213.1  0      common mode  223.42   236.61   252.59   218        5.9
+finger, one plate (E)  118.8  188.7  common mode  180.95   188.30   197.20   218        20.3
+finger, one plate (E)  118.8  188.7  range 0      245.47   261.69   281.34   T = 21     97.0
+finger, one plate (E)  118.8  188.7  range 1      151.09   154.34   158.27   T = 10     13.6
+water, one plate (E)   84.6   120.4  common mode  165.58   170.82   177.16   154        12.1
+water, one plate (E)   84.6   120.4  range 0      202.77   213.12   225.66   T = 21     54.3
+water, one plate (E)   84.6   120.4  range 1      142.55   144.62   147.13   T = 10     5.0
+=====================  =====  =====  ===========  =======  =======  =======  =========  =======
+
+The finger cell's differential code does not enter its status. The
+thresholds and their values on the tt scale are listed below.
+
+=============================  ========  =======  ==================================================
+Parameter                      Value     tt (fF)  Set between
+=============================  ========  =======  ==================================================
+COMMON_LOW_THRESHOLD           154       50.8     untouched at ff_hot, water on one plate at ss_cold
+COMMON_HIGH_THRESHOLD          218       175.8    water at ff_hot, finger at ss_cold
+DIFFERENTIAL_THRESHOLD_RANGE0  21 codes  29.5     the offset row, water on one plate at ss_cold
+DIFFERENTIAL_THRESHOLD_RANGE1  10 codes  70.3     the offset row, water on one plate at ss_cold
+=============================  ========  =======  ==================================================
+
+The tt column is C_cm for the common-mode thresholds and dC for the
+differential ones. The paper's 200 fF would put the finger cell at ss_cold
+(187 fF on the tt scale) under the high threshold, and its 30 fF would
+leave the untouched cell at ff_hot (28 fF) one code from the low one. At RANGE = 0 the paper's 30 fF of dC holds as 21 codes, with the
+margins above. At RANGE = 1 it would be 4.3 codes, inside the 4 LSB of the
+offset row, so an untouched cell could read as partly touched; 10 codes
+(70 fF at tt) sits between the offset row and the water drop on one plate
+at ss_cold (15.1 codes). The smallest margin, 5.0 codes, is that of the
+water cell at ff_hot and of the water drop on one plate at RANGE = 1 and
+ss_cold, against the +/-3 LSB of the planned common-mode code row and the
+4 LSB of the offset row. None of the five cells reads status D, so the
+logic bench also converts cells partly touched along X alone (C_cm of
+44.4 fF with dC of +/-40 fF at RANGE = 0, and 49 fF with +/-98 fF at
+RANGE = 1) and cells placed on either side of each threshold.
+Run: ``sar_bench`` (every status at both ranges in the model, which has
+the nominal C_CM and the tt C_D); the codes of the table are computed.
+
+3.19 Co-simulated outputs wider than 32 bits
+--------------------------------------------
+Symptom: with the common-mode outputs added, the ``one`` bench at tt had
+not finished after its 20 minutes, where it took about 2 CPU minutes
+before. A deck of the co-simulated logic alone with a toggling comparator
+input ran to 60 us in 1.3 CPU seconds and then stalled short of 229 us, and
+so did the old logic behind a wrapper with 41 outputs, while the new logic
+behind the old 28 outputs ran in 2.9 CPU seconds.
+Cause: the Icarus shim of ngspice's d_cosim keeps each port's value in one
+32-bit word, so the upper bits of a 41-bit output vector are lost and their
+change mask shifts past the word.
+Fix: ``rtl/sar_cosim.sv`` splits the outputs into two vectors of 21 and 20
+bits, which d_cosim joins in port order, so the bridge lists keep their
+order. The deck of the logic alone gives the same code as the old logic
+with CM_EN low (DONE at 227.5 us) and, with CM_EN high, DONE 45 us later
+with en_cm high from cycle 41 to 49.
+Run: ``one`` at tt (code 156, ideal 155.93, before and after); the deck of
+the logic alone, by hand, with each wrapper.
+
+3.20 Status cases aimed at the edge of a code
+---------------------------------------------
+Symptom: the logic bench's cells aimed at the codes on either side of each
+threshold read one code high below mid-scale (107 for 106 at RANGE = 0,
+118 for 117 at RANGE = 1), so the status cases there failed.
+Cause: the bench placed each cell at an ideal of k + 0.5, the edge between
+codes k and k + 1, because the SAR's code was taken as the ideal truncated.
+A monotonic SAR returns the ideal rounded, so k + 0.5 reads k or k + 1 with
+the model's small gain error.
+Fix: the cells aim at an ideal of exactly k, the middle of code k, and the
+bench checks that the code aimed at came out before it judges the status.
+Run: ``sar_bench``.
+
 4. Crossings of the corners
 ====================
 

@@ -47,6 +47,12 @@ offset appears as V_OS / s, because each transfer removes only s of it.
 The CDAC moves its top plates by the switched units over 128, reduced by the
 top-plate parasitic C_TP, and the comparator adds V_OS_CMP to the input.
 
+The common-mode channel is modelled by its held output alone, V_CM = VR (C1
++ C2) / C_CM with the nominal C_CM, which the CDAC samples in cycle 41 while
+en_cm is high, for the logic bench's second SAR pass. The model bench, the
+sweeps and ``model_run.sv`` run with CM_EN low, so their conversions are the
+differential ones of 42 cycles.
+
 The ports of ``noocel_model`` are listed below.
 
 ======================  =========  ================================================
@@ -54,15 +60,19 @@ Port                    Direction  Meaning
 ======================  =========  ================================================
 clk, rst_n, start       in         as the channel's pins
 range                   in         0 for 5 mV/fF, 1 for 1 mV/fF
+cm_en                   in         1 adds the common-mode pass
 C1, C2, CP1, CP2        in, real   the sensing cell, in F
 code[7:0], done         out        as the channel's pins
 comp                    out        the comparator's decision
-en_rst, en_osa,         out        the SAR logic's enables and latched RANGE
+en_rst, en_osa,         out        the SAR logic's enables, latched RANGE and CM_EN
 en_sample, en_sar,
-range_q
+en_cm, range_q,
+cm_en_q
 swp[6:0], swn[6:0]      out        CDAC group switches
+cm_code[7:0], status    out        common-mode code and touch status
 held                    out, real  OUTP - OUTN after the last step, in V
-sampled                 out, real  OUTN - OUTP on the CDAC's top plates, in V
+cm_held                 out, real  common-mode output V_CM, in V
+sampled                 out, real  on the CDAC's top plates, OUTN - OUTP or V_CM, in V
 top                     out, real  comparator input, in V
 steps                   out        OSA steps since the last reset
 ======================  =========  ================================================
@@ -83,6 +93,7 @@ C_OSA      sense node to OTA input, 7.03 pF                    schematic value
 C_H        hold capacitor, 1.76 pF                             schematic value
 UNITS      units in each C_D and C_X array, 5                  schematic value
 K_CM       share of the common-mode charge on the sense nodes  1, the CMFB holds VCM in every step
+C_CM       common-mode feedback, both halves                   nominal 500 fF, not fitted
 C_TP       top-plate parasitic a side                          CDAC MSB step, comparator as load
 V_OS_CMP   comparator offset                                   comparator decisions on a 0.2 mV ramp
 =========  ==================================================  ================================================
