@@ -610,8 +610,7 @@ module sar_bench;
                                 10e-15, 40e-15, 80e-15, 120e-15, 170e-15};
     real range1_steps [9]  = '{-850e-15, -500e-15, -200e-15, -50e-15, 0.0,
                                 50e-15, 200e-15, 500e-15, 850e-15};
-    int  restart_cycles [4]    = '{10, 32, 36, 45};
-    int  restart_cycles_cm [7] = '{10, 32, 36, 41, 45, 49, 55};
+    int  restart_cycles [4] = '{10, 32, 36, 45};
 
     initial begin : cases
         int result;
@@ -718,19 +717,22 @@ module sar_bench;
                   $sformatf("CM_EN toggled, conversion %0d: codes %0d and %0d", i, result, cm_result));
         end
 
-        // Restart in an OSA cycle, each sample cycle, each SAR pass and after
-        // DONE, with CM_EN low, high, and changed at the restart
+        // Restart with CM_EN low in an OSA cycle, the sample cycle, a SAR
+        // cycle and after DONE, with CM_EN high in every cycle from the first
+        // to two after DONE, and with CM_EN changed at the restart. The
+        // second START can't act at the edge that closes cycle 0, as the
+        // synchroniser needs START low for a whole cycle between two edges.
         foreach (restart_cycles[i]) begin
             restart_at(restart_cycles[i], 1'b0, 1'b0, result, cm_result);
             check(result == reference && cm_result == 0,
                   $sformatf("restart in cycle %0d: codes %0d and %0d, expected %0d and 0",
                             restart_cycles[i], result, cm_result, reference));
         end
-        foreach (restart_cycles_cm[i]) begin
-            restart_at(restart_cycles_cm[i], 1'b1, 1'b1, result, cm_result);
+        for (int cycle = 1; cycle <= CONVERSION_CM + 2; cycle++) begin
+            restart_at(cycle, 1'b1, 1'b1, result, cm_result);
             check(result == reference && cm_result == reference_cm_code,
                   $sformatf("restart in cycle %0d: codes %0d and %0d, expected %0d and %0d",
-                            restart_cycles_cm[i], result, cm_result, reference, reference_cm_code));
+                            cycle, result, cm_result, reference, reference_cm_code));
         end
         restart_at(45, 1'b1, 1'b0, result, cm_result);
         check(result == reference && cm_result == 0,
