@@ -955,7 +955,7 @@ bench checks that the code aimed at came out before it judges the status.
 Run: ``sar_bench``.
 
 4. Crossings of the corners
-====================
+===========================
 
 Each block's shortest bench and a pair of conversions at dC = +100 and
 -100 fF (CP1 = CP2 = 100 pF, 5 mV/fF) were run once at the crossings that
@@ -985,7 +985,7 @@ the fast cold crossing stays below the project's own 70 ns (note 2.9 and
 gain. The lowest OTA margin, 68.2 deg, is the ss_low_rc hold configuration.
 Run: ``crossings/run.sh clockgen ota_loop cmfb_loop startup crossing``
 on the commit that cuts the MIM contacts, logs in build/crossings.
-=======
+
 5. Real-number model
 ====================
 
