@@ -25,12 +25,16 @@ LSB = 2 * VR / 256
 UNTOUCHED = 24.4e-15
 CD_UNITS = {0: 1, 1: 5}
 
+POSITIVE = UNTOUCHED + 40e-15
+
 # name: (C1, C2, CP, RANGE)
 BENCHES = {
     "convert": {
-        "pos": (64.4e-15, UNTOUCHED, 100e-12, 0),
-        "neg": (UNTOUCHED, 64.4e-15, 100e-12, 0),
-        "pos_10p": (64.4e-15, UNTOUCHED, 10e-12, 0),
+        "pos": (POSITIVE, UNTOUCHED, 100e-12, 0),
+        "neg": (UNTOUCHED, POSITIVE, 100e-12, 0),
+        "pos_10p": (POSITIVE, UNTOUCHED, 10e-12, 0),
+        "held_pos": (POSITIVE, UNTOUCHED, 100e-12, 0),
+        "held_neg": (UNTOUCHED, POSITIVE, 100e-12, 0),
     },
     "range1": {
         "high": (213.1e-15, UNTOUCHED, 100e-12, 1),
@@ -40,7 +44,7 @@ BENCHES = {
         "zero": (UNTOUCHED, UNTOUCHED, 10e-12, 0),
     },
     "one": {
-        "pos": (64.4e-15, UNTOUCHED, 100e-12, 0),
+        "pos": (POSITIVE, UNTOUCHED, 100e-12, 0),
     },
     "fastcold": {
         "pos100": (UNTOUCHED + 100e-15, UNTOUCHED, 100e-12, 0),
@@ -58,14 +62,12 @@ BENCHES = {
     },
 }
 
-# The held output of the gain runs must be good to 0.1 %: at the default
-# reltol of 1e-3 it scattered by up to 0.8 % of gain between runs. These
-# runs also use Gear, which damps the step-to-step ringing of the
-# trapezoidal rule. The 10 pF run is compared code for code with the 100 pF
-# one, so it runs in the same way. The other runs only read a code and keep
-# the trapezoidal rule, which takes half the iterations.
-TIGHT = {("convert", "pos"), ("convert", "neg"), ("convert", "pos_10p")}
-OPTIONS = {True: ".options reltol=1e-4 method=gear", False: ""}
+# The gain comes from the held output of the front end alone (frontend.py),
+# whose runs on the sparse solver are good to about 0.05 % of gain at the
+# default tolerance. A conversion's held output is not read for gain, as it
+# scattered by up to 0.8 % between runs at that tolerance (design note 3.7).
+# These cases are such runs, with no trace resistance in place of a range.
+HELD_RUNS = {"convert": ("held_pos", "held_neg")}
 
 CONTROL = """
 .control
@@ -187,14 +189,16 @@ def figures(bench, results):
     """Figures of a bench as (name, value) pairs, from {case: conversion}."""
     cases = BENCHES[bench]
     lines = []
+    held = {case: results[case] for case in HELD_RUNS.get(bench, ())}
+    results = {case: result for case, result in results.items() if case not in held}
     for case, result in results.items():
         c1, c2, _, _ = cases[case]
         lines += [(f"code_{case}", result["code"]), (f"ideal_{case}", ideal_code(c1, c2, result["cd"]))]
     if bench == "convert":
-        pos, neg = results["pos"], results["neg"]
-        delta_c = cases["pos"][0] - cases["pos"][1]
-        lines += [("cd_ff", pos["cd"] * 1e15), ("held_pos_mv", pos["held"] * 1e3), ("held_neg_mv", neg["held"] * 1e3)]
-        lines.append(("gain_error_pct", gain_error_pct(pos["held"], neg["held"], delta_c, pos["cd"])))
+        pos, held_pos, held_neg = results["pos"], held["held_pos"], held["held_neg"]
+        delta_c = cases["held_pos"][0] - cases["held_pos"][1]
+        lines += [("cd_ff", pos["cd"] * 1e15), ("held_pos_mv", held_pos["held"] * 1e3), ("held_neg_mv", held_neg["held"] * 1e3)]
+        lines.append(("gain_error_pct", gain_error_pct(held_pos["held"], held_neg["held"], delta_c, held_pos["cd"])))
         for case in ("pos", "neg"):
             c1, c2, _, _ = cases[case]
             lines.append(("code_error_lsb", results[case]["code"] - ideal_code(c1, c2, results[case]["cd"])))
@@ -239,7 +243,6 @@ def deck(bench, case, values, header, netlist, unit, folder, core=""):
         f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
         f'.include "{ROOT}/benches/loads.inc"',
         f'.include "{ROOT}/benches/channel.inc"',
-        OPTIONS[(bench, case) in TIGHT],
         CONTROL,
         ".end",
         "",
@@ -260,6 +263,9 @@ def run_ngspice(folder, case):
 
 
 def run_case(bench, case, values, header, netlist, unit, base, core=""):
+    if case in HELD_RUNS.get(bench, ()):
+        import frontend
+        return frontend.run_case(bench, case, values, header, netlist, unit, base, core)
     folder = base / case
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / "sar_cosim.vvp"
@@ -357,4 +363,6 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    # Run as the imported module, so that frontend.py shares its RunFailed.
+    import channel
+    sys.exit(channel.main(sys.argv))

@@ -18,18 +18,21 @@ iibias vdd ibias pwl(0 0 2u 5u)
 * Clock and enables
 * ============================================================================
 * The enables follow the SAR logic of a conversion started at the CLK edge
-* of 17.5 us, as in the channel bench: reset until 22.5 us, OSA cycles 1 to
-* 32, en_sample in reset and in cycle 32, and the SAR from 182.5 us. Each enable moves
-* 5 ns after its CLK edge starts and takes 3 ns, as the logic's bridges do.
+* of 17.5 us, as in the channel bench: reset until 22.5 us, osa_steps OSA
+* cycles (32 in a conversion), en_sample in reset and in the last OSA cycle,
+* and the SAR after it. Each enable moves 5 ns after its CLK edge starts and
+* takes 3 ns, as the logic's bridges do.
+.param osa_end = {22.505u + 5u * osa_steps}
 vclk    clk_src  0  pulse(0 {vdd} 2.5u 5n 5n 2.495u 5u)
 rclk    clk_src  clk  50
 venr    enr_src  0  pwl(0 0 2u {vdd} 22.505u {vdd} 22.508u 0)
 renr    enr_src  en_rst     50
-veno    eno_src  0  pwl(0 0 22.505u 0 22.508u {vdd} 182.505u {vdd} 182.508u 0)
+veno    eno_src  0  pwl(0 0 22.505u 0 22.508u {vdd} {osa_end} {vdd} {osa_end + 3n} 0)
 reno    eno_src  en_osa     50
-vens    ens_src  0  pwl(0 0 2u {vdd} 22.505u {vdd} 22.508u 0 177.505u 0 177.508u {vdd} 182.505u {vdd} 182.508u 0)
+vens    ens_src  0  pwl(0 0 2u {vdd} 22.505u {vdd} 22.508u 0 {osa_end - 5u} 0 {osa_end - 4.997u} {vdd}
++                        {osa_end} {vdd} {osa_end + 3n} 0)
 rens    ens_src  en_sample  50
-vena    ena_src  0  pwl(0 0 182.505u 0 182.508u {vdd})
+vena    ena_src  0  pwl(0 0 {osa_end} 0 {osa_end + 3n} {vdd})
 rena    ena_src  en_sar     50
 vrange  rng_src  0  0
 rrange  rng_src  range  50

@@ -3,7 +3,7 @@
 # frontend.py   Front-end conversions up to the held output
 # ----------------------------------------------------------------------------
 """Runs the front end with the clock generator, the CDAC and the comparator
-for 32 OSA steps, without the SAR logic, and prints the held-output figures.
+up to the held output, without the SAR logic, and prints its figures.
 """
 
 import pathlib
@@ -12,10 +12,9 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import channel  # noqa: E402
-from channel import LSB, UNTOUCHED, RunFailed, VR  # noqa: E402
+from channel import LSB, POSITIVE, UNTOUCHED, RunFailed, VR  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-POSITIVE = UNTOUCHED + 40e-15
 
 # name: (C1, C2, CP, trace resistance)
 BENCHES = {
@@ -55,10 +54,10 @@ CONTROL = """
 .control
 set xtrtol=7
 save v(vdd) v(sample) v(outp) v(outn) i(vcdrep)
-tran 100n 184u
+tran 100n {stop}u
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran icdrep avg i(vcdrep) from=4.2u to=4.8u
-meas tran tsample when v(sample)=$&vhalf fall=1 td=175u
+meas tran tsample when v(sample)=$&vhalf fall=1 td={look}u
 let theld = tsample - 20n
 meas tran vop find v(outp) at=$&theld
 meas tran von find v(outn) at=$&theld
@@ -66,6 +65,26 @@ let supply = 2 * vhalf
 print supply
 .endc
 """
+
+# OSA steps before the sample, 32 as in a conversion
+CONVERSION_STEPS = 32
+# The 10 pF mismatch runs sample after four steps, where the held output
+# has settled to within 0.01 LSB of the 32-step figure. At 100 pF no shorter
+# run came within 0.02 % of gain, and one run lost a latch state at step 14
+# and was still recovering at step 30 (design note 3.18).
+MISMATCH_STEPS = {100e-12: 32, 10e-12: 4}
+
+
+def osa_steps(bench, cp):
+    """OSA steps of a run before its sample."""
+    return MISMATCH_STEPS[cp] if bench == "mismatch" else CONVERSION_STEPS
+
+
+def control(steps):
+    """Control block of a run of the given OSA steps: the sample falls at the end of the last."""
+    end = 22.5 + 5 * steps
+    return CONTROL.format(stop=f"{end + 1.5:g}", look=f"{end - 7.5:g}")
+
 
 NEEDED = ["icdrep", "vop", "von", "supply"]
 
@@ -118,17 +137,18 @@ def figures(bench, results):
 
 def deck(bench, case, values, header, netlist, unit, core=""):
     c1, c2, cp, ohms = values
+    steps = osa_steps(bench, cp)
     return "\n".join([
         f"* front-end conversion {bench} {case}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         core,
-        f".param c1val={c1} c2val={c2} cpval={cp} rtval={ohms}",
+        f".param c1val={c1} c2val={c2} cpval={cp} rtval={ohms} osa_steps={steps}",
         f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
         f'.include "{ROOT}/benches/loads.inc"',
         f'.include "{ROOT}/benches/frontend.inc"',
         OPTIONS,
-        CONTROL,
+        control(steps),
         ".end",
         "",
     ])

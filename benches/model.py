@@ -20,9 +20,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import channel  # noqa: E402
 import fit  # noqa: E402
-from channel import RunFailed, UNTOUCHED  # noqa: E402
-
-POSITIVE = UNTOUCHED + 40e-15
+import frontend  # noqa: E402
+from channel import POSITIVE, RunFailed, UNTOUCHED  # noqa: E402
 CP_MAIN = 100e-12
 CP_LOW = 10e-12
 STEPS = {CP_MAIN: 8, CP_LOW: 3}
@@ -156,7 +155,7 @@ def frontend_deck(header, netlist, unit, cp, sign=1):
         f"* model block run, front end at CP = {cp * 1e12:g} pF",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f".param c1val={c1} c2val={c2} cpval={cp} rtval=0",
+        f".param c1val={c1} c2val={c2} cpval={cp} rtval=0 osa_steps={frontend.CONVERSION_STEPS}",
         f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
         f'.include "{ROOT}/benches/loads.inc"',
         f'.include "{ROOT}/benches/frontend.inc"',

@@ -94,21 +94,50 @@ def test_gain_error_catches_a_wrong_sign():
     assert channel.gain_error_pct(0.2, -0.2, 40e-15, 180e-15) == pytest.approx(-200)
 
 
+def held(value):
+    return {"held": value, "cm": 0.0, "cd": 180e-15}
+
+
 def test_convert_figures():
-    results = {"pos": {"code": 156, "held": -0.2, "cd": 180e-15, "power": 128e-6},
-               "neg": {"code": 99, "held": 0.2, "cd": 180e-15, "power": 128e-6},
-               "pos_10p": {"code": 155, "held": -0.2, "cd": 180e-15, "power": 128e-6}}
+    results = {"pos": {"code": 156, "held": -0.3, "cd": 180e-15, "power": 128e-6},
+               "neg": {"code": 99, "held": 0.3, "cd": 180e-15, "power": 128e-6},
+               "pos_10p": {"code": 155, "held": -0.3, "cd": 180e-15, "power": 128e-6},
+               "held_pos": held(-0.198), "held_neg": held(0.198)}
     found = channel.figures("convert", results)
     errors = [value for name, value in found if name == "code_error_lsb"]
     assert errors == pytest.approx([156 - 155.944, 99 - 99.056], abs=1e-3)
     assert dict(found)["shift_lsb"] == 1
     assert dict(found)["power_uw"] == pytest.approx(128)
+    assert dict(found)["held_pos_mv"] == pytest.approx(-198)
+
+
+def test_convert_gain_from_the_held_runs_alone():
+    # The conversions' own held output would read +50 %.
+    results = {"pos": {"code": 156, "held": -0.3, "cd": 180e-15, "power": 0},
+               "neg": {"code": 99, "held": 0.3, "cd": 180e-15, "power": 0},
+               "pos_10p": {"code": 156, "held": -0.3, "cd": 180e-15, "power": 0},
+               "held_pos": held(-0.198), "held_neg": held(0.202)}
+    found = dict(channel.figures("convert", results))
+    assert found["gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert found["held_neg_mv"] == pytest.approx(202)
+    results["held_pos"], results["held_neg"] = held(0.2), held(-0.2)
+    assert dict(channel.figures("convert", results))["gain_error_pct"] == pytest.approx(-200)
+
+
+def test_convert_without_a_held_run_fails():
+    results = {"pos": {"code": 156, "held": -0.2, "cd": 180e-15, "power": 0},
+               "neg": {"code": 99, "held": 0.2, "cd": 180e-15, "power": 0},
+               "pos_10p": {"code": 156, "held": -0.2, "cd": 180e-15, "power": 0},
+               "held_pos": held(-0.2)}
+    with pytest.raises(KeyError):
+        channel.figures("convert", results)
 
 
 def test_convert_figures_wrong_sign_is_far_off():
     results = {"pos": {"code": 99, "held": 0.2, "cd": 180e-15, "power": 0},
                "neg": {"code": 156, "held": -0.2, "cd": 180e-15, "power": 0},
-               "pos_10p": {"code": 99, "held": 0.2, "cd": 180e-15, "power": 0}}
+               "pos_10p": {"code": 99, "held": 0.2, "cd": 180e-15, "power": 0},
+               "held_pos": held(-0.2), "held_neg": held(0.2)}
     errors = [value for name, value in channel.figures("convert", results) if name == "code_error_lsb"]
     assert errors[0] < -50 and errors[1] > 50
 
@@ -229,13 +258,31 @@ def test_run_with_nonzero_exit_fails(tmp_path, monkeypatch):
         channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", UNIT, tmp_path)
 
 
-def test_gain_runs_use_the_tight_tolerance(tmp_path):
-    values = channel.BENCHES["convert"]["pos"]
-    assert "reltol=1e-4" in channel.deck("convert", "pos", values, "h.spice", "n.spice", UNIT, tmp_path)
-    assert "reltol=1e-4" in channel.deck("convert", "pos_10p", values, "h.spice", "n.spice", UNIT, tmp_path)
-    assert "reltol=1e-4" not in channel.deck("range1", "high", values, "h.spice", "n.spice", UNIT, tmp_path)
-    assert "reltol=1e-4" not in channel.deck("one", "pos", values, "h.spice", "n.spice", UNIT, tmp_path)
-    assert "reltol=1e-4" in channel.deck("convert", "neg", values, "h.spice", "n.spice", UNIT, tmp_path)
+def test_conversions_run_at_the_default_tolerance(tmp_path):
+    for bench, case in (("convert", "pos"), ("convert", "pos_10p"), ("convert", "neg"), ("range1", "high")):
+        text = channel.deck(bench, case, channel.BENCHES[bench][case], "h.spice", "n.spice", UNIT, tmp_path)
+        assert "reltol" not in text
+        assert "method=gear" not in text
+
+
+def test_gain_runs_are_front_end_runs(tmp_path, monkeypatch):
+    decks = []
+
+    def run(folder, case):
+        decks.append((folder / "run.sp").read_text())
+        return "\n".join(["icdrep = -1.8e-07", "vop = 0.8", "von = 1.0", "supply = 1.8"])
+
+    monkeypatch.setattr(channel, "run_ngspice", run)
+    result = channel.run_case("convert", "held_neg", channel.BENCHES["convert"]["held_neg"], "h.spice", "n.spice", UNIT, tmp_path)
+    assert result["held"] == pytest.approx(-0.2)
+    assert "frontend.inc" in decks[0] and "channel.inc" not in decks[0]
+    assert "osa_steps=32" in decks[0] and ".options method=gear" in decks[0]
+
+
+def test_gain_run_without_its_measures_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(channel, "run_ngspice", lambda folder, case: "icdrep = -1.8e-07\nvop = 0.8\n")
+    with pytest.raises(channel.RunFailed, match="von"):
+        channel.run_case("convert", "held_pos", channel.BENCHES["convert"]["held_pos"], "h.spice", "n.spice", UNIT, tmp_path)
 
 
 def test_clean_run_gives_its_code(tmp_path, monkeypatch):

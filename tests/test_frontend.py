@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -94,6 +95,40 @@ def test_front_end_runs_use_gear_on_the_sparse_solver():
 def test_front_end_include_leaves_klu_off():
     text = (ROOT / "benches/frontend.inc").read_text()
     assert not [line for line in text.splitlines() if line.lower().startswith(".option") and "klu" in line.lower()]
+
+
+def test_sample_falls_at_the_end_of_the_last_step():
+    assert "tran 100n 184u" in frontend.control(32)
+    assert "td=175u" in frontend.control(32)
+    assert "tran 100n 144u" in frontend.control(24)
+    assert "td=135u" in frontend.control(24)
+
+
+def test_only_the_mismatch_rows_take_fewer_steps():
+    steps = {}
+    for bench, cases in frontend.BENCHES.items():
+        for case, values in cases.items():
+            text = frontend.deck(bench, case, values, "h.spice", "n.spice", (9.34, 9.34))
+            steps[bench, case] = int(re.search(r"osa_steps=(\d+)", text)[1])
+    mismatch = {key: value for key, value in steps.items() if key[0] == "mismatch"}
+    assert mismatch == {("mismatch", "pos"): frontend.MISMATCH_STEPS[100e-12],
+                        ("mismatch", "neg"): frontend.MISMATCH_STEPS[100e-12],
+                        ("mismatch", "pos_10p"): frontend.MISMATCH_STEPS[10e-12]}
+    assert {value for key, value in steps.items() if key[0] != "mismatch"} == {32}
+    assert frontend.MISMATCH_STEPS[10e-12] < frontend.MISMATCH_STEPS[100e-12] <= 32
+
+
+def test_mismatch_run_at_an_unknown_parasitic_fails():
+    with pytest.raises(KeyError):
+        frontend.osa_steps("mismatch", 50e-12)
+
+
+def test_enables_follow_the_step_count():
+    text = (ROOT / "benches/frontend.inc").read_text()
+    assert re.search(r"(?m)^\.param osa_end = \{22\.505u \+ 5u \* osa_steps\}", text)
+    for source in ("veno", "vens", "vena"):
+        line = re.search(rf"(?m)^{source} .*(\n\+.*)*", text)[0]
+        assert "{osa_end}" in line and "182.5" not in line
 
 
 def test_noise_figures_at_both_parasitics():

@@ -367,3 +367,9 @@ def test_model_common_mode_charge_at_1pf(tmp_path):
     held = model.run_model(tmp_path, IDEAL, [model.cell_of(0, 40e-15, 1e-12)])[0]["held"]
     assert sense == pytest.approx(14.05e-3, rel=1e-3)
     assert held == pytest.approx(-40e-15 * (0.9 - sense) / 180e-15, rel=1e-4)
+
+
+def test_front_end_block_runs_keep_the_conversion_enables():
+    text = model.frontend_deck("h.spice", "n.spice", (9.34, 9.34), model.CP_MAIN)
+    assert "osa_steps=32" in text
+    assert "frontend.inc" in text
