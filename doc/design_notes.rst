@@ -836,6 +836,87 @@ failing decks rerun on the sparse solver with their nodes saved, and
 convert at tt, ss_cold and ff_hot with the trapezoidal rule on the sparse
 solver, outside CI.
 
+3.18 Fewer OSA steps in the mismatch runs
+-----------------------------------------
+Symptom: the ten mismatch samples took 30 front-end runs of 32 OSA steps,
+55.1 CPU minutes at tt (user and system time of ``signoff sim`` of the
+bench, schematic core, commit 1eabc5e), the largest share of a CI run
+after the convert bench.
+Cause: every run went through all 32 steps of a conversion, while the held
+output converges geometrically and the 10 pF runs settle within a few.
+Comparison: the 32-step runs of seeds 1 to 10 read the held output at the
+end of every step. The table lists the largest difference from the held
+output after step 32 over the samples, for the 100 pF runs (+40 and
+-40 fF) in LSB and in % of gain, and for the 10 pF run in LSB. Sample 3 is
+left out of the first two 100 pF columns and counted in the third.
+
+=====  ===============  ===============  =================  ===============
+Steps  100 pF, LSB      100 pF, % gain   All ten, % gain    10 pF, LSB
+=====  ===============  ===============  =================  ===============
+3      8.39             27.6             27.6               0.0065
+4      5.39             18.0             18.0               0.0047
+8      0.938            3.27             3.27               0.0073
+12     0.178            0.594            0.594              0.0083
+16     0.037            0.131            49.6               0.0088
+20     0.022            0.058            8.25               0.0091
+22     0.013            0.035            3.33               0.0099
+24     0.020            0.055            1.34               0.0103
+28     0.015            0.033            0.191              0.0102
+30     0.017            0.045            0.045              0.0093
+31     0.010            0.031            0.031              0.0093
+=====  ===============  ===============  =================  ===============
+
+At 100 pF the held output closes on its final value by about 0.65 a step
+up to step 16, and from step 20 on it wanders by 0.03 to 0.05 % of gain
+from step to step, which is the default tolerance's own scatter (note
+3.17). No step short of 32 comes within 0.02 % of gain on every sample.
+In sample 3 at -40 fF the clock generator's sample_en latch went from
+0 to 0.88 V in one step of 0.81 ns at the CLK edge of 87.5 us, in OSA
+step 14, with its set and reset inputs idle, and sample pulsed for 2 ns.
+The held output jumped from +191.1 to +671.9 mV and recovered by the same
+ratio to +191.85 mV at step 32, so about 0.1 mV of it is still left in
+the 32-step figure of that sample. The same deck cut at 87.6 us kept
+the latch with a largest step of 20 ns (1.3 times the CPU time), at
+reltol = 3e-4 (1.9 times) and at trtol = 1 (2.2 times).
+At 10 pF every step from the third on lies within 0.011 LSB of step 32.
+Fix: the 10 pF mismatch runs sample after four OSA steps, and the 100 pF
+runs keep 32. The enables of ``frontend.inc`` follow the step count, which
+the other front-end benches and the model's block runs keep at 32. On the
+same seeds the four-step runs held within 0.0056 LSB of the 32-step ones,
+and the rows read -1.326 to +1.415 LSB of shift and -0.056 to +0.373 % of
+gain as mean -/+ three sigma, against -1.325 to +1.413 LSB and -0.056 to
++0.373 % with 32 steps. A 10 pF run takes 29 CPU seconds against 104, and
+the bench 46.7 CPU minutes against 55.1, under a load at which its 100 pF
+runs took 124.5 s against 105 s in the 32-step run (about 39 minutes at
+that run's load). The aim of 15 minutes would need shorter 100 pF runs.
+Run: mismatch at tt with ten samples, 32 steps with the held output read
+after every step, and with the 10 pF runs at four steps (commit c70d1f7);
+sample 3 at -40 fF rerun to 95 us with the clock generator's nodes saved,
+and to 87.6 us with each option.
+
+3.19 Convert bench at the default tolerance
+-------------------------------------------
+Symptom: with the gain taken from two front-end runs on the sparse solver
+and the three conversions at the default tolerance with the trapezoidal
+rule, the shift read 1 LSB at every corner (codes 156 and 155 at tt, 153
+and 152 at ss_cold, 161 and 160 at ff_hot), where the conversions at
+reltol = 1e-4 with Gear had read 0. At ff_hot the +40 and -40 fF codes
+read 161 and 94 for ideals 160.09 and 94.91, against 160 and 95 before.
+Cause: the SAR cycles, not the held output. The held outputs of these
+conversions lie within 0.1 mV of the same decks run with Gear at the
+default tolerance (at tt -199.66 against -199.56 mV at 100 pF and -198.74
+mV for both at 10 pF, at ff_hot -229.22 mV for both at 100 pF), yet the
+Gear runs read 156 and 156 at tt and 160, 95 and 160 at ff_hot. The
+trapezoidal rule thus moves a decision by one code where the held output
+lies near a transition, as the 10 pF runs did in note 3.7.
+Fix: none yet. The rows hold (shift within +/-1 LSB, code errors within
++/-3 LSB), but the shift sits on its limit for a reason of the simulator.
+Gear at the default tolerance on KLU took 4.6 to 5.8 CPU minutes a
+conversion against 1.5 to 2.2 for the trapezoidal rule, which would give
+back most of the time saved.
+Run: convert at tt, ss_cold and ff_hot, commit c70d1f7; the 10 and
+100 pF conversions at tt and all three at ff_hot rerun by hand with Gear.
+
 4. Crossings of the corners
 ====================
 

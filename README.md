@@ -170,32 +170,49 @@ names the run by the commit and date given or read from git:
 
 ## 4. Run time
 
-The CPU time of one run on one thread, measured with /usr/bin/time on the
-machine that ran CI, is listed below with the number of such runs in CI.
+Each bench of commit c70d1f7 was timed alone with /usr/bin/time, as the
+user and system time of `signoff sim` of that bench, which runs the bench's
+cases side by side. The benches ran at tt (fastcold at ff_hot and -40 C)
+on this machine with at most three simulations of the project at once,
+while other work kept about seven of the eight cores busy. The convert
+bench was timed at each of its three corners, the offset bench as one
+conversion without mismatch, and the mismatch bench with its ten samples.
 
-| Runs | Core | Tolerance | CPU time a run | Runs in CI |
+| Bench | Core | CPU time a run | Runs in CI | CPU time in CI |
 |---|---|---|---|---|
-| convert, gain and shift conversions | extracted | reltol = 1e-4, Gear | 7.3 min | 9 |
-| mismatch, front end to the held output | schematic | Gear, default reltol, sparse solver | about 1.9 min (0.63 of the 3.0 min at reltol = 1e-4, run side by side) | 30 |
-| traces, front end to the held output | extracted | Gear, default reltol, sparse solver | about 3.2 min, estimated at the same share of its 5.1 min, not timed alone | 2 |
-| range1, fullscale, fastcold conversions | extracted | default | 1.7 min | 14 |
-| offset conversions | schematic | default | 1.1 min | 20 |
-| model bench, a corner | extracted | default | 3.5 to 4.4 min | 3 |
+| convert, three conversions and two front-end runs | extracted | 14.4 min at tt, 10.8 at ss_cold, 13.0 at ff_hot | 3 | 38.2 min |
+| mismatch, ten samples of three front-end runs | schematic | 46.7 min | 1 | 46.7 min |
+| offset, one conversion a sample | schematic | 1.21 min | 20 | 24.3 min |
+| clockgen | schematic, extracted core as load | 6.42 min | 4 | 25.7 min |
+| model | extracted | 6.48 min | 3 | 19.4 min |
+| fullscale, two conversions | extracted | 5.10 min | 3 | 15.3 min |
+| range1, two conversions | extracted | 3.98 min | 3 | 11.9 min |
+| traces, two front-end runs | extracted | 8.04 min | 1 | 8.0 min |
+| fastcold, two conversions at -40 C | extracted | 6.16 min | 1 | 6.2 min |
+| startup | extracted | 0.92 min | 6 (3 for a planted fault) | 5.5 min |
+| sar_flow | routed logic | 1.95 min | 1 | 2.0 min |
+| osa_core configuration, whole run | extracted | 1.27 min | 1 | 1.3 min |
+| model_cdac | schematic | 0.05 min | 6 (3 for a planted fault) | 0.3 min |
+| noise, ota_loop, cmfb_loop | schematic | 0.03 to 0.08 min | 3 each | 0.4 min |
+| sar_bench | RTL in Icarus | 0.03 min | 2 (1 for a planted fault) | 0.1 min |
+| Total | | | | 205 min |
 
-With the clock generator, start-up, loop and noise benches, the logic's
-flow and the three planted faults, a whole run takes about 250 CPU minutes
-by the table above (about 290 before the front-end runs moved to the sparse
-solver). The `.ci/run` of commit 03ac10b on a fresh clone with 8 cores took
+The builds of the planted faults are not counted. Before, the convert
+bench ran nine conversions at reltol = 1e-4 with Gear, at 7.3 CPU minutes
+each, or about 66 minutes (design note 3.19 has its figures at the default
+tolerance), and the mismatch bench took 55.1 minutes with 32 OSA steps in
+all 30 runs (design note 3.18). The mismatch bench with its 10 pF runs at
+four steps was timed under a heavier load than its 32-step run, in which
+the same 100 pF decks took 105 s each against 124.5 s, so at that load it
+would take about 39 minutes.
+
+The `.ci/run` of commit 03ac10b on a fresh clone with 8 cores took
 72 min 34 s of wall time (the run of 445ad08 took 65 min 22 s), more than
-twice the 30 minutes aimed at. The aim is not met. On this machine eight
-runs at once give the throughput of about 4.7 runs alone: the same 60 us
-front-end deck took 42.7 s alone and 51.5, 59.1 and 72.9 s each with 2, 4
-and 8 at a time. Each bench of the project runs its cases side by side and
-signoff runs several benches at once, so about 24 simulations share the 8
-cores for most of a run, and the nine conversions of the convert bench,
-which keep reltol = 1e-4 with Gear (design note 3.17), ran for about 44
-minutes of wall time at its start. Thirty minutes would hold about 140 CPU
-minutes measured alone, a little over half of what the rows now take.
+twice the 30 minutes aimed at. On this machine eight runs at once give the
+throughput of about 4.7 runs alone: the same 60 us front-end deck took
+42.7 s alone and 51.5, 59.1 and 72.9 s each with 2, 4 and 8 at a time.
+Thirty minutes would hold about 140 CPU minutes measured alone, so the
+total above is still over the aim.
 
 ## 5. Documents
 
