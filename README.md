@@ -200,8 +200,8 @@ conversion without mismatch, and the mismatch bench with its ten samples.
 The builds of the planted faults are not counted. Before, the convert
 bench ran nine conversions at reltol = 1e-4 with Gear, at 7.3 CPU minutes
 each, or about 66 minutes (design note 3.19 has its figures at the default
-tolerance), and the mismatch bench took 55.1 minutes with 32 OSA steps in
-all 30 runs (design note 3.18). The mismatch bench with its 10 pF runs at
+tolerance), and the mismatch bench of commit 1eabc5e took 55.1 minutes
+with 32 OSA steps in all 30 runs (design note 3.18). The mismatch bench with its 10 pF runs at
 four steps was timed under a heavier load than its 32-step run, in which
 the same 100 pF decks took 105 s each against 124.5 s, so at that load it
 would take about 39 minutes.
