@@ -91,3 +91,7 @@ rqvdd  qvdd  0     1e15
 * triples the run time of a conversion; each deck sets xtrtol back to the
 * analog default in its control block.
 .options klu
+
+* The plain trapezoidal rule moved SAR decisions by 2 to 3 mV, either way
+* (design note 3.22). xmu = 0.4 damps it, at about a quarter more CPU time.
+.options xmu=0.4

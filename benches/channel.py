@@ -67,8 +67,8 @@ BENCHES = {
 # default tolerance. A conversion's held output is not read for gain, as it
 # scattered by up to 0.8 % between runs at that tolerance (design note 3.7).
 # These cases are such runs, with no trace resistance in place of a range.
-# The conversions keep the trapezoidal rule at the default tolerance, which
-# moved some codes by one near a transition against Gear (design note 3.22).
+# The conversions run the damped trapezoidal rule of channel.inc at the
+# default tolerance (design note 3.22).
 HELD_RUNS = {"convert": ("held_pos", "held_neg")}
 
 CONTROL = """

@@ -1027,13 +1027,20 @@ mV for both at 10 pF, at ff_hot -229.22 mV for both at 100 pF), yet the
 Gear runs read 156 and 156 at tt and 160, 95 and 160 at ff_hot. The
 trapezoidal rule thus moves a decision by one code where the held output
 lies near a transition, as the 10 pF runs did in note 3.7.
-Fix: none yet. The rows hold (shift within +/-1 LSB, code errors within
-+/-3 LSB), but the shift sits on its limit for a reason of the simulator.
 Gear at the default tolerance on KLU took 4.6 to 5.8 CPU minutes a
 conversion against 1.5 to 2.2 for the trapezoidal rule, which would give
 back most of the time saved.
+Fix: every whole-channel conversion runs the trapezoidal rule damped with
+xmu = 0.4 (channel.inc). The same decks then read 156 and 156 at tt, 160
+and 160 at ff_hot, and 153 and 152 at ss_cold, each conversion at about
+2.5 CPU minutes under full load. The ss_cold pair is a true straddle: the
+held outputs put the +40 fF inputs at 152.92 (100 pF) and 152.86 (10 pF)
+on the code scale, so the 100 pF conversion sits 0.08 LSB (0.6 mV) under
+the transition to 153 and reads it, while the held shift is 0.06 LSB.
 Run: convert at tt, ss_cold and ff_hot, commit c70d1f7; the 10 and
-100 pF conversions at tt and all three at ff_hot rerun by hand with Gear.
+100 pF conversions at tt and all three at ff_hot rerun by hand with Gear;
+the 10 and 100 pF conversions at all three corners rerun by hand with
+xmu = 0.4.
 
 4. Crossings of the corners
 ===========================
