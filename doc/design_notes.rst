@@ -1026,7 +1026,10 @@ default tolerance (at tt -199.66 against -199.56 mV at 100 pF and -198.74
 mV for both at 10 pF, at ff_hot -229.22 mV for both at 100 pF), yet the
 Gear runs read 156 and 156 at tt and 160, 95 and 160 at ff_hot. The
 trapezoidal rule thus moves a decision by one code where the held output
-lies near a transition, as the 10 pF runs did in note 3.7.
+lies near a transition, as the 10 pF runs did in note 3.7. On the code
+scale of the held outputs the tt 10 pF input sits at 156.27 and read 155,
+and the ff_hot 100 pF input at 160.60 and read 161, so the decisions moved
+by at least 1.9 mV down and 2.8 mV up.
 Gear at the default tolerance on KLU took 4.6 to 5.8 CPU minutes a
 conversion against 1.5 to 2.2 for the trapezoidal rule, which would give
 back most of the time saved.
