@@ -80,12 +80,16 @@ print gain
 """
 
 # CDAC with the comparator on its top plates: both inputs sampled at VDD/2,
-# then the MSB group of the positive side moves from VREFN to VREFP.
+# then the MSB group of the positive side moves from VREFN to VREFP. The
+# top plates also carry the open common-mode sampling switches of the
+# channel, whose inputs sit at VDD/2 as the common-mode outputs do.
 CDAC = """
 vvdd   vdd   0  {{vdd}}
 vin    vin_src 0  {{vdd/2}}
 rinp   vin_src vinp 50
 rinn   vin_src vinn 50
+rcinp  vin_src vcinp 50
+rcinn  vin_src vcinn 50
 vvrefp vrefp_src 0 0.9
 rvrefp vrefp_src vrefp 50
 vvrefn vrefn_src 0 0
@@ -97,7 +101,9 @@ rsmpb  smpb_src sampleb 50
 vmsb   msb_src 0 pwl(0 0 2u 0 2.005u {{vdd}})
 rmsb   msb_src swp6 50
 vlo    lo 0 0
-xdac vdd 0 vinp vinn topp topn sample sampleb
+xselect vdd 0 sample sampleb lo vcinp vcinn topp topn sample_diff sample_diffb
++ sample_select
+xdac vdd 0 vinp vinn topp topn sample_diff sample_diffb
 + swp6 lo lo lo lo lo lo lo lo lo lo lo lo lo
 + vrefp vrefn
 + cdac

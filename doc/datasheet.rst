@@ -62,6 +62,9 @@ The channel contains the blocks listed below.
    * - CDAC
      - 8-bit differential top-plate array, 2 x 128 units of 39.6 fF,
        monotonic switching
+   * - Sampling select
+     - Routes sample to the CDAC's own sampling switches, or with en_cm
+       high to a second switch pair from the common-mode outputs
    * - SAR logic
      - Synthesisable SystemVerilog sequencer and register, co-simulated in
        ngspice through d_cosim

@@ -19,17 +19,25 @@ xclock vdd vss clk en_rst en_osa en_sample en_sar
 + cph1 cph1b cph2 cph2b blank blankb
 + clockgen
 
+* sampling gate select
+* OUTCP takes the positive top plate, so the common-mode code rises with
+* OUTCP - OUTCN. outcp and outcn have no driver until the common-mode
+* channel is attached; their switches stay open while en_cm is low, so the
+* nets only float on the junctions of those switches and load no gate.
+xselect vdd vss sample sampleb en_cm outcp outcn topp topn
++ sample_diff sample_diffb
++ sample_select
+
 * CDAC and comparator
 * The stage inverts, so the CDAC's positive input takes OUTN.
-xdac vdd vss outn outp topp topn sample sampleb
+xdac vdd vss outn outp topp topn sample_diff sample_diffb
 + swp6 swp5 swp4 swp3 swp2 swp1 swp0 swn6 swn5 swn4 swn3 swn2 swn1 swn0
 + vrefp vrefn
 + cdac
 xcomp vdd vss topp topn cmp_clk comp compb comparator
 
 * SAR logic
-* en_cm and cm_en_q drive no block yet. The common-mode channel's CDAC
-* sampling gates take en_cm, and its loop takes cm_en_q.
+* cm_en_q drives no block yet: the common-mode channel's loop takes it.
 xsar vdd vss clk rst_n start range cm_en comp
 + en_rst en_osa en_sample en_sar en_cm range_q cm_en_q
 + swp6 swp5 swp4 swp3 swp2 swp1 swp0 swn6 swn5 swn4 swn3 swn2 swn1 swn0

@@ -39,6 +39,7 @@ The blocks and their sources are listed below.
 | clockgen | `cells/clockgen.sch` | nested phases, xon delay, blank window, sample and comparator clocks, CMFB phases |
 | comparator | `cells/comparator.sch` | StrongARM with NAND SR latch |
 | cdac | `cells/cdac.sch` | 2 x 128 unit instances of 39.6 fF, monotonic switching |
+| sample_select | `cells/sample_select.sch` | differential or common-mode top-plate sampling, selected by en_cm |
 | noocel | `spice/noocel.spice` | the whole channel |
 | SAR logic | `rtl/sar_logic.sv`, `rtl/sar_cosim.sv`, `spice/sar_digital.spice` | sequencer and register, run in d_cosim under Icarus |
 
