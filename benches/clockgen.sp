@@ -27,9 +27,10 @@ rsar    sar_src   en_sar     50
 * Clock generator and its next stages
 * ============================================================================
 * The phases drive the gates of the blocks that take them in the channel:
-* the OSA core, the CDAC's sampling switches and the comparator's clock. The
-* core sits in a bench cell of CP = 100 pF with VR and its bias, the CDAC
-* holds its code at zero, and each output carries its own wire estimate.
+* the OSA core, the sampling select in front of the CDAC and the
+* comparator's clock. The core sits in a bench cell of CP = 100 pF with VR
+* and its bias, the CDAC holds its code at zero with en_cm low, and each
+* output carries its own wire estimate.
 * The next stages take their own supply, so power_uw and idle_na stay the
 * generator's.
 .include loads.inc
@@ -51,7 +52,9 @@ vlo     lo        0          0
 xcell   tx ap an sense_cell cpar=100p
 xcore   vddl 0 vr ibias tx ap an outp outn lo ph1 ph1b ph2 ph2b ph3 ph3b
 + xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b blank blankb osa_core
-xdac    vddl 0 outn outp topp topn sample sampleb lo lo lo lo lo lo lo
+xselect vddl 0 sample sampleb lo outcp outcn topp topn sample_diff sample_diffb
++ sample_select
+xdac    vddl 0 outn outp topp topn sample_diff sample_diffb lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo vrefp vrefn cdac
 xcomp   vddl 0 topp topn cmp_clk comp compb comparator
 ccomp   comp      0          5f
@@ -75,6 +78,8 @@ cw_cph2     cph2     0  10f
 cw_cph2b    cph2b    0  10f
 cw_sample   sample   0  40f
 cw_sampleb  sampleb  0  40f
+cw_diff     sample_diff   0  20f
+cw_diffb    sample_diffb  0  20f
 cw_cmp      cmp_clk  0  20f
 cw_blank    blank    0  30f
 cw_blankb   blankb   0  30f
@@ -97,7 +102,9 @@ let vh = v(vdd)[length(v(vdd)) - 1] / 2
 * ----------------------------------------------------------------------------
 * Each edge is the first crossing after its own CLK edge, so every window
 * starts inside the run whatever the corner. osa keeps the smallest of each
-* guard over the cycles, in the order of the compose below.
+* guard over the cycles, in the order of the compose below. Every composed
+* value is bracketed, because the control language reads a list such as
+* 20 -5 as one subtraction and would hide a negative guard.
 let osa = vector(13) * 0 + 1
 foreach k 1 2 3
   let tr = 7.5u + $k * 5u
@@ -128,8 +135,8 @@ foreach k 1 2 3
   let g10 = t_tx_r - t_bl_r
   let g11 = t_ph2_f - t_bl_f
   let g12 = t_bl_f - t_xon_f
-  compose cycle values $&g0 $&g1 $&g2 $&g3 $&g4 $&g5 $&g6 $&g7 $&g8 $&g9 $&g10
-+ $&g11 $&g12
+  compose cycle values ($&g0) ($&g1) ($&g2) ($&g3) ($&g4) ($&g5) ($&g6) ($&g7) ($&g8) ($&g9) ($&g10)
++ ($&g11) ($&g12)
   let osa = osa - (osa - cycle) * (cycle lt osa)
   let xon_lag_ns = (t_xon_f - t_tx_r) / 1n
   print xon_lag_ns
@@ -167,7 +174,7 @@ foreach k 0 1 2 3 4 5 6
   meas tran t_cph1_r when v(cph1)=$&vh rise=1 td=$&tf
   let g0 = t_cph2_r - t_cph1_f
   let g1 = t_cph1_r - t_cph2_f
-  compose cycle values $&g0 $&g1
+  compose cycle values ($&g0) ($&g1)
   let cmfb = cmfb - (cmfb - cycle) * (cycle lt cmfb)
 end
 
@@ -189,10 +196,10 @@ let blank_to_ph2_end_ns = osa[11] / 1n
 let blank_after_xon_ns  = osa[12] / 1n
 let cph1_to_cph2_ns  = cmfb[0] / 1n
 let cph2_to_cph1_ns  = cmfb[1] / 1n
-compose guards values $&ph3_to_ph1_ns $&ph1_to_ph2_ns $&ph2_to_tx_ns $&tx_to_ph2_end_ns
-+ $&ph2_to_ph1_ns $&ph1_to_ph3_ns $&ph3_to_tx_ns $&rst_to_ph2_ns $&ph3_to_sample_ns
-+ $&cph1_to_cph2_ns $&cph2_to_cph1_ns $&ph1_to_blank_ns $&blank_to_tx_ns
-+ $&blank_to_ph2_end_ns
+compose guards values ($&ph3_to_ph1_ns) ($&ph1_to_ph2_ns) ($&ph2_to_tx_ns) ($&tx_to_ph2_end_ns)
++ ($&ph2_to_ph1_ns) ($&ph1_to_ph3_ns) ($&ph3_to_tx_ns) ($&rst_to_ph2_ns) ($&ph3_to_sample_ns)
++ ($&cph1_to_cph2_ns) ($&cph2_to_cph1_ns) ($&ph1_to_blank_ns) ($&blank_to_tx_ns)
++ ($&blank_to_ph2_end_ns)
 let guard_min_ns = vecmin(guards)
 
 * ----------------------------------------------------------------------------
@@ -239,7 +246,7 @@ meas tran ph1_low min v(ph1) from=27.45u to=27.8u
 meas tran ph3_low min v(ph3) from=27.45u to=27.8u
 meas tran xon_low min v(xon) from=27.45u to=27.8u
 let ph2_peak_sar_mv = ph2_peak / 1m
-compose lows values $&ph1_low $&ph3_low $&xon_low
+compose lows values ($&ph1_low) ($&ph3_low) ($&xon_low)
 let phase_dip_mv = (2 * vh - vecmin(lows)) / 1m
 
 * ----------------------------------------------------------------------------

@@ -33,21 +33,25 @@ cl_cmp     cmp_clk 0 50f
 * bench cell, CP = 100 pF
 xcell tx ap an sense_cell cpar=100p
 
-* CDAC with its code at zero
+* sampling select with en_cm low and outcp, outcn floating as in the
+* channel, and the CDAC with its code at zero
 vrefp refp_src 0 0.9
 rrefp refp_src vrefp 50
 vrefn refn_src 0 0
 rrefn refn_src vrefn 50
-xdac  vdd 0 outn outp topp topn sample sampleb lo lo lo lo lo lo lo
+xselect vdd 0 sample sampleb lo outcp outcn topp topn sample_diff sample_diffb
++ sample_select
+xdac  vdd 0 outn outp topp topn sample_diff sample_diffb lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo vrefp vrefn cdac
 
 xdut  vdd 0 vr ibias tx ap an outp outn range ph1 ph1b ph2 ph2b ph3 ph3b
 + xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b blank blankb osa_core
 
-.save v(outp) v(outn) v(vdd) v(ph2) v(rst)
+.save v(outp) v(outn) v(vdd) v(ph2) v(rst) v(topp) v(topn)
 .tran 10n 60u
 
 .control
+set num_threads=1
 run
 let cm = (v(outp) + v(outn))/2 - v(vdd)/2
 meas tran cm_end find cm at=60u
@@ -61,6 +65,16 @@ let rst_idle_gaps = rst_idle_min lt vhalf
 echo ph2_idle_pulses = $&ph2_idle_pulses
 echo rst_idle_gaps = $&rst_idle_gaps
 meas tran t_last when cm_abs=0.01 cross=last
+
+* lowest top plate and output over the ramp and the first clock period
+meas tran topp_low min v(topp) from=0 to=5u
+meas tran topn_low min v(topn) from=0 to=5u
+meas tran outp_low min v(outp) from=0 to=5u
+meas tran outn_low min v(outn) from=0 to=5u
+let top_min_mv = ((topp_low lt topn_low) * topp_low + (topp_low ge topn_low) * topn_low) / 1m
+let out_min_mv = ((outp_low lt outn_low) * outp_low + (outp_low ge outn_low) * outn_low) / 1m
+echo top_min_mv = $&top_min_mv
+echo out_min_mv = $&out_min_mv
 * A common mode still outside the band at the end of the run has not
 * settled: its settling time is then at least the run, printed as 60 us.
 if abs(cm_end) < 0.01

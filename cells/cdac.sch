@@ -58,8 +58,8 @@ T {input inverter} 760 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -540 0 0 {name=MIP6P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -540 0 0 {name=l17 sig_type=std_logic lab=swp6}
 C {devices/lab_pin.sym} 720 -510 0 1 {name=l18 sig_type=std_logic lab=swp6b}
-C {devices/lab_pin.sym} 720 -570 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 -540 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 -570 0 1 {name=l19 sig_type=std_logic lab=pre_supply}
+C {devices/lab_pin.sym} 720 -540 0 1 {name=l20 sig_type=std_logic lab=pre_supply}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -420 0 0 {name=MBP6N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -420 0 0 {name=l21 sig_type=std_logic lab=swp6b}
 C {devices/lab_pin.sym} 720 -450 0 1 {name=l22 sig_type=std_logic lab=bp6}
@@ -83,8 +83,8 @@ C {devices/lab_pin.sym} 980 -640 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -540 0 0 {name=MIP5P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -540 0 0 {name=l35 sig_type=std_logic lab=swp5}
 C {devices/lab_pin.sym} 980 -510 0 1 {name=l36 sig_type=std_logic lab=swp5b}
-C {devices/lab_pin.sym} 980 -570 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 -540 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 -570 0 1 {name=l37 sig_type=std_logic lab=pre_supply}
+C {devices/lab_pin.sym} 980 -540 0 1 {name=l38 sig_type=std_logic lab=pre_supply}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -420 0 0 {name=MBP5N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -420 0 0 {name=l39 sig_type=std_logic lab=swp5b}
 C {devices/lab_pin.sym} 980 -450 0 1 {name=l40 sig_type=std_logic lab=bp5}
@@ -106,8 +106,8 @@ C {devices/lab_pin.sym} 1240 -640 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 -540 0 0 {name=MIP4P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -540 0 0 {name=l53 sig_type=std_logic lab=swp4}
 C {devices/lab_pin.sym} 1240 -510 0 1 {name=l54 sig_type=std_logic lab=swp4b}
-C {devices/lab_pin.sym} 1240 -570 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1240 -540 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1240 -570 0 1 {name=l55 sig_type=std_logic lab=pre_supply}
+C {devices/lab_pin.sym} 1240 -540 0 1 {name=l56 sig_type=std_logic lab=pre_supply}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -420 0 0 {name=MBP4N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -420 0 0 {name=l57 sig_type=std_logic lab=swp4b}
 C {devices/lab_pin.sym} 1240 -450 0 1 {name=l58 sig_type=std_logic lab=bp4}
@@ -129,8 +129,8 @@ C {devices/lab_pin.sym} 1500 -640 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -540 0 0 {name=MIP3P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -540 0 0 {name=l71 sig_type=std_logic lab=swp3}
 C {devices/lab_pin.sym} 1500 -510 0 1 {name=l72 sig_type=std_logic lab=swp3b}
-C {devices/lab_pin.sym} 1500 -570 0 1 {name=l73 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1500 -540 0 1 {name=l74 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1500 -570 0 1 {name=l73 sig_type=std_logic lab=pre_supply}
+C {devices/lab_pin.sym} 1500 -540 0 1 {name=l74 sig_type=std_logic lab=pre_supply}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 -420 0 0 {name=MBP3N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -420 0 0 {name=l75 sig_type=std_logic lab=swp3b}
 C {devices/lab_pin.sym} 1500 -450 0 1 {name=l76 sig_type=std_logic lab=bp3}
@@ -152,8 +152,8 @@ C {devices/lab_pin.sym} 1760 -640 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1740 -540 0 0 {name=MIP2P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -540 0 0 {name=l89 sig_type=std_logic lab=swp2}
 C {devices/lab_pin.sym} 1760 -510 0 1 {name=l90 sig_type=std_logic lab=swp2b}
-C {devices/lab_pin.sym} 1760 -570 0 1 {name=l91 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1760 -540 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1760 -570 0 1 {name=l91 sig_type=std_logic lab=pre_supply}
+C {devices/lab_pin.sym} 1760 -540 0 1 {name=l92 sig_type=std_logic lab=pre_supply}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -420 0 0 {name=MBP2N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -420 0 0 {name=l93 sig_type=std_logic lab=swp2b}
 C {devices/lab_pin.sym} 1760 -450 0 1 {name=l94 sig_type=std_logic lab=bp2}
@@ -175,8 +175,8 @@ C {devices/lab_pin.sym} 2020 -640 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -540 0 0 {name=MIP1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -540 0 0 {name=l107 sig_type=std_logic lab=swp1}
 C {devices/lab_pin.sym} 2020 -510 0 1 {name=l108 sig_type=std_logic lab=swp1b}
-C {devices/lab_pin.sym} 2020 -570 0 1 {name=l109 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2020 -540 0 1 {name=l110 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 -570 0 1 {name=l109 sig_type=std_logic lab=pre_supply}
+C {devices/lab_pin.sym} 2020 -540 0 1 {name=l110 sig_type=std_logic lab=pre_supply}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -420 0 0 {name=MBP1N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -420 0 0 {name=l111 sig_type=std_logic lab=swp1b}
 C {devices/lab_pin.sym} 2020 -450 0 1 {name=l112 sig_type=std_logic lab=bp1}
@@ -198,8 +198,8 @@ C {devices/lab_pin.sym} 2280 -640 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2260 -540 0 0 {name=MIP0P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 -540 0 0 {name=l125 sig_type=std_logic lab=swp0}
 C {devices/lab_pin.sym} 2280 -510 0 1 {name=l126 sig_type=std_logic lab=swp0b}
-C {devices/lab_pin.sym} 2280 -570 0 1 {name=l127 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2280 -540 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2280 -570 0 1 {name=l127 sig_type=std_logic lab=pre_supply}
+C {devices/lab_pin.sym} 2280 -540 0 1 {name=l128 sig_type=std_logic lab=pre_supply}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 -420 0 0 {name=MBP0N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 -420 0 0 {name=l129 sig_type=std_logic lab=swp0b}
 C {devices/lab_pin.sym} 2280 -450 0 1 {name=l130 sig_type=std_logic lab=bp0}
@@ -243,8 +243,8 @@ T {input inverter} 760 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 60 0 0 {name=MIN6P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 60 0 0 {name=l155 sig_type=std_logic lab=swn6}
 C {devices/lab_pin.sym} 720 90 0 1 {name=l156 sig_type=std_logic lab=swn6b}
-C {devices/lab_pin.sym} 720 30 0 1 {name=l157 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 60 0 1 {name=l158 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 30 0 1 {name=l157 sig_type=std_logic lab=pre_supply}
+C {devices/lab_pin.sym} 720 60 0 1 {name=l158 sig_type=std_logic lab=pre_supply}
 C {sky130_fd_pr/nfet_01v8.sym} 700 180 0 0 {name=MBN6N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 180 0 0 {name=l159 sig_type=std_logic lab=swn6b}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l160 sig_type=std_logic lab=bn6}
@@ -268,8 +268,8 @@ C {devices/lab_pin.sym} 980 -40 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 60 0 0 {name=MIN5P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 60 0 0 {name=l173 sig_type=std_logic lab=swn5}
 C {devices/lab_pin.sym} 980 90 0 1 {name=l174 sig_type=std_logic lab=swn5b}
-C {devices/lab_pin.sym} 980 30 0 1 {name=l175 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 60 0 1 {name=l176 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 30 0 1 {name=l175 sig_type=std_logic lab=pre_supply}
+C {devices/lab_pin.sym} 980 60 0 1 {name=l176 sig_type=std_logic lab=pre_supply}
 C {sky130_fd_pr/nfet_01v8.sym} 960 180 0 0 {name=MBN5N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 180 0 0 {name=l177 sig_type=std_logic lab=swn5b}
 C {devices/lab_pin.sym} 980 150 0 1 {name=l178 sig_type=std_logic lab=bn5}
@@ -291,8 +291,8 @@ C {devices/lab_pin.sym} 1240 -40 0 1 {name=l190 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 60 0 0 {name=MIN4P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 60 0 0 {name=l191 sig_type=std_logic lab=swn4}
 C {devices/lab_pin.sym} 1240 90 0 1 {name=l192 sig_type=std_logic lab=swn4b}
-C {devices/lab_pin.sym} 1240 30 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1240 60 0 1 {name=l194 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1240 30 0 1 {name=l193 sig_type=std_logic lab=pre_supply}
+C {devices/lab_pin.sym} 1240 60 0 1 {name=l194 sig_type=std_logic lab=pre_supply}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 180 0 0 {name=MBN4N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 180 0 0 {name=l195 sig_type=std_logic lab=swn4b}
 C {devices/lab_pin.sym} 1240 150 0 1 {name=l196 sig_type=std_logic lab=bn4}
@@ -314,8 +314,8 @@ C {devices/lab_pin.sym} 1500 -40 0 1 {name=l208 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 60 0 0 {name=MIN3P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 60 0 0 {name=l209 sig_type=std_logic lab=swn3}
 C {devices/lab_pin.sym} 1500 90 0 1 {name=l210 sig_type=std_logic lab=swn3b}
-C {devices/lab_pin.sym} 1500 30 0 1 {name=l211 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1500 60 0 1 {name=l212 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1500 30 0 1 {name=l211 sig_type=std_logic lab=pre_supply}
+C {devices/lab_pin.sym} 1500 60 0 1 {name=l212 sig_type=std_logic lab=pre_supply}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 180 0 0 {name=MBN3N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 180 0 0 {name=l213 sig_type=std_logic lab=swn3b}
 C {devices/lab_pin.sym} 1500 150 0 1 {name=l214 sig_type=std_logic lab=bn3}
@@ -337,8 +337,8 @@ C {devices/lab_pin.sym} 1760 -40 0 1 {name=l226 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1740 60 0 0 {name=MIN2P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 60 0 0 {name=l227 sig_type=std_logic lab=swn2}
 C {devices/lab_pin.sym} 1760 90 0 1 {name=l228 sig_type=std_logic lab=swn2b}
-C {devices/lab_pin.sym} 1760 30 0 1 {name=l229 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1760 60 0 1 {name=l230 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1760 30 0 1 {name=l229 sig_type=std_logic lab=pre_supply}
+C {devices/lab_pin.sym} 1760 60 0 1 {name=l230 sig_type=std_logic lab=pre_supply}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 180 0 0 {name=MBN2N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 180 0 0 {name=l231 sig_type=std_logic lab=swn2b}
 C {devices/lab_pin.sym} 1760 150 0 1 {name=l232 sig_type=std_logic lab=bn2}
@@ -360,8 +360,8 @@ C {devices/lab_pin.sym} 2020 -40 0 1 {name=l244 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 60 0 0 {name=MIN1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 60 0 0 {name=l245 sig_type=std_logic lab=swn1}
 C {devices/lab_pin.sym} 2020 90 0 1 {name=l246 sig_type=std_logic lab=swn1b}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l247 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2020 60 0 1 {name=l248 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l247 sig_type=std_logic lab=pre_supply}
+C {devices/lab_pin.sym} 2020 60 0 1 {name=l248 sig_type=std_logic lab=pre_supply}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 180 0 0 {name=MBN1N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 180 0 0 {name=l249 sig_type=std_logic lab=swn1b}
 C {devices/lab_pin.sym} 2020 150 0 1 {name=l250 sig_type=std_logic lab=bn1}
@@ -383,8 +383,8 @@ C {devices/lab_pin.sym} 2280 -40 0 1 {name=l262 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2260 60 0 0 {name=MIN0P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 60 0 0 {name=l263 sig_type=std_logic lab=swn0}
 C {devices/lab_pin.sym} 2280 90 0 1 {name=l264 sig_type=std_logic lab=swn0b}
-C {devices/lab_pin.sym} 2280 30 0 1 {name=l265 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2280 60 0 1 {name=l266 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2280 30 0 1 {name=l265 sig_type=std_logic lab=pre_supply}
+C {devices/lab_pin.sym} 2280 60 0 1 {name=l266 sig_type=std_logic lab=pre_supply}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 180 0 0 {name=MBN0N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 180 0 0 {name=l267 sig_type=std_logic lab=swn0b}
 C {devices/lab_pin.sym} 2280 150 0 1 {name=l268 sig_type=std_logic lab=bn0}
@@ -399,3 +399,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 -160 0 0 {name=CND model=cap_mim_m3_1 W=4
 C {devices/lab_pin.sym} 2520 -190 0 1 {name=l275 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 2520 -130 0 1 {name=l276 sig_type=std_logic lab=vrefn}
 T {dummy unit} 2580 -170 0 0 0.2 0.2 {}
+T {Input inverter supply} 2800 -900 0 0 0.3 0.3 {}
+T {The input inverters run from VREFP while VDD is below it, so every bottom plate sits at VREFN} 2800 -860 0 0 0.2 0.2 {}
+T {through the supply ramp and the floating top plates take no step. With VDD up, the VREFP switch is off.} 2800 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 -660 0 0 {name=MSUPD L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2840 -660 0 0 {name=l9001 sig_type=std_logic lab=vrefp}
+C {devices/lab_pin.sym} 2880 -690 0 1 {name=l9002 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2880 -660 0 1 {name=l9003 sig_type=std_logic lab=pre_supply}
+T {2/0.15: recharges the 14 input inverters within ns} 2920 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 -520 0 0 {name=MSUPR L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2840 -520 0 0 {name=l9004 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2880 -490 0 1 {name=l9005 sig_type=std_logic lab=vrefp}
+C {devices/lab_pin.sym} 2880 -520 0 1 {name=l9006 sig_type=std_logic lab=pre_supply}
+N 2880 -630 2880 -590 {lab=pre_supply}
+N 2880 -590 2880 -550 {lab=pre_supply}
+C {devices/lab_pin.sym} 2880 -590 0 1 {name=l9007 sig_type=std_logic lab=pre_supply}
+T {0.42/1: no DC current, long for little leakage into VREFP} 2920 -530 0 0 0.2 0.2 {}

@@ -954,6 +954,76 @@ Fix: the cells aim at an ideal of exactly k, the middle of code k, and the
 bench checks that the code aimed at came out before it judges the status.
 Run: ``sar_bench``.
 
+3.21 Top plates below ground at power-up
+----------------------------------------
+Symptom: in a conversion at tt (extracted core), the CDAC top plates fell
+to -0.63 V and the outputs to -0.48 V at 0.8 us of the 2 us supply ramp,
+then floated near -0.35 V until sample first closed, and recovered by
+7 us. The startup bench at tt read -650 mV on the top plates and -497 mV
+on the outputs.
+Cause: VREFP is up before VDD. With VDD near 0 V the CDAC's input
+inverters held the plate drivers' gates at 0 V, so every driver PMOS held
+its bottom plate at VREFP. When VDD passed about 0.7 V the inverters
+switched and every bottom plate fell to VREFN, which pushed the floating
+top plates about 0.6 V below ground. The LVT sampling switches, with their
+gates at 0 V, then conducted and pulled the outputs down.
+Fix: the input inverters run from an internal supply that one PMOS takes
+from VDD and another from VREFP while VDD is below it (cdac.sch, MSUPD and
+MSUPR). Every driver NMOS then holds its bottom plate at VREFN from the
+start of the ramp. With VDD up the VREFP switch has its gate at VDD and
+carries no DC current, and the CDAC keeps its ports.
+Run: startup at tt, ss_cold and ff_hot before and after (schematic CDAC,
+extracted core), with the lowest top-plate and output voltages over the
+first 5 us. The figures before at ss_cold and ff_hot come from the same
+deck rerun by hand on the previous netlist. The figures are listed below.
+
+=========================  ========  ========  ========
+Figure                     tt        ss_cold   ff_hot
+=========================  ========  ========  ========
+top_min_mv, before         -650      -675      -594
+top_min_mv, after          0         0         0
+out_min_mv, before         -497      -595      -229
+out_min_mv, after          0         0         0
+cm_settle_us, before       10.41     10.17     6.99
+cm_settle_us, after        6.85      7.70      7.23
+=========================  ========  ========  ========
+
+After the fix neither node goes below its starting 0 V. The rows idle_ph2
+and idle_reset read 0 at each corner before and after.
+
+3.22 Negative values in a composed vector
+-----------------------------------------
+Symptom: the startup deck printed -1299.8 mV as the lowest of two top
+plates that each read -650 mV.
+Cause: ``compose v values $&a $&b`` expands to a list such as
+``-0.64988 -0.64994``, which the control language reads as one
+subtraction. The clockgen deck composes its guards the same way, so a
+negative guard would have been subtracted from its neighbour and hidden
+from the phase_guards row (20 and -5 read as 15).
+Fix: the startup and sample_select decks take the lower or higher of two
+measures with comparisons, and the clockgen deck brackets every composed
+value, which keeps each one apart.
+Run: startup at tt; a three-value deck by hand, which read 15 and 30
+without brackets and 20, -5 and 30 with them; clockgen at tt.
+
+3.23 Last decision at the default tolerance
+-------------------------------------------
+Symptom: with the CDAC's input inverter supply of note 3.21, ``one`` at tt
+read 157 for an ideal of 155.93, where the same channel read 156 before
+that change.
+Cause: the held outputs of the two netlists agree within 0.1 mV, and the
+top plates carried -2.69 mV (before) and -2.74 mV (after) into the last
+decision. Before, the comparator's latch kept its low state; after, the
+comparator flipped it high 88 ns after cmp_clk rose. The comparator
+integrates slowly through its long tail, and at the default tolerance,
+with steps of up to 100 ns, its resolution of a few mV is not reliable.
+Fix: none in the circuit. The same conversion at reltol = 1e-4 with Gear,
+as the convert bench runs it, reads 156. A code read at the default
+tolerance can be one code off where the last residue is a few mV.
+Run: the pos deck of ``one`` at tt rerun by hand on both netlists with the
+top plates and the comparator outputs saved, and once at reltol = 1e-4
+with Gear.
+
 4. Crossings of the corners
 ====================
 
