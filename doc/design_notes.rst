@@ -1108,14 +1108,15 @@ decision. Before, the comparator's latch kept its low state; after, the
 comparator flipped it high 88 ns after cmp_clk rose. The comparator
 integrates slowly through its long tail, and at the default tolerance,
 with steps of up to 100 ns, its resolution of a few mV is not reliable.
-Fix: none in the circuit. The same conversion at reltol = 1e-4 with Gear,
-as the convert bench runs it, reads 156, and the convert bench at tt
-reads 156, 99 and 156 (gain error -0.14 %, 87.6 uW), as before the
-change. A code read at the default tolerance can be one code off where
+Fix: none in the circuit. The conversions now run the damped
+trapezoidal rule of note 3.22, and ``one`` at tt then reads 156 on the
+new netlist. The same conversion at reltol = 1e-4 with Gear also reads
+156. A code read with the plain trapezoidal rule can be one code off where
 the last residue is a few mV.
 Run: the pos deck of ``one`` at tt rerun by hand on both netlists with the
 top plates and the comparator outputs saved, and once at reltol = 1e-4
-with Gear; ``signoff sim signoff/noocel.toml convert --corner tt``.
+with Gear; ``signoff sim signoff/noocel.toml one --corner tt`` with
+xmu = 0.4 (156, 3.2 CPU minutes under full load).
 
 4. Crossings of the corners
 ===========================
