@@ -82,7 +82,10 @@ vcdrep crep 0 pwl(0 0 4u 0 5u 1)
 * every edge spike over the whole of its neighbouring steps.
 fqvdd  0     qvdd  vvdd  1
 cqvdd  qvdd  0     1n
-rqvdd  qvdd  0     1e15
+* 1 TOhm gives the node a DC path and a time constant of 1000 s; the
+* picoamperes that leak from VREFP into the unpowered VDD before the ramp
+* leave it at tens of volts, and the power is read as a difference.
+rqvdd  qvdd  0     1e12
 
 * ============================================================================
 * Simulator
