@@ -2,7 +2,7 @@
 # Makefile   Netlists, logic build, benches and tests of the Noocel channel
 # ----------------------------------------------------------------------------
 
-CELLS    := ota cmfb osa_network clockgen comparator cdac
+CELLS    := ota cmfb osa_network clockgen comparator cdac cm_network cm_bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/noocel.toml
 PYTHON   ?= python3

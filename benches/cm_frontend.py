@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# cm_frontend.py   Front end with the common-mode channel on its pins
+# ----------------------------------------------------------------------------
+"""Runs the front end of frontend.py with the common-mode channel attached at
+the pins, for 32 OSA steps, and prints the held outputs of both channels,
+the pins' common mode at the end of ph2 and the channel's supply current.
+"""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import channel  # noqa: E402
+import frontend  # noqa: E402
+from channel import LSB, UNTOUCHED, RunFailed, VR  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+POSITIVE = UNTOUCHED + 40e-15
+CM_UNITS = 2
+
+# name: (C1, C2, CP1, CP2)
+CELLS = {
+    "p100_10": (POSITIVE, UNTOUCHED, 100e-12, 10e-12),
+    "p10_100": (POSITIVE, UNTOUCHED, 10e-12, 100e-12),
+    "p100_100": (POSITIVE, UNTOUCHED, 100e-12, 100e-12),
+    "p100_90": (POSITIVE, UNTOUCHED, 100e-12, 90e-12),
+    "n100_90": (UNTOUCHED, POSITIVE, 100e-12, 90e-12),
+    "p1_1": (POSITIVE, UNTOUCHED, 1e-12, 1e-12),
+    "n1_1": (UNTOUCHED, POSITIVE, 1e-12, 1e-12),
+}
+
+# name: {case: (C1, C2, CP1, CP2, CM_EN level, CDAC on the common-mode outputs)}
+# In the load bench a second CDAC samples the common-mode outputs with the
+# differential ones in cycle 32, as the second pair of sampling gates will in
+# cycle 41.
+BENCHES = {
+    "on": {case: values + (1, False) for case, values in CELLS.items()},
+    "off": {case: values + (0, False) for case, values in CELLS.items()},
+    "load": {"p100_100": CELLS["p100_100"] + (1, True)},
+}
+
+CM_DAC = """xcmdac vdd 0 outcp outcn topcp topcn sample sampleb
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vrefp vrefn
++ cdac
+"""
+
+GAIN_PAIRS = {"100_90": ("p100_90", "n100_90"), "1_1": ("p1_1", "n1_1")}
+
+CONTROL = """
+.control
+set xtrtol=7
+save v(vdd) v(sample) v(ph2) v(outp) v(outn) v(outcp) v(outcn) v(ap) v(an)
+save i(vcdrep) i(vccrep) i(vcmdd)
+tran 100n 184u
+let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran icdrep avg i(vcdrep) from=4.2u to=4.8u
+meas tran iccrep avg i(vccrep) from=4.2u to=4.8u
+meas tran tsample when v(sample)=$&vhalf fall=1 td=175u
+meas tran tsrise when v(sample)=$&vhalf rise=1 td=175u
+let theld = tsample - 20n
+let tbefore = tsrise - 20n
+meas tran vocp0 find v(outcp) at=$&tbefore
+meas tran vocn0 find v(outcn) at=$&tbefore
+meas tran vop find v(outp) at=$&theld
+meas tran von find v(outn) at=$&theld
+meas tran vocp find v(outcp) at=$&theld
+meas tran vocn find v(outcn) at=$&theld
+* pins 20 ns before ph2 falls in the last three OSA steps
+let pins = (v(ap) + v(an)) / 2
+foreach step 30 31 32
+  meas tran tend$step when v(ph2)=$&vhalf fall=$step td=20u
+  let tlook = tend$step - 20n
+  meas tran pins$step find pins at=$&tlook
+end
+meas tran icm avg i(vcmdd) from=22.5u to=182.5u
+let supply = 2 * vhalf
+print supply
+.endc
+"""
+
+NEEDED = ["icdrep", "iccrep", "vop", "von", "vocp", "vocn", "vocp0", "vocn0", "pins30", "pins31", "pins32", "icm", "supply"]
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def held_outputs(values):
+    """Held outputs of both channels, the pins' common mode and the channel's power, from one run."""
+    missing = [name for name in NEEDED if name not in values]
+    if missing:
+        raise RunFailed(f"measures missing: {', '.join(missing)}")
+    pins = [values[f"pins{step}"] for step in (30, 31, 32)]
+    return {
+        "held": values["vop"] - values["von"],
+        "held_cm": values["vocp"] - values["vocn"],
+        # OUTCP - OUTCN held when sample falls, less its value before sample rose
+        "sample_step": (values["vocp"] - values["vocn"]) - (values["vocp0"] - values["vocn0"]),
+        "pins": max(pins, key=abs),
+        # Each replica ramps by 1 V in 1 us, so its current in A times 1e-6 is its capacitance in F.
+        "cd": -values["icdrep"] * 1e-6,
+        "ccm": -values["iccrep"] * 1e-6 * CM_UNITS,
+        # The meter's current flows from the supply into the channel.
+        "power": values["icm"] * values["supply"],
+    }
+
+
+def held_error_lsb(held, c1, c2, cd):
+    """Held differential output against -VR dC / C_D, in LSB of the output."""
+    return (held + VR * (c1 - c2) / cd) / LSB
+
+
+def cm_error_lsb(held_cm, c1, c2, ccm):
+    """OUTCP - OUTCN against VR (C1 + C2) / C_CM, in LSB of the output."""
+    return (held_cm - VR * (c1 + c2) / ccm) / LSB
+
+
+def figures(bench, results):
+    """Figures of a bench as (name, value) pairs, from {case: held_outputs}."""
+    cases = BENCHES[bench]
+    lines = []
+    for case, result in results.items():
+        c1, c2 = cases[case][:2]
+        lines += [
+            (f"held_{case}_mv", result["held"] * 1e3),
+            (f"held_error_{case}_lsb", held_error_lsb(result["held"], c1, c2, result["cd"])),
+            (f"cm_out_{case}_mv", result["held_cm"] * 1e3),
+            (f"cm_error_{case}_lsb", cm_error_lsb(result["held_cm"], c1, c2, result["ccm"])),
+            (f"pins_{case}_uv", result["pins"] * 1e6),
+            (f"cm_sample_step_{case}_mv", result["sample_step"] * 1e3),
+        ]
+    for pair, (pos, neg) in GAIN_PAIRS.items():
+        if pos in results and neg in results:
+            delta_c = cases[pos][0] - cases[pos][1]
+            lines.append((f"gain_error_{pair}_pct", channel.gain_error_pct(results[pos]["held"], results[neg]["held"], delta_c, results[pos]["cd"])))
+    lines.append(("held_error_lsb", max((value for name, value in lines if name.startswith("held_error_")), key=abs)))
+    lines.append(("pins_uv", max((value for name, value in lines if name.startswith("pins_")), key=abs)))
+    lines.append(("power_uw", max(result["power"] for result in results.values()) * 1e6))
+    first = next(iter(results.values()))
+    lines += [("cd_ff", first["cd"] * 1e15), ("ccm_ff", first["ccm"] * 1e15)]
+    return lines
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def cm_unit(netlist):
+    """(W, L) in um of the return unit of cm_network: the MIM capacitor from sp to rp."""
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "cm_network"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1" and {words[1], words[2]} == {"sp", "rp"}:
+            sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+            try:
+                return float(sizes["w"]), float(sizes["l"])
+            except (KeyError, ValueError):
+                raise RunFailed(f"return unit without a size: {line.strip()}") from None
+    raise RunFailed("no return unit (MIM capacitor from sp to rp) in cm_network")
+
+
+def deck(bench, case, values, header, netlist, unit, cm, core=""):
+    c1, c2, cp1, cp2, level, load = values
+    base = min(cp1, cp2)
+    # ngspice takes no zero capacitance, so 1 aF stands for no extra parasitic.
+    extra1, extra2 = (max(cp - base, 1e-18) for cp in (cp1, cp2))
+    return "\n".join([
+        f"* front end with the common-mode channel, {bench} {case}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        core,
+        f'.include "{ROOT}/spice/cm_channel.spice"',
+        f".param c1val={c1} c2val={c2} cpval={base} rtval=0",
+        f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
+        f".param cm_level={level} cp1extra={extra1} cp2extra={extra2}",
+        f".param cm_unit_w={cm[0]} cm_unit_l={cm[1]}",
+        f'.include "{ROOT}/benches/loads.inc"',
+        f'.include "{ROOT}/benches/frontend.inc"',
+        f'.include "{ROOT}/benches/cm_attach.inc"',
+        CM_DAC if load else "",
+        frontend.OPTIONS,
+        CONTROL,
+        ".end",
+        "",
+    ])
+
+
+def run_case(bench, case, values, header, netlist, unit, base, core=""):
+    folder = base / bench / case
+    folder.mkdir(parents=True, exist_ok=True)
+    cm = cm_unit(pathlib.Path(netlist).read_text())
+    (folder / "run.sp").write_text(deck(bench, case, values, header, netlist, unit, cm, core))
+    text = channel.run_ngspice(folder, case)
+    try:
+        return held_outputs(channel.read_values(text))
+    except RunFailed as error:
+        raise RunFailed(f"{case}: {error}, see {folder}/run.log") from None
+
+
+def main(argv):
+    return channel.bench_main("cm_frontend.py", argv, BENCHES, run_case, figures, frontend.WORKERS)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
