@@ -20,14 +20,6 @@ xcm vdd_cm 0 ibias cm_en cm_en_q ap an outcp outcn ph2 ph2b ph3 ph3b xon xonb rs
 + cm_channel
 
 * ============================================================================
-* Unequal plate parasitics
-* ============================================================================
-* Without traces the pin is the cell plate, so the extra parasitic of one
-* plate goes on its pin.
-ccpx1  ap 0 {cp1extra}
-ccpx2  an 0 {cp2extra}
-
-* ============================================================================
 * Loads of the common-mode outputs
 * ============================================================================
 * second pair of top-plate sampling gates, open in the OSA steps

@@ -118,3 +118,14 @@ def test_garbled_measure_fails():
 def test_netlist_without_return_unit_fails():
     with pytest.raises(channel.RunFailed, match="no return unit"):
         cm_frontend.cm_unit(NETLIST.replace("XCXP1 sp rp", "XCXP1 sp rq"))
+
+
+def test_bare_run_needs_no_common_mode_measures():
+    text = "\n".join(line for line in log_for().splitlines() if not line.split()[0] in ("iccrep", "vocp", "vocn", "vocp0", "vocn0", "icm"))
+    result = cm_frontend.held_outputs(channel.read_values(text), attached=False)
+    assert result == {"held": pytest.approx(-0.2), "pins": pytest.approx(-5e-6), "cd": pytest.approx(180e-15)}
+    with pytest.raises(channel.RunFailed, match="iccrep"):
+        cm_frontend.held_outputs(channel.read_values(text))
+    found = dict(cm_frontend.figures("bare", {case: result for case in cm_frontend.BENCHES["bare"]}))
+    assert "power_uw" not in found and "cm_error_p1_1_lsb" not in found
+    assert found["held_error_p100_10_lsb"] == pytest.approx(0.0, abs=1e-9)
