@@ -60,9 +60,7 @@ tran 100n 184u
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran icdrep avg i(vcdrep) from=4.2u to=4.8u
 meas tran tsample when v(sample)=$&vhalf fall=1 td=175u
-meas tran tsrise when v(sample)=$&vhalf rise=1 td=175u
 let theld = tsample - 20n
-let tbefore = tsrise - 20n
 meas tran vop find v(outp) at=$&theld
 meas tran von find v(outn) at=$&theld
 * pins 20 ns before ph2 falls in the last three OSA steps
@@ -82,8 +80,8 @@ CM_SAVE = "save v(outcp) v(outcn) i(vccrep) i(vcmdd)"
 CM_MEASURES = """meas tran iccrep avg i(vccrep) from=4.2u to=4.8u
 meas tran vocp find v(outcp) at=$&theld
 meas tran vocn find v(outcn) at=$&theld
-meas tran vocp0 find v(outcp) at=$&tbefore
-meas tran vocn0 find v(outcn) at=$&tbefore
+meas tran vocp0 find v(outcp) at=$&tlook
+meas tran vocn0 find v(outcn) at=$&tlook
 meas tran icm avg i(vcmdd) from=22.5u to=182.5u"""
 
 NEEDED = ["icdrep", "vop", "von", "pins30", "pins31", "pins32", "supply"]
@@ -113,7 +111,7 @@ def held_outputs(values, attached=True):
         return differential
     return differential | {
         "held_cm": values["vocp"] - values["vocn"],
-        # OUTCP - OUTCN held when sample falls, less its value before sample rose
+        # OUTCP - OUTCN held when sample falls, less its value at the end of the last ph2
         "sample_step": (values["vocp"] - values["vocn"]) - (values["vocp0"] - values["vocn0"]),
         "ccm": -values["iccrep"] * 1e-6 * CM_UNITS,
         # The meter's current flows from the supply into the channel.

@@ -952,3 +952,181 @@ units of each array at either range (parameter UNITS).
 Run: the front-end block deck of the model bench at CP = 1 pF, run by hand
 with the pins' and outputs' common mode measured at the end of ph2; the
 figures after the change are in ``doc/model.rst``.
+
+6. Common-mode channel (cm_network, cm_bias, cm_channel)
+========================================================
+
+6.1 Design and sizes
+--------------------
+The channel holds the sense pins' common mode at ground through every
+transfer and reads C1 + C2 as OUTCP - OUTCN = VR (C1 + C2) / C_CM, with
+C_CM = 500 fF. It attaches at the core's pins AP and AN through two NMOS
+switches (2/0.15) that close while cm_en_q is high, so the drawn core is
+unchanged. A fully differential amplifier, the ``ota`` cell, has its inp on
+the sense side and its inn on a dummy side. Its CMFB is the ``cmfb`` cell
+with its own VCM divider. Both run from vddc, a supply that a PMOS header
+in ``cm_bias`` switches with CM_EN, and an NMOS holds vddc at ground when
+CM_EN is low. The amplifier's bias diode takes 1.5 uA from a PMOS mirror fed
+by one 1 um finger (1 uA) on the core's bias diode, so the core's current is
+not shared. All capacitors are 250 fF MIM units of 11 um, repeated.
+
+The sizes and their reasons are listed below.
+
+======================  ====================  ================================================
+Element                 Size                  Reason
+======================  ====================  ================================================
+sense, CSP and CSN      4 units a pin (1 pF)  pins' common mode on bc, S1 charge over 2 pF
+dummy sense, CDA, CDB   8 units to ground     bd sees what bc sees, so S1's charge cancels
+return, CXP and CXN     2 units a pin         C_CM = 500 fF at half the swing (note 6.2)
+dummy return, CXD       4 units to ground     meets the return pair at the outputs' midpoint
+feedback, CFP and CFN   2 units a pin         equal to the return, one-step convergence
+hold, CHS and CHD       2 units (500 fF)      hold loop feedback factor near 0.2
+S1 (ph3), LVT           n 0.42/0.15, p 0.35   minimum charge, opens before the pins float
+S0, S2 (rst)            n 2/0.15, p 4/0.35    reset loop beside S1
+S3 (ph2)                n 1/0.15, p 2/0.35    C_H to vcm in ph2
+S4, S5 (xon, xonb)      n 2/0.15, p 4/0.35    return switches, twice for CXD
+bias                    1.5 uA                about 30 uW for the channel at 1.8 V
+======================  ====================  ================================================
+
+In ph3 and ph1 the pins are grounded by the core, S1 closes the hold loop
+through C_H, and each return capacitor's bottom plate sits on OUTCP while
+the dummy return sits on OUTCN. In ph2 S3 puts C_H on vcm and bc floats on
+the sense pair. When xon falls the three return bottom plates are joined,
+so they settle at the outputs' common mode and each pin receives
+C_X (OUTCN - OUTCP) / 2 against the excitation's VR C1 or VR C2. The
+amplifier then moves OUTCN through the feedback pair until bc returns to
+its stored level. The stage converges when VR (C1 + C2) = C_X,total x / 2,
+so x = OUTCP - OUTCN = VR (C1 + C2) / 500 fF. The CDAC takes vinp from
+OUTCP, and its code rises with C_cm.
+
+6.2 Return on the opposite output in ph2
+----------------------------------------
+Symptom: with the return pair switched from OUTCP in the hold to OUTCN in
+ph2 (250 fF a pin, the full swing), x stopped at 0.111 V for an ideal of
+0.161 V, the pins' common mode ended each ph2 at +105 uV, and the held
+differential output read -80.6 mV for -199.9 mV at (CP1, CP2) = (100,
+10) pF.
+Cause: at the fall of xon the return pair shares C_R x of charge with
+OUTCN, which rose by 28 to 36 mV. The ph2 loop, with a time constant near
+2 us at 110 pF, took that back only in part before C_H stored the output,
+and the hold restored the partly recovered level in every step.
+Fix: each return capacitor moves by half the swing, from OUTCP to a
+midpoint that no output drives, and its value is doubled to 500 fF a pin,
+so C_CM stays 500 fF. The feedback pair stays on OUTCN.
+Run: front-end deck with the core's schematic at tt, dC = +40 fF, run by
+hand with the channel's nodes saved, before and after.
+
+6.3 Return referred to vcm
+--------------------------
+Symptom: with the return moving from OUTCP to the channel's vcm, x read
+0.173 V against 0.161 V (+7.7 %), and 0.167 to 0.172 V once S1 had moved to
+ph3 (note 6.4).
+Cause: the outputs' common mode sat about 5 mV below vcm (8 mV of header
+drop halves to 4 mV on vcm, and the CMFB's own offset), and each step the
+return added C_X,total (vcm - common mode) to the pins.
+Fix: a dummy return of 1 pF from OUTCN to ground, whose bottom plate joins
+the two returns' when xon falls. The three settle at the outputs' own
+common mode, which also leaves vcm unloaded. x then read 0.159 to 0.161 V
+(-1.2 to +0.1 %).
+Run: as in 6.2, at (100, 10), (10, 100) and (100, 100) pF.
+
+6.4 Hold switch on ph1
+----------------------
+Symptom: with S1 on ph1 the pins' common mode ended ph2 at -35 uV and the
+held differential output was 1.9 LSB off at (100, 10) pF.
+Cause: the core's ph3 switches leave about -1.7 fC on each pin when ph3
+falls, a common mode of -92 uV at (100, 10) pF. ph1 falls 20 ns later, and
+in between the hold loop had partly followed the step, so the level that
+bc stored lay part way between ground and that pedestal.
+Fix: S1 and its dummy open on ph3, whose high phase lies inside ph1's. The
+minimum LVT gate at 0.9 V turns off early in the falling edge, before the
+core's ground switch, so bc stores the pins at ground.
+Run: as in 6.2; the held output then read 0.61, 1.16 and 0.04 LSB from
+ideal at (100, 10), (10, 100) and (100, 100) pF.
+
+6.5 Attempts that were not kept
+-------------------------------
+The figures below are from the front-end deck with the core's schematic at
+tt, dC = +40 fF: the held differential output against ideal at the end of
+ph2 in OSA steps 30 to 32, in LSB, and the pins' common mode at the same
+times. Each change was run in the same deck as the committed network.
+
+=========================================  ============  ============  =================
+Change                                     (100, 10) pF  (10, 100) pF  Pins at ph2 end
+=========================================  ============  ============  =================
+committed network                          -0.2 to +0.8  +1.3 to +2.0  -3 to -27 uV
+sense and feedback behind blank isolation  +2.6 to +3.1  -3.6 to -2.4  +4 to +18 uV
+return switched with tx_drv, not xon       +2.9 to +3.0  -0.6 to -0.1  -12 to +12 uV
+return held from the fall of ph3           -1.2 to -1.0  +3.5 to +4.0  -13 to -39 uV
+feedback pair doubled                      not run       +1.4 to +2.4  -17 to -23 uV
+feedback pair doubled, 2 uA of bias        +0.0 to +0.7  +0.9 to +1.6  -4 to -15 uV
+=========================================  ============  ============  =================
+
+The blank isolation, as the core uses for its own inner nodes, joined the
+channel's inner nodes to pins of unequal voltage when blank fell and gave
+the core's slow ph2 loop a differential transient. The last row shows that
+more bias helps, but it takes 38.3 uW of the 40 uW budget.
+
+6.6 Residual common mode on the pins
+------------------------------------
+Symptom: the pins end ph2 at -12 to -25 uV of common mode in the front-end
+bench with the extracted core at tt, against the 10 uV budget; at
+(10, 100) pF the held output is 1.78 LSB from ideal.
+Cause: TX raises the pins 90 ns before xon returns the charge. The
+amplifier moves x up by about 12 mV in that time, so the return is too
+large and the pins swing to about -200 uV, from where the ph2 loop, with a
+time constant near 0.7 us, settles for the rest of ph2. The amplifier's
+input at the end of ph2 is still about 20 uV from its level in the hold.
+Fix: not found yet. More bias closes part of it (note 6.5).
+Run: ``signoff sim signoff/noocel.toml cm_frontend --corner tt``.
+
+6.7 Results
+-----------
+The front-end benches run the extracted core with the channel's schematic
+at tt, dC = +40 fF (and -40 fF for the gain pairs), and read the held
+outputs 20 ns before the sampling switches open in cycle 32. The held
+differential error is the output against -VR dC / C_D in LSB of 7.03 mV,
+and the common-mode error OUTCP - OUTCN against VR (C1 + C2) / C_CM, with
+C_D and C_CM from their replicas (180.12 and 497.29 fF).
+
+The table lists, for each pair of plate parasitics, the held differential
+error with CM_EN high (on), with CM_EN low (off) and without the channel
+(bare), then the pins' common mode at the end of ph2 and the common-mode
+error with CM_EN high.
+
+================  ========  =========  =========  ===========  ==========
+(CP1, CP2), pF    On (LSB)  Off (LSB)  Bare       Pins, on     CM error
+                                       (LSB)      (uV)         (LSB)
+================  ========  =========  =========  ===========  ==========
+(100, 10)         +0.29     +48.33     +48.29     -11.9        -1.08
+(10, 100)         +1.78     -47.44     -47.57     -24.8        -0.35
+(100, 100)        +0.03     +0.04      +0.06      -14.7        -0.46
+(100, 90)         -0.03     +3.16      +3.16      -12.9        -0.60
+(100, 90), -40    -0.08     +3.09      +3.09      -12.0        -0.09
+(1, 1)            +0.08     +0.45      +0.45      +14.3        -0.33
+(1, 1), -40       -0.08     -0.47      -0.47      +10.8        -0.57
+================  ========  =========  =========  ===========  ==========
+
+The gain errors with CM_EN high are -0.09 % at (100, 90) pF and -0.28 % at
+1 pF, against -0.13 % and -1.61 % with CM_EN low; the bare front end, with
+no channel on its pins, reads -0.12 % and -1.62 %. With CM_EN low the held
+outputs stay within 0.9 mV (0.13 LSB) of the bare front end.
+
+The channel's supply current, averaged over the 32 OSA steps in the same
+runs, gives 30.3 uW with CM_EN high and 1.6 nW with CM_EN low at 1.8 V and
+27 C.
+
+The loop and start-up rows are listed below (schematic channel; the
+start-up bench runs the extracted core).
+
+=====================================  =======  =======  =======
+Figure                                 tt       ss_cold  ff_hot
+=====================================  =======  =======  =======
+Phase margin, transfer at 1 pF (deg)   80.4     81.6     81.2
+Phase margin, hold (deg)               89.5     81.4     89.9
+Start-up to 10 mV of vcm (us)          10.16    10.23    10.12
+Output offset from vcm at 60 us (mV)   5.5      8.1      1.6
+=====================================  =======  =======  =======
+
+Run: ``signoff sim signoff/noocel.toml BENCH --corner C`` with the benches
+cm_frontend, cm_frontend_off, cm_frontend_bare, cm_loop and cm_startup.

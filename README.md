@@ -39,6 +39,9 @@ The blocks and their sources are listed below.
 | clockgen | `cells/clockgen.sch` | nested phases, xon delay, blank window, sample and comparator clocks, CMFB phases |
 | comparator | `cells/comparator.sch` | StrongARM with NAND SR latch |
 | cdac | `cells/cdac.sch` | 2 x 128 unit instances of 39.6 fF, monotonic switching |
+| cm_network | `cells/cm_network.sch` | common-mode sense, hold and return network on the pins, its dummy side |
+| cm_bias | `cells/cm_bias.sch` | CM_EN supply switch and 1.5 uA bias mirrored from the core's bias diode |
+| cm_channel | `spice/cm_channel.spice` | cm_bias, ota, cmfb and cm_network: the common-mode channel, attached at the core's pins |
 | noocel | `spice/noocel.spice` | the whole channel |
 | SAR logic | `rtl/sar_logic.sv`, `rtl/sar_cosim.sv`, `spice/sar_digital.spice` | sequencer and register, run in d_cosim under Icarus |
 
