@@ -18,6 +18,7 @@ from channel import LSB, UNTOUCHED, RunFailed, VR  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 POSITIVE = UNTOUCHED + 40e-15
+FINGER = 213.1e-15
 CM_UNITS = 2
 
 # name: (C1, C2, CP1, CP2)
@@ -35,12 +36,13 @@ CELLS = {
 # The bare bench runs the front end without the common-mode channel, as the
 # reference of the off bench. In the load bench a second CDAC samples the
 # common-mode outputs with the differential ones in cycle 32, as the second
-# pair of sampling gates will in cycle 41.
+# pair of sampling gates will in cycle 41; the finger cell on both plates
+# takes OUTCP - OUTCN near 0.77 V.
 BENCHES = {
     "on": {case: values + (1, False) for case, values in CELLS.items()},
     "off": {case: values + (0, False) for case, values in CELLS.items()},
     "bare": {case: values + (None, False) for case, values in CELLS.items()},
-    "load": {"p100_100": CELLS["p100_100"] + (1, True)},
+    "load": {"p100_100": CELLS["p100_100"] + (1, True), "finger": (FINGER, FINGER, 100e-12, 100e-12, 1, True)},
 }
 
 CM_DAC = """xcmdac vdd 0 outcp outcn topcp topcn sample sampleb

@@ -1116,6 +1116,15 @@ The channel's supply current, averaged over the 32 OSA steps in the same
 runs, gives 30.3 uW with CM_EN high and 1.6 nW with CM_EN low at 1.8 V and
 27 C.
 
+In the load bench a second CDAC samples OUTCP and OUTCN inside the hold of
+cycle 32, with its top plates tracked to the reset level, as the second
+pair of sampling gates will in cycle 41. At (100, 100) pF and dC = +40 fF,
+OUTCP - OUTCN held 1.0 mV below its level at the end of the last ph2 when
+sample fell (156.5 mV against 157.5 mV without the load). With the finger
+cell on both plates (C1 = C2 = 213.1 fF) it ended the last ph2 at 782.8 mV
+and held 762.7 mV, 20.1 mV (2.9 LSB) lower, against an ideal of 771.3 mV;
+the pins' common mode read -41.7 uV at the end of ph2 (note 6.8).
+
 The loop and start-up rows are listed below (schematic channel; the
 start-up bench runs the extracted core).
 
@@ -1129,4 +1138,17 @@ Output offset from vcm at 60 us (mV)   5.5      8.1      1.6
 =====================================  =======  =======  =======
 
 Run: ``signoff sim signoff/noocel.toml BENCH --corner C`` with the benches
-cm_frontend, cm_frontend_off, cm_frontend_bare, cm_loop and cm_startup.
+cm_frontend, cm_frontend_off, cm_frontend_bare, cm_frontend_load, cm_loop
+and cm_startup.
+
+6.8 Hold under the CDAC's load near full scale
+----------------------------------------------
+Symptom: with the finger cell on both plates, OUTCP - OUTCN lost 20.1 mV
+(2.9 LSB) of its end-of-ph2 level while a CDAC's 5 pF top plates, tracked
+to the reset level, were sampled inside the hold (load bench at tt).
+Cause: not traced yet. Each top plate needs about 1.9 pC to reach its
+output at 0.38 V from the reset level, against a fold current near 5 uA
+at 1.5 uA of bias, so the hold loop slews for a large part of the window.
+Fix: not made. Top plates precharged near the expected level, or more
+bias for the sampling cycle, would shorten the slew.
+Run: ``signoff sim signoff/noocel.toml cm_frontend_load --corner tt``.
