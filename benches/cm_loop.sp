@@ -12,7 +12,7 @@ differential loop gain of the common-mode channel in transfer and hold
 * supply, bias and reference
 vdd   vdd   0 {vdd}
 iib   0     ibias 5u
-xmb1  ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=5 ad=0.87 as=0.87 pd=7.16 ps=7.16 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+xmb1  ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 
 * static switch states, set per analysis: transfer first
 vhi   hi    0 {vdd}
