@@ -1071,14 +1071,19 @@ more bias helps, but it takes 38.3 uW of the 40 uW budget.
 ------------------------------------
 Symptom: the pins end ph2 at -12 to -25 uV of common mode in the front-end
 bench with the extracted core at tt, against the 10 uV budget; at
-(10, 100) pF the held output is 1.78 LSB from ideal.
+(10, 100) pF the held output is 1.78 LSB from ideal. At ss_cold the same
+bench reads -9 to -44 uV, and the held output is 3.56 LSB from ideal at
+(10, 100) pF, over the 3 LSB limit, and -1.33 LSB at (100, 10) pF; the
+other cells read within 0.14 LSB, the gain errors -0.28 % at (100, 90) pF
+and -0.21 % at 1 pF, and the common-mode errors within 0.74 LSB.
 Cause: TX raises the pins 90 ns before xon returns the charge. The
 amplifier moves x up by about 12 mV in that time, so the return is too
 large and the pins swing to about -200 uV, from where the ph2 loop, with a
 time constant near 0.7 us, settles for the rest of ph2. The amplifier's
 input at the end of ph2 is still about 20 uV from its level in the hold.
 Fix: not found yet. More bias closes part of it (note 6.5).
-Run: ``signoff sim signoff/noocel.toml cm_frontend --corner tt``.
+Run: ``signoff sim signoff/noocel.toml cm_frontend --corner tt`` and
+``--corner ss_cold``; ff_hot was not run.
 
 6.7 Results
 -----------
