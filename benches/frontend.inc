@@ -52,8 +52,13 @@ xcore vdd 0 vr ibias tx ap an outp outn range
 + blank blankb
 + osa_core
 
-* CDAC with its SAR register cleared, and the comparator
-xdac vdd 0 outn outp topp topn sample sampleb
+* Sampling select with en_cm low, CDAC with its SAR register cleared, and
+* the comparator
+venc    enc_src  0  0
+renc    enc_src  en_cm  50
+xselect vdd 0 sample sampleb en_cm outcp_open outcn_open topp topn sample_diff sample_diffb
++ sample_select
+xdac vdd 0 outn outp topp topn sample_diff sample_diffb
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vrefp vrefn
 + cdac

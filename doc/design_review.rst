@@ -371,3 +371,117 @@ Each gives the case it guards and its covering run.
        ``route_violations`` (rows ``logic_setup_slack``,
        ``logic_hold_slack``, ``logic_route_violations``); design note
        3.15.
+
+5. Review of the common-mode channel
+====================================
+
+The plan of the common-mode channel was reviewed in the same way before
+its design. A further review of the built channel added the cases R13 to
+R17. The table below gives each finding with its fix and its covering run.
+Figures from front-end runs are on the extracted core with the
+common-mode channel's schematic. "Open" means the covering run does not
+exist yet, and the item is then listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CM1
+     - C_CM moves with the MIM corner by about +/-13 % against a fixed
+       cell, so the reference paper's 200 fF and 30 fF put the full finger
+       at ss_cold under the finger threshold and the untouched cell at
+       ff_hot one code from the low one.
+     - Serious
+     - The thresholds are parameters of the logic in code space (154 and
+       218 for the common mode, 21 and 10 codes of dC at RANGE = 0 and 1),
+       derived over the three MIM scales in design note 3.18. C_CM is not
+       switched by RANGE.
+     - ``sar_bench`` converts every status at both ranges and cells on
+       either side of each threshold (failures 0). Open: the
+       ``touch_status`` and ``cm_codes`` rows in transistors, which need
+       the common-mode channel in the channel's top level.
+   * - CM2
+     - A single-ended common-mode output leaves the CDAC's second top
+       plate without a low-impedance reference (VCM steps by about 0.3 V
+       at the +170 fF cell, VREFP misses VCM by 90 mV at the supply
+       corners).
+     - Serious
+     - A fully differential amplifier (the ``ota`` and ``cmfb`` cells
+       again) whose outputs OUTCP and OUTCN mirror each other about its
+       own VCM, sampled in cycle 41 through a second pair of top-plate
+       gates in ``sample_select``.
+     - ``cm_frontend``: OUTCP - OUTCN within 1.08 LSB of VR (C1 + C2) /
+       C_CM at tt (design note 6.7); ``sample_select`` bench: both pairs
+       settle within 0.64 mV at the three corners. Open: the hold loses
+       2.9 LSB into the CDAC's load at the finger cell (note 6.8).
+   * - CM3
+     - A single-ended amplifier input stores its storage switch's charge
+       in full, so (100, 10) pF costs about 4 LSB, of opposite sign at
+       the two extreme corners.
+     - Serious
+     - A matched dummy side with identical switches on the amplifier's
+       other input (``cm_network``).
+     - ``cm_frontend`` at tt: (100, 10) and (10, 100) pF read +0.29 and
+       +1.78 LSB from the ideal, against +48.3 and -47.4 with CM_EN low.
+       Open: the pins carry 12 to 25 uV at tt against the 10 uV budget,
+       and (10, 100) pF reads +3.56 LSB at ss_cold (note 6.6).
+   * - CM4
+     - CM_EN read live freezes the count above the done cycle or
+       digitises a powered-down output.
+     - Serious
+     - CM_EN is latched at START with RANGE, and the conversion length
+       follows the latched copy. The common-mode bias follows the pin.
+     - ``sar_bench`` toggles CM_EN in every cycle and restarts in every
+       cycle with CM_EN high; the fault ``sar_cm_en_live`` (CM_EN read
+       live) fails ``logic_bench``.
+   * - CM5
+     - The stage adds about 80 CPU minutes to a CI run of about 250.
+     - Serious
+     - The gain comes from two front-end runs to the held output, the
+       codes from conversions at the default tolerance, and the 10 pF
+       mismatch runs sample after four OSA steps.
+     - README section 4: about 205 CPU minutes measured bench by bench,
+       under the 250 of the previous run; the 140 aimed at are not met.
+   * - R13
+     - The noise estimate reads 18.8 fF rms at CP = 100 pF, where a
+       transient check with the OTA's white noise alone read 1.31 fF.
+     - Moderate
+     - A transient of the front end with seeded sources sized from
+       .noise, outside CI (``make noise-transient``).
+     - Datasheet section on noise.
+   * - R14
+     - CI took about 250 CPU minutes, 72 minutes of wall time.
+     - Moderate
+     - As CM5.
+     - README section 4.
+   * - R15
+     - The gain error at CP = 1 pF is -1.64 %, from the common-mode
+       charge of the excitation.
+     - Moderate
+     - The common-mode loop holds the pins' common mode.
+     - ``cm_frontend`` at tt: -0.28 % at 1 pF with CM_EN high, -1.61 %
+       with it low. Open: the ``low_cp_gain`` row in the channel.
+   * - R16
+     - Five of the six leaf schematics join every net by label.
+     - Minor
+     - The new cells (``cm_network``, ``cm_bias``, ``sample_select``) are
+       drawn with wires on their signal paths and have symbols. The
+       ``ota`` and ``cmfb`` cells are reused unchanged and keep their
+       labels.
+     - The schematics.
+   * - R17
+     - While VDD ramps, the CDAC's top plates are pulled to -0.63 V and
+       the outputs to -0.48 V, because the bottom plates start at VREFP
+       and fall when the input inverters power up.
+     - Minor
+     - The CDAC's input inverters run from VREFP until VDD is up, so
+       every bottom plate sits at VREFN from the start (design note
+       3.23).
+     - ``startup`` prints the lowest top-plate and output voltage over
+       the first 5 us: 0 mV at the three corners, against -650 and
+       -497 mV at tt before.
