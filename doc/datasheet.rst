@@ -145,7 +145,8 @@ through 50 Ohm.
      - digital
      - low or high
      - High adds the common-mode conversion, 51 CLK periods in all, low
-       gives the 42 of the differential one; latched at START
+       gives the 42 of the differential one; latched at START. Hold it low
+       in this release (see below)
    * - TX
      - output
      - analog
@@ -187,8 +188,7 @@ through 50 Ohm.
 
 STATUS follows the status table of the reference paper (Section III.B,
 Table I), with thresholds in code space that keep the paper's five cells in
-their status at every MIM corner. A
-common-mode code of 154 to 217 counts as 30 to 200 fF and one of 218 or more
+their status at every MIM corner. A common-mode code of 154 to 217 counts as 30 to 200 fF and one of 218 or more
 as above 200 fF. The differential code counts as above 30 fF at 149 or more
 or 106 or less with RANGE low, and at 138 or more or 117 or less with RANGE
 high. The thresholds are derived in section 3.18 of the design notes.
@@ -222,8 +222,15 @@ high. The thresholds are derived in section 3.18 of the design notes.
      - 154 to 217
      - outside the band
 
-The band is 107 to 148 with RANGE low and 118 to 137 with RANGE high. The
-benches of this datasheet run with CM_EN low.
+The band is 107 to 148 with RANGE low and 118 to 137 with RANGE high.
+
+The common-mode channel (amplifier, network and bias) is built and
+characterised on the front end (design notes section 6), and the logic
+runs the common-mode pass, but the channel's top level does not yet
+connect the common-mode channel to the pins and the second sampling pair.
+With CM_EN high the second pass then reads undriven nodes, so CM_CODE and
+STATUS carry no measurement, and every bench of this datasheet runs with
+CM_EN low.
 
 3. Operating conditions
 =======================

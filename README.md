@@ -57,6 +57,15 @@ schematic blocks.
 The layout is shown in `doc/osa_core_layout.png`, made by
 `make layout-png`.
 
+The common-mode channel holds the sense pins' common mode and measures
+C_cm = (C1 + C2) / 2, so that a finger can be told from water. Its
+amplifier, network and bias are built and run on the front end
+(`cm_frontend`, `cm_loop`, `cm_startup`), and the logic runs its
+conversion pass and decides STATUS when CM_EN is high at START. It is not
+yet connected in `spice/noocel.spice`, so the channel is run and signed
+off with CM_EN low, and the items still open are listed in
+`signoff/pending`.
+
 The stage inverts, so the CDAC takes vinp from OUTN, and positive dC gives
 codes above 128. The ideal code is 127.5 + VR dC / (C_D LSB), with C_D
 measured on a replica in each deck at its corner.
