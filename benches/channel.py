@@ -138,24 +138,29 @@ def read_values(text):
     return values
 
 
-def cd_unit(netlist):
-    """(W, L) in um of the C_D unit of osa_network: the MIM capacitor from aip to outp."""
+def mim_unit(netlist, subckt, nodes, name):
+    """(W, L) in um of the MIM capacitor between the two nodes inside a subcircuit."""
     inside = False
     for line in netlist.splitlines():
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "osa_network"
+            inside = len(words) > 1 and words[1] == subckt
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1" and {words[1], words[2]} == {"aip", "outp"}:
+        elif inside and len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1" and {words[1], words[2]} == set(nodes):
             sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
             try:
                 return float(sizes["w"]), float(sizes["l"])
             except (KeyError, ValueError):
-                raise RunFailed(f"C_D unit without a size: {line.strip()}") from None
-    raise RunFailed("no C_D unit (MIM capacitor from aip to outp) in osa_network")
+                raise RunFailed(f"{name} without a size: {line.strip()}") from None
+    raise RunFailed(f"no {name} (MIM capacitor from {nodes[0]} to {nodes[1]}) in {subckt}")
+
+
+def cd_unit(netlist):
+    """(W, L) in um of the C_D unit of osa_network: the MIM capacitor from aip to outp."""
+    return mim_unit(netlist, "osa_network", ("aip", "outp"), "C_D unit")
 
 
 def conversion(values, units):

@@ -169,22 +169,7 @@ def figures(bench, results):
 
 def cm_unit(netlist):
     """(W, L) in um of the return unit of cm_network: the MIM capacitor from sp to rp."""
-    inside = False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "cm_network"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1" and {words[1], words[2]} == {"sp", "rp"}:
-            sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
-            try:
-                return float(sizes["w"]), float(sizes["l"])
-            except (KeyError, ValueError):
-                raise RunFailed(f"return unit without a size: {line.strip()}") from None
-    raise RunFailed("no return unit (MIM capacitor from sp to rp) in cm_network")
+    return channel.mim_unit(netlist, "cm_network", ("sp", "rp"), "return unit")
 
 
 def deck(bench, case, values, header, netlist, unit, cm, core=""):
