@@ -9,7 +9,8 @@ PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl convert test signoff pytest crossings cp-sweep linearity clean
+.PHONY: all netlists rtl convert test signoff pytest crossings cp-sweep linearity noise-transient \
+        noise-transient-step clean
 
 all: netlists rtl core-netlist layout
 
@@ -81,6 +82,28 @@ cp-sweep: all
 
 linearity: all
 	$(call model_sweep,linearity,linearity,Transfer and INL$(comma) tt (model))
+
+# ----------------------------------------------------------------------------
+# Transient noise of the held output, outside CI
+# ----------------------------------------------------------------------------
+NOISE := benches/noise_transient.toml
+
+# $(1) bench and file name
+define noise_run
+	@mkdir -p build/noise
+	signoff sim $(NOISE) $(1) --corner tt --out build/noise/$(1) \
+	    >build/noise/$(1).log 2>&1 || { cat build/noise/$(1).log; exit 1; }
+	cat build/noise/$(1).log
+	{ echo '# $(1).csv   written by make $(2) at commit $(shell git describe --always --dirty), tt, schematic core'; \
+	  cat build/noise/$(1)/spec/$(1)/tt/noise_transient.csv; } >doc/$(1).csv
+endef
+
+noise-transient: all
+	$(call noise_run,noise_transient,noise-transient)
+
+# The step check at CP = 10 pF with the sources held for 5 ns
+noise-transient-step: all
+	$(call noise_run,noise_transient_half,noise-transient-step)
 
 test: all pytest signoff
 
