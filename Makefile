@@ -10,7 +10,7 @@ PYTHON   ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl convert test signoff pytest crossings cp-sweep linearity noise-transient \
-        noise-transient-step clean
+        noise-transient-step noise-transient-sources clean
 
 all: netlists rtl core-netlist layout
 
@@ -88,22 +88,30 @@ linearity: all
 # ----------------------------------------------------------------------------
 NOISE := benches/noise_transient.toml
 
+# The commit of the run, marked when the benches or circuits differ from it
+RUN_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- benches cells spice Makefile || echo -modified)
+
 # $(1) bench and file name
 define noise_run
 	@mkdir -p build/noise
 	signoff sim $(NOISE) $(1) --corner tt --out build/noise/$(1) \
 	    >build/noise/$(1).log 2>&1 || { cat build/noise/$(1).log; exit 1; }
 	cat build/noise/$(1).log
-	{ echo '# $(1).csv   written by make $(2) at commit $(shell git describe --always --dirty), tt, schematic core'; \
+	{ echo "# $(1).csv   written by make $(2) at commit $(RUN_COMMIT), tt, schematic core"; \
 	  cat build/noise/$(1)/spec/$(1)/tt/noise_transient.csv; } >doc/$(1).csv
 endef
 
 noise-transient: all
 	$(call noise_run,noise_transient,noise-transient)
 
-# The step check at CP = 10 pF with the sources held for 5 ns
+# The step check at CP = 10 pF with the sources held for 5 ns, and each
+# source alone at 10 pF
 noise-transient-step: all
 	$(call noise_run,noise_transient_half,noise-transient-step)
+
+noise-transient-sources: all
+	$(call noise_run,noise_transient_ota,noise-transient-sources)
+	$(call noise_run,noise_transient_s1,noise-transient-sources)
 
 test: all pytest signoff
 

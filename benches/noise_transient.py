@@ -78,8 +78,9 @@ def summary(cp, step, results):
 # Source sizes
 # ============================================================================
 
-def source_sizes(values, step, temperature=27.0):
-    """Standard deviations of the held trrandom sources for the figures of noise_sources.sp.
+def source_sizes(values, step, temperature=27.0, sources=("ota", "s1")):
+    """Standard deviations of the held trrandom sources for the figures of noise_sources.sp;
+    a source left out of sources is silent.
 
     A value held for a step T has a one-sided density of 2 sigma^2 T at low
     frequency, so a density e gives sigma = e / sqrt(2 T).
@@ -91,7 +92,8 @@ def source_sizes(values, step, temperature=27.0):
         raise RunFailed("a source figure is not positive")
     density_ota = values["ota_white_nv"] * 1e-9 / math.sqrt(2)
     density_s1 = math.sqrt(4 * BOLTZMANN * (temperature + 273.15) * values["s1_gds_us"] * 1e-6)
-    return {"ota_sigma": density_ota / math.sqrt(2 * step), "s1_sigma": density_s1 / math.sqrt(2 * step)}
+    return {"ota_sigma": density_ota / math.sqrt(2 * step) if "ota" in sources else 0.0,
+            "s1_sigma": density_s1 / math.sqrt(2 * step) if "s1" in sources else 0.0}
 
 
 def sources_deck(header, netlist):
@@ -204,11 +206,15 @@ def parse(argv):
     parser.add_argument("--step", type=float, default=10.0, help="sample step of the sources in ns")
     parser.add_argument("--seeds", type=int, default=8)
     parser.add_argument("--cp", default="10,100", help="parasitics in pF")
+    parser.add_argument("--sources", default="ota,s1", help="noisy sources: ota, s1, both, or none for a reference")
     arguments = parser.parse_args(argv[1:])
     try:
         arguments.cps = [float(value) * 1e-12 for value in arguments.cp.split(",")]
     except ValueError:
         parser.error(f"--cp {arguments.cp}: not a list of numbers")
+    arguments.source_list = [] if arguments.sources == "none" else arguments.sources.split(",")
+    if not set(arguments.source_list) <= {"ota", "s1"}:
+        parser.error(f"--sources {arguments.sources}: ota, s1, both or none")
     if arguments.seeds < 3 or arguments.step <= 0:
         parser.error("at least 3 seeds and a positive step")
     return arguments
@@ -222,7 +228,7 @@ def main(argv):
         unit = channel.cd_unit(channel.SCHEMATIC.read_text())
         channel.core_include(pathlib.Path(netlist).read_text(), True)
         sources = run_sources(header, netlist, base)
-        sizes = source_sizes(sources, step)
+        sizes = source_sizes(sources, step, sources=arguments.source_list)
         core_path = base / "osa_core_noisy.spice"
         core_path.write_text(noisy_core(channel.SCHEMATIC.read_text(), step, sizes))
         # longest runs first
