@@ -338,6 +338,59 @@ loop, multiplied by (CP + C1 + C_D) / VR to refer it to the input.
 
 .. include:: generated/noise.rst
 
+Transient check
+---------------
+
+A transient run checks the estimate with two of its sources. The front end
+runs at tt up to the held output, on the schematic core, with seeded
+random sources sized from .noise. One source sits in series with each OTA
+input, at the white floor of 17.1 nV/rtHz across the input pair from an
+open-loop .noise of the OTA. A current source across each hold switch S1
+carries the thermal noise of its 8.0 kOhm on-resistance while ph1 is high,
+so that S1 leaves its own kT/C sample when it opens. Each source holds a
+value for 10 ns. The other devices are silent. The held output is read
+after 4 OSA steps at 10 pF and 32 steps at 100 pF, with dC = +40 fF, on
+eight seeds. Its spread is referred to the input at VR / C_D, with the
+C_D replica of 180.1 fF, and is given with its standard error. The figures
+come from ``make noise-transient`` at commit 5f6632f
+(``doc/noise_transient.csv``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 24 22
+
+   * - CP1 = CP2
+     - Held output spread (mV rms)
+     - Transient, 8 seeds (fF rms)
+     - .noise estimate (fF rms)
+   * - 10 pF
+     - 4.60
+     - 0.92 +/- 0.25
+     - 1.91
+   * - 100 pF
+     - 8.37
+     - 1.67 +/- 0.45
+     - 18.8
+
+The transient figure grows 1.8 times from 10 pF to 100 pF, where the
+estimate grows 9.8 times. The noise on BP from .noise is the same at both
+parasitics (168.6 and 168.5 uV), so the growth of the estimate comes from
+its referral alone, which assumes that the held output follows the noise
+frozen on BP in full in every step. At 100 pF it follows only a part of
+it, and the estimate's 100 pF figure overstates the noise by about ten
+times (design note 1.24). No referral from .noise was found that agrees
+with both transient figures, so the noise row keeps the estimate, and the
+transient figures are the ones to use for the noise of a conversion at
+100 pF. Both leave out the noise of the CMFB and of the other switches.
+
+At 10 pF the OTA's source alone gives 0.89 +/- 0.24 fF and the S1 source
+alone 0.11 +/- 0.03 fF. With the sources held for 5 ns the 10 pF figure
+reads 0.63 +/- 0.17 fF, within the sampling error of the 10 ns figure.
+These come from ``make noise-transient-sources`` and ``make
+noise-transient-step`` at commit 6f1313b, eight seeds each, schematic
+core, tt (``doc/noise_transient_ota.csv``, ``doc/noise_transient_s1.csv``
+and ``doc/noise_transient_half.csv``).
+
 8. Power
 ========
 

@@ -465,6 +465,78 @@ run of a477198 before, ``signoff sim signoff/noocel.toml convert`` after);
 couplings read from build/signoff/osa_core/netlists/osa_core.spice after
 ``signoff run signoff/osa_core.toml --only drc,lvs,pex``, which passes.
 
+1.24 Noise estimate against a transient with seeded sources
+-----------------------------------------------------------
+Symptom: the .noise estimate reads 1.91 fF at CP = 10 pF and 18.8 fF at
+100 pF at tt. A transient of the front end with seeded sources for the
+OTA's input noise and the thermal noise of S1, sized from .noise, reads
+0.92 +/- 0.25 fF and 1.67 +/- 0.45 fF on eight seeds, so the estimate
+grows 9.8 times with CP where the transient grows 1.8 times.
+Cause: the noise on BP from .noise does not depend on CP (168.6 and
+168.5 uV), so the estimate's growth is its referral through
+(CP + C1 + C_D) / C_D alone. That referral assumes that each step's noise
+reaches the held output in full. At 100 pF the transfer loop crosses over
+at 31 kHz against 270 kHz at 10 pF (loop gain at the OTA input, ota_loop
+wiring in the transfer configuration), and one transfer removes only
+s = 0.30 of an error, against 0.94 at 10 pF (model bench, note 5.3). The
+step equation of the model gives two bounds for noise added once a step.
+Noise added at the output in the hold accumulates to 1 / sqrt(s (2 - s))
+of itself, 1.40 times at 100 pF and 1.00 times at 10 pF, so it would grow
+1.4 times from 10 to 100 pF. Noise frozen on BP and carried by the next
+transfer at (CP + C1 + C_D) / C_D, of which s reaches the output, would
+grow 4.4 times. The transient's 1.8 +/- 0.7 lies between them, nearer the
+first, and neither is the estimate's 9.8.
+The two also differ in what they count at 10 pF. Of the estimate's noise
+on BP, 39 % of the power comes from the pin isolation switches MIP and
+MIN, 35 % from the S7 switches that park the unused C_D units at VCM and
+5 % from S4, against 4 % from the OTA's input pair and 3 % from S1, and
+85 % of it lies above 100 MHz (.noise of ``noise.sp`` with its summary by
+device). The first three sit on the sense node's side of C_OSA, and the
+charge of BP moves only through S1 when it opens, so their noise at that
+instant is not all kept. In the transient the OTA makes 0.89 of the
+0.92 fF and S1 0.11 fF. The OTA's share of the estimate is about 0.4 fF,
+so its noise also reaches the held output through the transfer, which an
+estimate at the end of ph1 does not see.
+Fix: none to the circuit. The noise row stays the .noise estimate, which
+overstates the 100 pF figure about ten times. No referral from .noise was
+found that agrees with both transient figures within their errors, so
+``benches/noise.py`` is unchanged, and the datasheet gives the transient
+figures beside the estimate. The 100 pF transient figure is under 2 fF,
+so the hold loop was not changed.
+The sources were sized as follows. The OTA's input noise has a white floor
+of 17.1 nV/rtHz across the pair (open-loop .noise of the OTA in the hold
+configuration, ``benches/noise_sources.sp``), with 22.0 nV/rtHz at
+100 kHz and 113 nV/rtHz at 1 kHz, so its flicker corner is near 65 kHz.
+From 1 kHz to the hold loop's noise bandwidth of about 6 MHz the flicker
+adds about 10 % of the white power, 5 % of the rms, before the step to
+step differencing of the OSA removes its slow part, so the sources are
+white. S1 conducts 124.6 uS (8.0 kOhm) at the end of ph1, and its thermal
+noise enters as a current across the switch while ph1 is high, so that S1
+leaves its own kT/C sample when it opens. The fastest pole is S1 into C_H
+in series with C_OSA, about 11 ns. A value held for a step T into one pole
+of time constant tau gives (2 tau / T) tanh(T / (2 tau)) of the variance,
+94 % at 10 ns and 98 % at 5 ns, and more than 99 % for the hold loop at
+4.0 MHz. Halving the step moved the 10 pF spread from 0.92 +/- 0.25 to
+0.63 +/- 0.17 fF, within the sampling error of eight seeds and downward,
+so 10 ns does not leave noise out.
+
+===========================  ==============  ======================
+Run, tt, schematic core      10 pF (fF rms)  100 pF (fF rms)
+===========================  ==============  ======================
+.noise estimate              1.91            18.8
+Both sources, 10 ns step     0.92 +/- 0.25   1.67 +/- 0.45
+Both sources, 5 ns step      0.63 +/- 0.17   not run
+OTA source alone, 10 ns      0.89 +/- 0.24   not run
+S1 source alone, 10 ns       0.11 +/- 0.03   not run
+===========================  ==============  ======================
+
+Run: ``make noise-transient`` at commit 5f6632f, ``make
+noise-transient-step`` and ``make noise-transient-sources`` at commit
+6f1313b, eight seeds each, CP1 = CP2, dC = +40 fF, 4 OSA steps at 10 pF
+and 32 at 100 pF; ``noise.py`` at tt for the BP noise, and an ac run of
+the ``ota_loop.sp`` wiring with ph2 closed at RANGE = 0, CP = 10 and
+100 pF, for the transfer crossovers.
+
 2. Clock generator
 ==================
 

@@ -162,6 +162,17 @@ against CP from 1 pF to 1 nF with transistor conversions at 1 pF, 10 pF,
     make cp-sweep
     make linearity
 
+The noise row is an estimate from .noise. A transient check of it runs the
+front end at tt with seeded random sources for the OTA's input noise and
+the hold switch's thermal noise, at CP1 = CP2 = 10 pF and 100 pF, and keeps
+the spread of the held output over the seeds in `doc/noise_transient.csv`
+(datasheet section 7). The step check and the runs of each source alone
+keep theirs beside it:
+
+    make noise-transient
+    make noise-transient-step
+    make noise-transient-sources
+
 The datasheet's tables and plots and the results table above are made from
 a sign-off run's figures (`build/signoff` by default) by one command, which
 names the run by the commit and date given or read from git:
