@@ -4,8 +4,6 @@
 # ----------------------------------------------------------------------------
 """Runs the front end at CP = 10 pF and 100 pF with seeded trrandom sources
 sized from .noise, and prints the spread of the held output over the seeds.
-
-    noise_transient.py [--step NS] [--seeds N] [--cp PF[,PF]]
 """
 
 import argparse
@@ -154,6 +152,8 @@ def noisy_core(schematic, step, sizes):
 # ============================================================================
 
 def deck(cp, seed, header, netlist, unit, core_path):
+    # OSA steps of the mismatch runs: 4 at 10 pF, where the held output has
+    # settled (s = 0.94 a step), and 32 at 100 pF
     steps = frontend.osa_steps("mismatch", cp)
     control = frontend.control(steps).replace(".control\n", f".control\nsetseed {seed}\nset num_threads=1\n", 1)
     return "\n".join([
