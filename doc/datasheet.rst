@@ -377,11 +377,13 @@ estimate grows 9.8 times. The noise on BP from .noise is the same at both
 parasitics (168.6 and 168.5 uV), so the growth of the estimate comes from
 its referral alone, which assumes that the held output follows the noise
 frozen on BP in full in every step. At 100 pF it follows only a part of
-it, and the estimate's 100 pF figure overstates the noise by about ten
-times (design note 1.24). No referral from .noise was found that agrees
-with both transient figures, so the noise row keeps the estimate, and the
-transient figures are the ones to use for the noise of a conversion at
-100 pF. Both leave out the noise of the CMFB and of the other switches.
+it, so the estimate's 100 pF figure is too high by most of its tenfold
+growth (design note 1.24). No referral from .noise was found that agrees
+with both transient figures, so the noise row keeps the estimate. The
+transient figures count the OTA and S1 only. The pin isolation switches
+and the switches that park unused C_D units, which make most of the
+estimate's noise on BP, and the CMFB are silent in them, so neither
+figure is yet the whole noise of a conversion at 100 pF.
 
 At 10 pF the OTA's source alone gives 0.89 +/- 0.24 fF and the S1 source
 alone 0.11 +/- 0.03 fF. With the sources held for 5 ns the 10 pF figure

@@ -497,12 +497,18 @@ instant is not all kept. In the transient the OTA makes 0.89 of the
 0.92 fF and S1 0.11 fF. The OTA's share of the estimate is about 0.4 fF,
 so its noise also reaches the held output through the transfer, which an
 estimate at the end of ph1 does not see.
-Fix: none to the circuit. The noise row stays the .noise estimate, which
-overstates the 100 pF figure about ten times. No referral from .noise was
-found that agrees with both transient figures within their errors, so
-``benches/noise.py`` is unchanged, and the datasheet gives the transient
-figures beside the estimate. The 100 pF transient figure is under 2 fF,
-so the hold loop was not changed.
+The sources also moved the mean of the held output at 100 pF. Without
+sources, on the same time grid, the held output reads -199.08 mV at
+10 pF and -200.20 mV at 100 pF. With both sources the mean of the eight
+seeds reads -199.52 mV at 10 pF, 0.3 standard errors away, and
+-210.54 mV at 100 pF, 10.3 mV or 3.5 standard errors away, with seven of
+the eight seeds below the run without sources. The cause was not found.
+Fix: none to the circuit. The noise row stays the .noise estimate, whose
+100 pF figure is too high by most of its tenfold growth. No referral from
+.noise was found that agrees with both transient figures within their
+errors, so ``benches/noise.py`` is unchanged, and the datasheet gives the
+transient figures beside the estimate. The 100 pF transient figure is
+under 2 fF, so the hold loop was not changed.
 The sources were sized as follows. The OTA's input noise has a white floor
 of 17.1 nV/rtHz across the pair (open-loop .noise of the OTA in the hold
 configuration, ``benches/noise_sources.sp``), with 22.0 nV/rtHz at
@@ -533,7 +539,9 @@ S1 source alone, 10 ns       0.11 +/- 0.03   not run
 Run: ``make noise-transient`` at commit 5f6632f, ``make
 noise-transient-step`` and ``make noise-transient-sources`` at commit
 6f1313b, eight seeds each, CP1 = CP2, dC = +40 fF, 4 OSA steps at 10 pF
-and 32 at 100 pF; ``noise.py`` at tt for the BP noise, and an ac run of
+and 32 at 100 pF; the ``noise_transient_reference`` bench of
+``benches/noise_transient.toml`` at 6f1313b for the run without sources;
+``noise.py`` at tt for the BP noise, and an ac run of
 the ``ota_loop.sp`` wiring with ph2 closed at RANGE = 0, CP = 10 and
 100 pF, for the transfer crossovers.
 
