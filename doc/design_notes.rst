@@ -502,7 +502,9 @@ sources, on the same time grid, the held output reads -199.08 mV at
 10 pF and -200.20 mV at 100 pF. With both sources the mean of the eight
 seeds reads -199.52 mV at 10 pF, 0.3 standard errors away, and
 -210.54 mV at 100 pF, 10.3 mV or 3.5 standard errors away, with seven of
-the eight seeds below the run without sources. The cause was not found.
+the eight seeds below the run without sources. The OTA's source alone
+reads -213.29 mV at 100 pF on three seeds, so the shift comes with it.
+The cause was not found.
 Fix: none to the circuit. The noise row stays the .noise estimate, whose
 100 pF figure is too high by most of its tenfold growth. No referral from
 .noise was found that agrees with both transient figures within their
@@ -534,16 +536,18 @@ Both sources, 10 ns step     0.92 +/- 0.25   1.67 +/- 0.45
 Both sources, 5 ns step      0.63 +/- 0.17   not run
 OTA source alone, 10 ns      0.89 +/- 0.24   not run
 S1 source alone, 10 ns       0.11 +/- 0.03   not run
+OTA source alone, 3 seeds    not run         1.42 +/- 0.71
 ===========================  ==============  ======================
 
 Run: ``make noise-transient`` at commit 5f6632f, ``make
 noise-transient-step`` and ``make noise-transient-sources`` at commit
 6f1313b, eight seeds each, CP1 = CP2, dC = +40 fF, 4 OSA steps at 10 pF
 and 32 at 100 pF; the ``noise_transient_reference`` bench of
-``benches/noise_transient.toml`` at 6f1313b for the run without sources;
-``noise.py`` at tt for the BP noise, and an ac run of
-the ``ota_loop.sp`` wiring with ph2 closed at RANGE = 0, CP = 10 and
-100 pF, for the transfer crossovers.
+``benches/noise_transient.toml`` at 6f1313b for the run without sources,
+and its ``noise_transient_ota_100p`` bench at f8b0180 for the OTA's
+source alone at 100 pF; ``noise.py`` at tt for the BP noise, and an ac
+run of the ``ota_loop.sp`` wiring with ph2 closed at RANGE = 0, CP = 10
+and 100 pF, for the transfer crossovers.
 
 2. Clock generator
 ==================
