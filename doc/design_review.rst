@@ -452,8 +452,14 @@ exist yet, and the item is then listed in ``signoff/pending``.
        transient check with the OTA's white noise alone read 1.31 fF.
      - Moderate
      - A transient of the front end with seeded sources sized from
-       .noise, outside CI (``make noise-transient``).
-     - Datasheet section on noise.
+       .noise (the OTA's white input noise and S1's noise while it
+       conducts), outside CI (``make noise-transient``). The .noise
+       estimate is kept: its referral through (CP + C1 + C_D) / C_D
+       overstates the 100 pF figure, and no corrected referral has yet
+       matched both transient figures (design note 1.24).
+     - Datasheet section on noise: 0.92 fF rms at 10 pF and 1.67 fF at
+       100 pF in the transient (tt, schematic core, eight seeds each),
+       against 1.91 and 18.8 fF estimated.
    * - R14
      - CI took about 250 CPU minutes, 72 minutes of wall time.
      - Moderate
