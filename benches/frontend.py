@@ -50,6 +50,15 @@ BENCHES = {
 OPTIONS = ".options method=gear"
 WORKERS = 3
 
+# Even on the sparse solver an enable latch of the clock generator lost its
+# state once in about a hundred runs, and the sample that it let through in
+# an OSA step ruined the held output (design notes 3.21 and 3.26). A run
+# whose sample rises between the second OSA step and the sample cycle is
+# run again at reltol = 1e-4; a pulse that is still there is the circuit's,
+# and the run fails.
+RETRY_OPTIONS = ".options method=gear reltol=1e-4"
+QUIET_FROM = 30.0
+
 CONTROL = """
 .control
 set xtrtol=7
@@ -58,6 +67,7 @@ tran 100n {stop}u
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran icdrep avg i(vcdrep) from=4.2u to=4.8u
 meas tran tsample when v(sample)=$&vhalf fall=1 td={look}u
+meas tran sample_stray max v(sample) from={quiet_from}u to={quiet_to}u
 let theld = tsample - 20n
 meas tran vop find v(outp) at=$&theld
 meas tran von find v(outn) at=$&theld
@@ -83,10 +93,10 @@ def osa_steps(bench, cp):
 def control(steps):
     """Control block of a run of the given OSA steps: the sample falls at the end of the last."""
     end = 22.5 + 5 * steps
-    return CONTROL.format(stop=f"{end + 1.5:g}", look=f"{end - 7.5:g}")
+    return CONTROL.format(stop=f"{end + 1.5:g}", look=f"{end - 7.5:g}", quiet_from=f"{QUIET_FROM:g}", quiet_to=f"{end - 5:g}")
 
 
-NEEDED = ["icdrep", "vop", "von", "supply"]
+NEEDED = ["icdrep", "vop", "von", "supply", "sample_stray"]
 
 
 # ============================================================================
@@ -104,6 +114,14 @@ def held_output(values):
         # The replica ramps by 1 V in 1 us, so its current in A times 1e-6 is its capacitance in F.
         "cd": -values["icdrep"] * 1e-6,
     }
+
+
+def stray_sample(values):
+    """True where sample rose above half the supply while the OSA steps ran."""
+    missing = [name for name in ("sample_stray", "supply") if name not in values]
+    if missing:
+        raise RunFailed(f"measures missing: {', '.join(missing)}")
+    return values["sample_stray"] > values["supply"] / 2
 
 
 def shift_lsb(held_100p, held_10p):
@@ -135,7 +153,7 @@ def figures(bench, results):
 # Runs
 # ============================================================================
 
-def deck(bench, case, values, header, netlist, unit, core=""):
+def deck(bench, case, values, header, netlist, unit, core="", options=OPTIONS):
     c1, c2, cp, ohms = values
     steps = osa_steps(bench, cp)
     return "\n".join([
@@ -147,7 +165,7 @@ def deck(bench, case, values, header, netlist, unit, core=""):
         f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
         f'.include "{ROOT}/benches/loads.inc"',
         f'.include "{ROOT}/benches/frontend.inc"',
-        OPTIONS,
+        options,
         control(steps),
         ".end",
         "",
@@ -158,9 +176,17 @@ def run_case(bench, case, values, header, netlist, unit, base, core=""):
     folder = base / case
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(bench, case, values, header, netlist, unit, core))
-    text = channel.run_ngspice(folder, case)
     try:
-        return held_output(channel.read_values(text))
+        values_read = channel.read_values(channel.run_ngspice(folder, case))
+        if stray_sample(values_read):
+            retry = folder / "retry"
+            retry.mkdir(exist_ok=True)
+            (retry / "run.sp").write_text(deck(bench, case, values, header, netlist, unit, core, RETRY_OPTIONS))
+            values_read = channel.read_values(channel.run_ngspice(retry, case))
+            folder = retry
+            if stray_sample(values_read):
+                raise RunFailed("sample rose during the OSA steps at reltol = 1e-4 too")
+        return held_output(values_read)
     except RunFailed as error:
         raise RunFailed(f"{case}: {error}, see {folder}/run.log") from None
 

@@ -1202,6 +1202,29 @@ top plates and the comparator outputs saved, and once at reltol = 1e-4
 with Gear; ``signoff sim signoff/noocel.toml one --corner tt`` with
 xmu = 0.4 (156, 3.2 CPU minutes under full load).
 
+3.26 Sample pulse in an OSA step of a mismatch run
+--------------------------------------------------
+Symptom: in the CI run of commit ecb3a42, the -40 fF run of mismatch
+sample 9 held +218.1 mV against about +201 mV, so that sample read a gain
+error of 4.19 %, and the row mismatch_gain read -3.34 to +4.40 % as mean
+minus and plus three sigma, where the run of commit 1eabc5e read -0.06 to
++0.37 %. The other nine samples read -0.09 to +0.23 %.
+Cause: the same deck rerun by hand with a measure of sample between the
+second OSA step and the sample cycle shows sample at 1.83 V at 137.5 us,
+in OSA step 23, with the enables idle. This is the lost latch state of
+note 3.21, now on a sample of the bench whose decks changed with the
+sampling select, and not a fault of the circuit: the latch holds in the
+channel benches and in the other 29 runs.
+Fix: every front-end run measures the highest level of sample from 30 us
+to the start of its sample cycle. A run in which sample passed half the
+supply there is run once more at reltol = 1e-4, and fails if the pulse is
+still there (frontend.py). Sample 9's -40 fF deck at reltol = 1e-4 keeps
+sample below 3 uV over the same window and holds +202.6 mV, in line with
+the other samples, at 7.0 CPU minutes against 2.6 at the default
+tolerance.
+Run: the -40 fF deck of mismatch sample 9 from the CI run of ecb3a42,
+rerun by hand at the default tolerance and at reltol = 1e-4.
+
 4. Crossings of the corners
 ===========================
 

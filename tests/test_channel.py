@@ -270,7 +270,7 @@ def test_gain_runs_are_front_end_runs(tmp_path, monkeypatch):
 
     def run(folder, case):
         decks.append((folder / "run.sp").read_text())
-        return "\n".join(["icdrep = -1.8e-07", "vop = 0.8", "von = 1.0", "supply = 1.8"])
+        return "\n".join(["icdrep = -1.8e-07", "sample_stray = 0.001", "vop = 0.8", "von = 1.0", "supply = 1.8"])
 
     monkeypatch.setattr(channel, "run_ngspice", run)
     result = channel.run_case("convert", "held_neg", channel.BENCHES["convert"]["held_neg"], "h.spice", "n.spice", UNIT, tmp_path)
@@ -280,7 +280,7 @@ def test_gain_runs_are_front_end_runs(tmp_path, monkeypatch):
 
 
 def test_gain_run_without_its_measures_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(channel, "run_ngspice", lambda folder, case: "icdrep = -1.8e-07\nvop = 0.8\n")
+    monkeypatch.setattr(channel, "run_ngspice", lambda folder, case: "icdrep = -1.8e-07\nsample_stray = 0.001\nsupply = 1.8\nvop = 0.8\n")
     with pytest.raises(channel.RunFailed, match="von"):
         channel.run_case("convert", "held_pos", channel.BENCHES["convert"]["held_pos"], "h.spice", "n.spice", UNIT, tmp_path)
 

@@ -26,10 +26,11 @@ XC3P aip outp sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.5 mf=1 m=1
 """
 
 
-def log_for(vop=0.8, von=1.0, supply=1.8, cd_current=-180e-9):
+def log_for(vop=0.8, von=1.0, supply=1.8, cd_current=-180e-9, stray=0.002):
     """An ngspice log of one front-end run."""
     return "\n".join([f"icdrep              =  {cd_current:e} from=  4.2e-06 to=  4.8e-06",
                       "tsample             =  1.825e-04",
+                      f"sample_stray        =  {stray:e} at=  1.0e-04",
                       f"vop                 =  {vop:e}",
                       f"von                 =  {von:e}",
                       f"supply = {supply:e}"])
@@ -197,3 +198,54 @@ def test_usage_and_environment(monkeypatch, capsys):
     assert frontend.main(["frontend.py", "frontend"]) == 2
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
 
+
+
+# ============================================================================
+# Sample pulses in the OSA steps
+# ============================================================================
+def test_stray_sample_against_half_the_supply():
+    assert not frontend.stray_sample({"sample_stray": 0.85, "supply": 1.8})
+    assert frontend.stray_sample({"sample_stray": 0.95, "supply": 1.8})
+    assert frontend.stray_sample({"sample_stray": 0.85, "supply": 1.62})
+
+
+def test_stray_sample_without_its_measure_fails():
+    with pytest.raises(channel.RunFailed, match="sample_stray"):
+        frontend.stray_sample({"supply": 1.8})
+
+
+def test_quiet_window_ends_where_the_sample_cycle_starts():
+    assert "from=30u to=177.5u" in frontend.control(32)
+    assert "from=30u to=37.5u" in frontend.control(4)
+
+
+def runs_with_logs(monkeypatch, logs):
+    """Lets each ngspice run write the next log, and counts the decks run."""
+    decks = []
+
+    def run(command, cwd, stdout, stderr, timeout):
+        decks.append(pathlib.Path(cwd, "run.sp").read_text())
+        stdout.write(logs[len(decks) - 1])
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(channel.subprocess, "run", run)
+    return decks
+
+
+def test_run_with_a_stray_sample_is_run_again_at_the_tight_tolerance(tmp_path, monkeypatch):
+    decks = runs_with_logs(monkeypatch, [log_for(vop=0.7, stray=1.7), log_for(vop=0.8)])
+    result = frontend.run_case("mismatch", "neg", frontend.BENCHES["mismatch"]["neg"], "h.spice", "n.spice", (9.34, 9.34), tmp_path)
+    assert len(decks) == 2
+    assert "reltol" not in decks[0] and ".options method=gear reltol=1e-4" in decks[1]
+    assert result["held"] == pytest.approx(-0.2)
+
+
+def test_stray_sample_that_stays_fails(tmp_path, monkeypatch):
+    runs_with_logs(monkeypatch, [log_for(stray=1.7), log_for(stray=1.7)])
+    with pytest.raises(channel.RunFailed, match="sample rose during the OSA steps"):
+        frontend.run_case("mismatch", "neg", frontend.BENCHES["mismatch"]["neg"], "h.spice", "n.spice", (9.34, 9.34), tmp_path)
+
+
+def test_clean_run_is_not_run_again(tmp_path, monkeypatch):
+    decks = runs_with_logs(monkeypatch, [log_for(stray=0.01)])
+    frontend.run_case("mismatch", "pos", frontend.BENCHES["mismatch"]["pos"], "h.spice", "n.spice", (9.34, 9.34), tmp_path)
+    assert len(decks) == 1
