@@ -28,8 +28,10 @@ vstart start_src 0  pwl(0 0 8u 0 8.005u {vdd} 23u {vdd} 23.005u 0)
 rstart start_src start  50
 vrange range_src 0  {range_level*vdd}
 rrange range_src range  50
-* CM_EN low, so conversions take 42 cycles without the common-mode pass
-vcmen  cmen_src  0  0
+* CM_EN follows the supply ramp when cm_level = 1, so the common-mode
+* channel has started before START; with cm_level = 0 a conversion takes
+* 42 cycles without the common-mode pass.
+vcmen  cmen_src  0  pwl(0 0 2u {cm_level*vdd})
 rcmen  cmen_src  cm_en  50
 
 * ============================================================================
@@ -73,6 +75,14 @@ cstatus0 status0   0  50f
 * capacitance in pF.
 xcdrep crep 0 sky130_fd_pr__cap_mim_m3_1 w={cd_unit_w} l={cd_unit_l}
 vcdrep crep 0 pwl(0 0 4u 0 5u 1)
+
+* ============================================================================
+* C_CM replica
+* ============================================================================
+* One 250 fF unit of the common-mode return, ramped in the same way. C_CM is
+* two of them.
+xccrep ccrep 0 sky130_fd_pr__cap_mim_m3_1 w={cm_unit_w} l={cm_unit_l}
+vccrep ccrep 0 pwl(0 0 4u 0 5u 1)
 
 * ============================================================================
 * Supply charge

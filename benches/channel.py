@@ -26,8 +26,11 @@ UNTOUCHED = 24.4e-15
 CD_UNITS = {0: 1, 1: 5}
 
 POSITIVE = UNTOUCHED + 40e-15
+WATER = 144.8e-15
+FINGER = 213.1e-15
+CM_UNITS = 2
 
-# name: (C1, C2, CP, RANGE)
+# name: (C1, C2, CP, RANGE); CP is (CP1, CP2) where the plates differ
 BENCHES = {
     "convert": {
         "pos": (POSITIVE, UNTOUCHED, 100e-12, 0),
@@ -36,9 +39,26 @@ BENCHES = {
         "held_pos": (POSITIVE, UNTOUCHED, 100e-12, 0),
         "held_neg": (UNTOUCHED, POSITIVE, 100e-12, 0),
     },
+    # The range-1 cells are the finger and the water drop on one plate. With
+    # the untouched, water and finger cells on both plates they are also
+    # the five cells of the touch status, all at RANGE = 1.
     "range1": {
-        "high": (213.1e-15, UNTOUCHED, 100e-12, 1),
-        "low": (144.8e-15, UNTOUCHED, 100e-12, 1),
+        "high": (FINGER, UNTOUCHED, 100e-12, 1),
+        "low": (WATER, UNTOUCHED, 100e-12, 1),
+        "untouched": (UNTOUCHED, UNTOUCHED, 100e-12, 1),
+        "water": (WATER, WATER, 100e-12, 1),
+        "finger": (FINGER, FINGER, 100e-12, 1),
+    },
+    "unequal": {
+        "pos_100_10": (POSITIVE, UNTOUCHED, (100e-12, 10e-12), 0),
+        "pos_10_100": (POSITIVE, UNTOUCHED, (10e-12, 100e-12), 0),
+        "held_pos_100_90": (POSITIVE, UNTOUCHED, (100e-12, 90e-12), 0),
+        "held_neg_100_90": (UNTOUCHED, POSITIVE, (100e-12, 90e-12), 0),
+        "held_pos_1": (POSITIVE, UNTOUCHED, 1e-12, 0),
+        "held_neg_1": (UNTOUCHED, POSITIVE, 1e-12, 0),
+    },
+    "cm_off": {
+        "pos": (POSITIVE, UNTOUCHED, 100e-12, 0),
     },
     "offset": {
         "zero": (UNTOUCHED, UNTOUCHED, 10e-12, 0),
@@ -69,25 +89,46 @@ BENCHES = {
 # These cases are such runs, with no trace resistance in place of a range.
 # The conversions run the damped trapezoidal rule of channel.inc at the
 # default tolerance (design note 3.22).
-HELD_RUNS = {"convert": ("held_pos", "held_neg")}
+HELD_RUNS = {
+    "convert": ("held_pos", "held_neg"),
+    "unequal": ("held_pos_100_90", "held_neg_100_90", "held_pos_1", "held_neg_1"),
+}
+
+# Status of the reference paper's table for the five cells, as the logic
+# codes it
+STATUS = {"untouched": 0, "finger": 1, "water": 2, "high": 4, "low": 4}
+
+# The common-mode channel runs in every conversion but that of the cm_off
+# bench, which reads the channel with CM_EN low.
+CM_LOW_BENCHES = ("cm_off",)
+
+
+def cm_level(bench):
+    return 0 if bench in CM_LOW_BENCHES else 1
+
+
+def parasitics(cp):
+    """(CP1, CP2) of a case's CP, one value for both plates or a pair."""
+    return cp if isinstance(cp, tuple) else (cp, cp)
 
 CONTROL = """
 .control
 set xtrtol=7
 save v(vdd) v(done) v(xdut.sample) v(xdut.outp) v(xdut.outn) v(qvdd) i(vvr) i(vvrefp) i(vcdrep)
 save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 100n 229u
+{cm_save}
+tran 100n {stop}u
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran icdrep avg i(vcdrep) from=4.2u to=4.8u
 meas tran tdone when v(done)=$&vhalf rise=1
-* the sampling switches open at the end of cycle 32, 40 us before DONE
-let tlook = tdone - 60u
+* the sampling switches open at the end of cycle 32, {after_sample}u before DONE
+let tlook = tdone - {look}u
 meas tran tsample when v(xdut.sample)=$&vhalf fall=1 td=$&tlook
 let theld = tsample - 20n
 meas tran vop find v(xdut.outp) at=$&theld
 meas tran von find v(xdut.outn) at=$&theld
 let tread = tdone + 500n
-let tstart = tdone - 210u
+let tstart = tdone - {cycles}u
 foreach bit 7 6 5 4 3 2 1 0
   meas tran bit$bit find v(code$bit) at=$&tread
 end
@@ -102,11 +143,47 @@ let supply = 2 * vhalf
 print supply
 * the top plates must stay open from the first SAR cycle to DONE
 let tsar = tsample + 2.5u
-meas tran sar_sample_max max v(xdut.sample) from=$&tsar to=$&tdone
+{sar_window}
 .endc
 """
 
-NEEDED = ["icdrep", "vop", "von", "tdone", "ivdd", "ivr", "ivrefp", "supply", "sar_sample_max"] + [f"bit{bit}" for bit in range(8)]
+SAR_WINDOW = "meas tran sar_sample_max max v(xdut.sample) from=$&tsar to=$&tdone"
+
+# With CM_EN high the sampling switches close again in cycle 41, which
+# begins 40 us after the differential sample falls, and take OUTCP and OUTCN
+# until its end. The top plates must stay open in both SAR passes.
+CM_SAVE = """save v(xdut.outcp) v(xdut.outcn) i(vccrep)
+save v(cm_code7) v(cm_code6) v(cm_code5) v(cm_code4) v(cm_code3) v(cm_code2) v(cm_code1) v(cm_code0)
+save v(status2) v(status1) v(status0)"""
+CM_WINDOW = """let tsarend = tsample + 39.9u
+meas tran diff_sample_max max v(xdut.sample) from=$&tsar to=$&tsarend
+let tcmlook = tsample + 41u
+meas tran tcmsample when v(xdut.sample)=$&vhalf fall=1 td=$&tcmlook
+let tcmheld = tcmsample - 20n
+meas tran vocp find v(xdut.outcp) at=$&tcmheld
+meas tran vocn find v(xdut.outcn) at=$&tcmheld
+let tcmsar = tcmsample + 2.5u
+meas tran cm_sample_max max v(xdut.sample) from=$&tcmsar to=$&tdone
+meas tran iccrep avg i(vccrep) from=4.2u to=4.8u
+foreach bit 7 6 5 4 3 2 1 0
+  meas tran cmbit$bit find v(cm_code$bit) at=$&tread
+end
+foreach bit 2 1 0
+  meas tran statusbit$bit find v(status$bit) at=$&tread
+end"""
+
+
+def control(level):
+    """Control block of a conversion with CM_EN at the given level: 51 cycles high, 42 low."""
+    cycles = 51 if level else 42
+    look = 105 if level else 60
+    return CONTROL.format(
+        cm_save=CM_SAVE if level else "", stop=f"{17.5 + 5 * cycles + 1.5:g}", after_sample=look - 15,
+        look=look, cycles=5 * cycles, sar_window=CM_WINDOW if level else SAR_WINDOW)
+
+
+NEEDED = ["icdrep", "vop", "von", "tdone", "ivdd", "ivr", "ivrefp", "supply"] + [f"bit{bit}" for bit in range(8)]
+CM_NEEDED = ["vocp", "vocn", "iccrep", "diff_sample_max", "cm_sample_max"] + [f"cmbit{bit}" for bit in range(8)] + [f"statusbit{bit}" for bit in range(3)]
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(?:\s|$)")
 NUMBER_START = re.compile(r"^[-+]?\.?[0-9]")
 
@@ -163,17 +240,35 @@ def cd_unit(netlist):
     return mim_unit(netlist, "osa_network", ("aip", "outp"), "C_D unit")
 
 
-def conversion(values, units):
-    """Code, held output, C_D and power of one run, from its raw measures."""
-    missing = [name for name in NEEDED if name not in values]
+def word(values, name, bits, supply):
+    """Unsigned word of the bits name0 to name{bits - 1}, each judged at half the supply."""
+    return sum(1 << bit for bit in range(bits) if values[f"{name}{bit}"] > supply / 2)
+
+
+def conversion(values, units, cm=False):
+    """Codes, held outputs, C_D, C_CM and power of one run, from its raw measures.
+
+    With cm, the run had CM_EN high and also reports CM_CODE, STATUS and the
+    held common-mode outputs.
+    """
+    needed = NEEDED + (CM_NEEDED if cm else ["sar_sample_max"])
+    missing = [name for name in needed if name not in values]
     if missing:
         raise RunFailed(f"measures missing: {', '.join(missing)}")
     supply = values["supply"]
-    code = sum(1 << bit for bit in range(8) if values[f"bit{bit}"] > supply / 2)
-    # The replica ramps by 1 V in 1 us, so its current in A times 1e-6 is its capacitance in F.
+    # Each replica ramps by 1 V in 1 us, so its current in A times 1e-6 is its capacitance in F.
     cd = -values["icdrep"] * 1e-6 * units
     power = -(supply * values["ivdd"] + VR * values["ivr"] + VR * values["ivrefp"])
-    return {"code": code, "held": values["vop"] - values["von"], "cd": cd, "power": power, "sar_sample": values["sar_sample_max"]}
+    result = {"code": word(values, "bit", 8, supply), "held": values["vop"] - values["von"], "cd": cd, "power": power}
+    if not cm:
+        return result | {"sar_sample": values["sar_sample_max"]}
+    return result | {
+        "sar_sample": max(values["diff_sample_max"], values["cm_sample_max"]),
+        "cm_code": word(values, "cmbit", 8, supply),
+        "status": word(values, "statusbit", 3, supply),
+        "held_cm": values["vocp"] - values["vocn"],
+        "ccm": -values["iccrep"] * 1e-6 * CM_UNITS,
+    }
 
 
 def ideal_code(c1, c2, cd):
@@ -192,6 +287,11 @@ def gain_error_pct(held_pos, held_neg, delta_c, cd):
     return 100 * ((held_pos - held_neg) / (2 * ideal) - 1)
 
 
+def ideal_cm_code(c1, c2, ccm):
+    """Common-mode code on the transition-referred ideal line, 127.5 + VR (C1 + C2) / (C_CM LSB)."""
+    return 127.5 + VR * (c1 + c2) / (ccm * LSB)
+
+
 def figures(bench, results):
     """Figures of a bench as (name, value) pairs, from {case: conversion}."""
     cases = BENCHES[bench]
@@ -201,6 +301,9 @@ def figures(bench, results):
     for case, result in results.items():
         c1, c2, _, _ = cases[case]
         lines += [(f"code_{case}", result["code"]), (f"ideal_{case}", ideal_code(c1, c2, result["cd"]))]
+        if "cm_code" in result:
+            lines += [(f"cm_code_{case}", result["cm_code"]), (f"cm_ideal_{case}", ideal_cm_code(c1, c2, result["ccm"])),
+                      (f"status_{case}", result["status"])]
     if bench == "convert":
         pos, held_pos, held_neg = results["pos"], held["held_pos"], held["held_neg"]
         delta_c = cases["held_pos"][0] - cases["held_pos"][1]
@@ -220,6 +323,27 @@ def figures(bench, results):
         for case, result in results.items():
             c1, c2, _, _ = cases[case]
             lines.append(("code_error_lsb", result["code"] - expected_code(c1, c2, result["cd"])))
+    elif bench == "range1":
+        for case in ("high", "low"):
+            c1, c2, _, _ = cases[case]
+            lines.append(("code_error_lsb", results[case]["code"] - ideal_code(c1, c2, results[case]["cd"])))
+        for case in ("untouched", "water", "finger"):
+            c1, c2, _, _ = cases[case]
+            lines.append(("cm_code_error_lsb", results[case]["cm_code"] - ideal_cm_code(c1, c2, results[case]["ccm"])))
+        lines.append(("ccm_ff", results["finger"]["ccm"] * 1e15))
+        lines.append(("status_wrong", sum(results[case]["status"] != status for case, status in STATUS.items())))
+    elif bench == "unequal":
+        for case in ("pos_100_10", "pos_10_100"):
+            c1, c2, _, _ = cases[case]
+            lines.append(("code_error_lsb", results[case]["code"] - ideal_code(c1, c2, results[case]["cd"])))
+        for pair in ("100_90", "1"):
+            pos, neg = held[f"held_pos_{pair}"], held[f"held_neg_{pair}"]
+            delta_c = cases[f"held_pos_{pair}"][0] - cases[f"held_pos_{pair}"][1]
+            lines.append((f"gain_error_{pair}_pct", gain_error_pct(pos["held"], neg["held"], delta_c, pos["cd"])))
+    elif bench == "cm_off":
+        pos = results["pos"]
+        c1, c2, _, _ = cases["pos"]
+        lines += [("code_error_lsb", pos["code"] - ideal_code(c1, c2, pos["cd"])), ("power_uw", pos["power"] * 1e6)]
     elif bench != "one":
         for case, result in results.items():
             c1, c2, _, _ = cases[case]
@@ -233,27 +357,37 @@ def figures(bench, results):
 # Runs
 # ============================================================================
 
+def cm_unit(netlist):
+    """(W, L) in um of the return unit of cm_network: the MIM capacitor from sp to rp."""
+    return mim_unit(netlist, "cm_network", ("sp", "rp"), "return unit")
+
+
 def deck(bench, case, values, header, netlist, unit, folder, core=""):
     c1, c2, cp, range_level = values
+    cp1, cp2 = parasitics(cp)
+    base = min(cp1, cp2)
+    level = cm_level(bench)
+    cm = cm_unit(pathlib.Path(netlist).read_text())
     logic = (ROOT / "spice/sar_digital.spice").read_text()
     # ngspice lowers the case of sim_args, so the compiled logic is linked beside the deck.
     logic = logic.replace("$ROOT/build/rtl/sar_cosim.vvp", "./sar_cosim.vvp")
     (folder / "sar_digital.spice").write_text(logic)
-    return "\n".join([
+    lines = [
         f"* channel conversion {case}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         core,
         f'.include "{folder}/sar_digital.spice"',
+        f'.include "{ROOT}/spice/cm_channel.spice"',
         f'.include "{ROOT}/spice/noocel.spice"',
-        f".param c1val={c1} c2val={c2} cpval={cp} range_level={range_level}",
-        f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
+        f".param c1val={c1} c2val={c2} cpval={base} range_level={range_level} cm_level={level}",
+        f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]} cm_unit_w={cm[0]} cm_unit_l={cm[1]}",
         f'.include "{ROOT}/benches/loads.inc"',
         f'.include "{ROOT}/benches/channel.inc"',
-        CONTROL,
-        ".end",
-        "",
-    ])
+    ]
+    # The extra parasitic of one plate goes on its pin.
+    lines += [f"cpx{pin} {node} 0 {cp - base}" for pin, node, cp in ((1, "ap", cp1), (2, "an", cp2)) if cp > base]
+    return "\n".join(lines + [control(level), ".end", ""])
 
 
 def run_ngspice(folder, case):
@@ -281,7 +415,7 @@ def run_case(bench, case, values, header, netlist, unit, base, core=""):
     (folder / "run.sp").write_text(deck(bench, case, values, header, netlist, unit, folder, core))
     text = run_ngspice(folder, case)
     try:
-        return conversion(read_values(text), CD_UNITS[values[3]])
+        return conversion(read_values(text), CD_UNITS[values[3]], cm_level(bench) == 1)
     except RunFailed as error:
         raise RunFailed(f"{case}: {error}, see {folder}/run.log") from None
 

@@ -155,21 +155,26 @@ def figures(bench, results):
 
 def deck(bench, case, values, header, netlist, unit, core="", options=OPTIONS):
     c1, c2, cp, ohms = values
-    steps = osa_steps(bench, cp)
-    return "\n".join([
+    cp1, cp2 = channel.parasitics(cp)
+    base = min(cp1, cp2)
+    steps = osa_steps(bench, base)
+    cm = channel.cm_unit(pathlib.Path(netlist).read_text())
+    lines = [
         f"* front-end conversion {bench} {case}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         core,
-        f".param c1val={c1} c2val={c2} cpval={cp} rtval={ohms} osa_steps={steps}",
+        f'.include "{ROOT}/spice/cm_channel.spice"',
+        f".param c1val={c1} c2val={c2} cpval={base} rtval={ohms} osa_steps={steps}",
         f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
+        f".param cm_level=1 cm_unit_w={cm[0]} cm_unit_l={cm[1]}",
         f'.include "{ROOT}/benches/loads.inc"',
         f'.include "{ROOT}/benches/frontend.inc"',
-        options,
-        control(steps),
-        ".end",
-        "",
-    ])
+        f'.include "{ROOT}/benches/cm_attach.inc"',
+    ]
+    # The extra parasitic of one plate goes on its pin.
+    lines += [f"cpx{pin} {node} 0 {cp - base}" for pin, node, cp in ((1, "ap", cp1), (2, "an", cp2)) if cp > base]
+    return "\n".join(lines + [options, control(steps), ".end", ""])
 
 
 def run_case(bench, case, values, header, netlist, unit, base, core=""):

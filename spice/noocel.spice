@@ -19,11 +19,15 @@ xclock vdd vss clk en_rst en_osa en_sample en_sar
 + cph1 cph1b cph2 cph2b blank blankb
 + clockgen
 
+* common-mode channel
+* It meets the core at its pins, so the drawn core stays as it is.
+xcm vdd vss ibias cm_en cm_en_q ap an outcp outcn ph2 ph2b ph3 ph3b xon xonb rst rstb
++ cph1 cph1b cph2 cph2b
++ cm_channel
+
 * sampling gate select
 * OUTCP takes the positive top plate, so the common-mode code rises with
-* OUTCP - OUTCN. outcp and outcn have no driver until the common-mode
-* channel is attached; their switches stay open while en_cm is low, so the
-* nets only float on the junctions of those switches and load no gate.
+* OUTCP - OUTCN.
 xselect vdd vss sample sampleb en_cm outcp outcn topp topn
 + sample_diff sample_diffb
 + sample_select
@@ -37,7 +41,6 @@ xdac vdd vss outn outp topp topn sample_diff sample_diffb
 xcomp vdd vss topp topn cmp_clk comp compb comparator
 
 * SAR logic
-* cm_en_q drives no block yet: the common-mode channel's loop takes it.
 xsar vdd vss clk rst_n start range cm_en comp
 + en_rst en_osa en_sample en_sar en_cm range_q cm_en_q
 + swp6 swp5 swp4 swp3 swp2 swp1 swp0 swn6 swn5 swn4 swn3 swn2 swn1 swn0
@@ -51,5 +54,7 @@ cwire_outp  outp  vss 15f
 cwire_outn  outn  vss 15f
 cwire_topp  topp  vss 5f
 cwire_topn  topn  vss 5f
+cwire_outcp outcp vss 15f
+cwire_outcn outcn vss 15f
 
 .ends noocel

@@ -13,6 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import channel  # noqa: E402
 
 UNIT = (9.34, 9.34)
+NETLIST = str(pathlib.Path(__file__).resolve().parent / "cases/channel/cells.spice")
 
 
 def log_for(code, supply=1.8, cd_current=-180e-9, vop=0.8, von=1.0):
@@ -207,7 +208,7 @@ def test_no_core_fails():
 
 def test_schematic_core_lands_in_the_deck(tmp_path):
     core = channel.core_include("", True)
-    assert core in channel.deck("offset", "zero", channel.BENCHES["offset"]["zero"], "h.spice", "n.spice", UNIT, tmp_path, core)
+    assert core in channel.deck("offset", "zero", channel.BENCHES["offset"]["zero"], "h.spice", NETLIST, UNIT, tmp_path, core)
 
 
 # ============================================================================
@@ -249,18 +250,18 @@ def fake_ngspice(log_text, returncode=0):
 def test_run_with_error_line_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(channel.subprocess, "run", fake_ngspice(log_for(156) + "\nError: no such vector v(done)\n"))
     with pytest.raises(channel.RunFailed, match="no such vector"):
-        channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", UNIT, tmp_path)
+        channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", NETLIST, UNIT, tmp_path)
 
 
 def test_run_with_nonzero_exit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(channel.subprocess, "run", fake_ngspice(log_for(156), returncode=1))
     with pytest.raises(channel.RunFailed, match="exit 1"):
-        channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", UNIT, tmp_path)
+        channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", NETLIST, UNIT, tmp_path)
 
 
 def test_conversions_run_at_the_default_tolerance(tmp_path):
     for bench, case in (("convert", "pos"), ("convert", "pos_10p"), ("convert", "neg"), ("range1", "high")):
-        text = channel.deck(bench, case, channel.BENCHES[bench][case], "h.spice", "n.spice", UNIT, tmp_path)
+        text = channel.deck(bench, case, channel.BENCHES[bench][case], "h.spice", NETLIST, UNIT, tmp_path)
         assert "reltol" not in text
         assert "method=gear" not in text
 
@@ -273,7 +274,7 @@ def test_gain_runs_are_front_end_runs(tmp_path, monkeypatch):
         return "\n".join(["icdrep = -1.8e-07", "sample_stray = 0.001", "vop = 0.8", "von = 1.0", "supply = 1.8"])
 
     monkeypatch.setattr(channel, "run_ngspice", run)
-    result = channel.run_case("convert", "held_neg", channel.BENCHES["convert"]["held_neg"], "h.spice", "n.spice", UNIT, tmp_path)
+    result = channel.run_case("convert", "held_neg", channel.BENCHES["convert"]["held_neg"], "h.spice", NETLIST, UNIT, tmp_path)
     assert result["held"] == pytest.approx(-0.2)
     assert "frontend.inc" in decks[0] and "channel.inc" not in decks[0]
     assert "osa_steps=32" in decks[0] and ".options method=gear" in decks[0]
@@ -282,12 +283,19 @@ def test_gain_runs_are_front_end_runs(tmp_path, monkeypatch):
 def test_gain_run_without_its_measures_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(channel, "run_ngspice", lambda folder, case: "icdrep = -1.8e-07\nsample_stray = 0.001\nsupply = 1.8\nvop = 0.8\n")
     with pytest.raises(channel.RunFailed, match="von"):
-        channel.run_case("convert", "held_pos", channel.BENCHES["convert"]["held_pos"], "h.spice", "n.spice", UNIT, tmp_path)
+        channel.run_case("convert", "held_pos", channel.BENCHES["convert"]["held_pos"], "h.spice", NETLIST, UNIT, tmp_path)
 
 
 def test_clean_run_gives_its_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(channel.subprocess, "run", fake_ngspice(cm_log_for(156, 150, 3)))
+    result = channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", NETLIST, UNIT, tmp_path)
+    assert (result["code"], result["cm_code"], result["status"]) == (156, 150, 3)
+
+
+def test_clean_run_with_cm_en_low_gives_its_code(tmp_path, monkeypatch):
     monkeypatch.setattr(channel.subprocess, "run", fake_ngspice(log_for(156)))
-    assert channel.run_case("convert", "pos", channel.BENCHES["convert"]["pos"], "h.spice", "n.spice", UNIT, tmp_path)["code"] == 156
+    result = channel.run_case("cm_off", "pos", channel.BENCHES["cm_off"]["pos"], "h.spice", NETLIST, UNIT, tmp_path)
+    assert result["code"] == 156 and "cm_code" not in result
 
 
 def test_number_with_trailing_garbage_fails():
@@ -312,3 +320,111 @@ def test_missing_sar_sample_level_fails():
     text = "\n".join(line for line in log_for(0).splitlines() if not line.startswith("sar_sample_max"))
     with pytest.raises(channel.RunFailed):
         channel.conversion(channel.read_values(text), 1)
+
+
+# ============================================================================
+# Common-mode pass
+# ============================================================================
+
+def cm_log_for(code, cm_code, status, supply=1.8, ccm_current=-250e-9, vocp=1.2, vocn=0.6,
+               diff_sample=5e-5, cm_sample=5e-5):
+    """An ngspice log of one conversion with CM_EN high."""
+    lines = log_for(code, supply).splitlines()
+    lines = [line for line in lines if not line.startswith("sar_sample_max")]
+    lines += [f"vocp                =  {vocp:e}", f"vocn                =  {vocn:e}",
+              f"iccrep              =  {ccm_current:e} from=  4.2e-06 to=  4.8e-06",
+              f"diff_sample_max     =  {diff_sample:e} at=  2.0e-04",
+              f"cm_sample_max       =  {cm_sample:e} at=  2.6e-04"]
+    lines += [f"cmbit{bit}              =  {supply if cm_code >> bit & 1 else 1e-6:e}" for bit in range(8)]
+    lines += [f"statusbit{bit}          =  {supply if status >> bit & 1 else 1e-6:e}" for bit in range(3)]
+    return "\n".join(lines)
+
+
+def test_cm_conversion_words_msb_first():
+    result = channel.conversion(channel.read_values(cm_log_for(156, 0b11000001, 0b100)), 1, cm=True)
+    assert (result["code"], result["cm_code"], result["status"]) == (156, 193, 4)
+
+
+def test_cm_conversion_reads_both_outputs_and_c_cm():
+    result = channel.conversion(channel.read_values(cm_log_for(0, 0, 0, vocp=1.2, vocn=0.6)), 1, cm=True)
+    assert result["held_cm"] == pytest.approx(0.6)
+    assert result["ccm"] == pytest.approx(500e-15)
+
+
+def test_cm_conversion_takes_the_higher_sample_level_in_either_pass():
+    for diff, cm in ((0.7, 0.01), (0.01, 0.7)):
+        result = channel.conversion(channel.read_values(cm_log_for(0, 0, 0, diff_sample=diff, cm_sample=cm)), 1, cm=True)
+        assert result["sar_sample"] == pytest.approx(0.7)
+
+
+def test_cm_conversion_without_its_measures_fails():
+    with pytest.raises(channel.RunFailed, match="cmbit7"):
+        channel.conversion(channel.read_values(log_for(0)), 1, cm=True)
+
+
+def test_ideal_cm_code_of_the_cells():
+    ccm = 500e-15
+    assert channel.ideal_cm_code(24.4e-15, 24.4e-15, ccm) == pytest.approx(139.99, abs=0.01)
+    assert channel.ideal_cm_code(213.1e-15, 213.1e-15, ccm) == pytest.approx(236.61, abs=0.01)
+    assert channel.ideal_cm_code(213.1e-15, 213.1e-15, 1000e-15) == pytest.approx(182.06, abs=0.01)
+
+
+def range1_results(statuses, cm_codes=None):
+    """Conversions of the range1 bench at tt, codes at their ideals."""
+    cases = channel.BENCHES["range1"]
+    results = {}
+    for case, (c1, c2, _, level) in cases.items():
+        cd = 180e-15 * channel.CD_UNITS[level]
+        cm_code = (cm_codes or {}).get(case, round(channel.ideal_cm_code(c1, c2, 500e-15)))
+        results[case] = {"code": round(channel.ideal_code(c1, c2, cd)), "held": 0, "cd": cd, "power": 0,
+                         "cm_code": cm_code, "status": statuses[case], "held_cm": 0, "ccm": 500e-15}
+    return results
+
+
+def test_range1_counts_each_wrong_status():
+    right = dict(channel.STATUS)
+    assert dict(channel.figures("range1", range1_results(right)))["status_wrong"] == 0
+    for case in right:
+        wrong = right | {case: (right[case] + 1) % 5}
+        assert dict(channel.figures("range1", range1_results(wrong)))["status_wrong"] == 1
+
+
+def test_range1_code_errors_are_the_range1_cells_alone():
+    found = channel.figures("range1", range1_results(dict(channel.STATUS)))
+    errors = [value for name, value in found if name == "code_error_lsb"]
+    assert len(errors) == 2
+    assert errors == pytest.approx([154 - 154.34, 145 - 144.62], abs=0.01)
+
+
+def test_range1_cm_code_errors_in_both_orders():
+    for codes in ({"water": 205}, {"finger": 233}):
+        found = channel.figures("range1", range1_results(dict(channel.STATUS), codes))
+        errors = [value for name, value in found if name == "cm_code_error_lsb"]
+        assert len(errors) == 3
+        assert max(errors, key=abs) == pytest.approx(205 - 201.64 if "water" in codes else 233 - 236.61, abs=0.01)
+
+
+def test_unequal_figures():
+    def conversion(code):
+        return {"code": code, "held": 0, "cd": 180e-15, "power": 0, "cm_code": 150, "status": 3, "held_cm": 0, "ccm": 500e-15}
+    results = {"pos_100_10": conversion(157), "pos_10_100": conversion(153),
+               "held_pos_100_90": held(-0.198), "held_neg_100_90": held(0.198),
+               "held_pos_1": held(-0.2), "held_neg_1": held(0.202)}
+    found = channel.figures("unequal", results)
+    errors = [value for name, value in found if name == "code_error_lsb"]
+    assert errors == pytest.approx([157 - 155.944, 153 - 155.944], abs=1e-3)
+    assert dict(found)["gain_error_100_90_pct"] == pytest.approx(-1.0)
+    assert dict(found)["gain_error_1_pct"] == pytest.approx(0.5)
+
+
+def test_unequal_parasitics_go_on_their_own_pins(tmp_path):
+    text = channel.deck("unequal", "pos_10_100", channel.BENCHES["unequal"]["pos_10_100"], "h", NETLIST, UNIT, tmp_path)
+    assert "cpval=1e-11" in text
+    assert "cpx2 an 0 9e-11" in text and "cpx1" not in text
+    assert "cm_level=1" in text and "tran 100n 274u" in text
+
+
+def test_cm_off_runs_42_cycles_with_cm_en_low(tmp_path):
+    text = channel.deck("cm_off", "pos", channel.BENCHES["cm_off"]["pos"], "h", NETLIST, UNIT, tmp_path)
+    assert "cm_level=0" in text and "tran 100n 229u" in text
+    assert "tdone - 210u" in text and "cmbit" not in text

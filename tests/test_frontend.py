@@ -16,6 +16,7 @@ import frontend  # noqa: E402
 import noise  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = str(pathlib.Path(__file__).resolve().parent / "cases/channel/cells.spice")
 
 NETLIST = """* osa_network
 .subckt osa_network vdd vss vr vcm ap an bp bn outp outn
@@ -81,14 +82,14 @@ def test_replica_size_from_the_netlist():
 
 
 def test_deck_takes_the_replica_size_and_the_traces(tmp_path):
-    text = frontend.deck("traces", "pos", frontend.BENCHES["traces"]["pos"], "h.spice", "n.spice", (9.34, 9.5))
+    text = frontend.deck("traces", "pos", frontend.BENCHES["traces"]["pos"], "h.spice", CELLS, (9.34, 9.5))
     assert "cd_unit_w=9.34 cd_unit_l=9.5" in text
     assert "rtval=2000" in text
 
 
 def test_front_end_runs_use_gear_on_the_sparse_solver():
     for bench in ("frontend", "mismatch", "traces"):
-        text = frontend.deck(bench, "pos", frontend.BENCHES[bench]["pos"], "h.spice", "n.spice", (9.34, 9.34))
+        text = frontend.deck(bench, "pos", frontend.BENCHES[bench]["pos"], "h.spice", CELLS, (9.34, 9.34))
         assert ".options method=gear" in text
         assert "klu" not in text.lower()
 
@@ -109,7 +110,7 @@ def test_only_the_mismatch_rows_take_fewer_steps():
     steps = {}
     for bench, cases in frontend.BENCHES.items():
         for case, values in cases.items():
-            text = frontend.deck(bench, case, values, "h.spice", "n.spice", (9.34, 9.34))
+            text = frontend.deck(bench, case, values, "h.spice", CELLS, (9.34, 9.34))
             steps[bench, case] = int(re.search(r"osa_steps=(\d+)", text)[1])
     mismatch = {key: value for key, value in steps.items() if key[0] == "mismatch"}
     assert mismatch == {("mismatch", "pos"): frontend.MISMATCH_STEPS[100e-12],
@@ -181,7 +182,7 @@ def test_run_with_error_line_fails(tmp_path, monkeypatch):
         return subprocess.CompletedProcess(command, 0)
     monkeypatch.setattr(channel.subprocess, "run", run)
     with pytest.raises(channel.RunFailed, match="no such vector"):
-        frontend.run_case("frontend", "pos", frontend.BENCHES["frontend"]["pos"], "h.spice", "n.spice", (9.34, 9.34), tmp_path)
+        frontend.run_case("frontend", "pos", frontend.BENCHES["frontend"]["pos"], "h.spice", CELLS, (9.34, 9.34), tmp_path)
 
 
 def test_noise_missing_measure_fails():
@@ -233,7 +234,7 @@ def runs_with_logs(monkeypatch, logs):
 
 def test_run_with_a_stray_sample_is_run_again_at_the_tight_tolerance(tmp_path, monkeypatch):
     decks = runs_with_logs(monkeypatch, [log_for(vop=0.7, stray=1.7), log_for(vop=0.8)])
-    result = frontend.run_case("mismatch", "neg", frontend.BENCHES["mismatch"]["neg"], "h.spice", "n.spice", (9.34, 9.34), tmp_path)
+    result = frontend.run_case("mismatch", "neg", frontend.BENCHES["mismatch"]["neg"], "h.spice", CELLS, (9.34, 9.34), tmp_path)
     assert len(decks) == 2
     assert "reltol" not in decks[0] and ".options method=gear reltol=1e-4" in decks[1]
     assert result["held"] == pytest.approx(-0.2)
@@ -242,10 +243,10 @@ def test_run_with_a_stray_sample_is_run_again_at_the_tight_tolerance(tmp_path, m
 def test_stray_sample_that_stays_fails(tmp_path, monkeypatch):
     runs_with_logs(monkeypatch, [log_for(stray=1.7), log_for(stray=1.7)])
     with pytest.raises(channel.RunFailed, match="sample rose during the OSA steps"):
-        frontend.run_case("mismatch", "neg", frontend.BENCHES["mismatch"]["neg"], "h.spice", "n.spice", (9.34, 9.34), tmp_path)
+        frontend.run_case("mismatch", "neg", frontend.BENCHES["mismatch"]["neg"], "h.spice", CELLS, (9.34, 9.34), tmp_path)
 
 
 def test_clean_run_is_not_run_again(tmp_path, monkeypatch):
     decks = runs_with_logs(monkeypatch, [log_for(stray=0.01)])
-    frontend.run_case("mismatch", "pos", frontend.BENCHES["mismatch"]["pos"], "h.spice", "n.spice", (9.34, 9.34), tmp_path)
+    frontend.run_case("mismatch", "pos", frontend.BENCHES["mismatch"]["pos"], "h.spice", CELLS, (9.34, 9.34), tmp_path)
     assert len(decks) == 1
