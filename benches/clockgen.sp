@@ -27,13 +27,14 @@ rsar    sar_src   en_sar     50
 * Clock generator and its next stages
 * ============================================================================
 * The phases drive the gates of the blocks that take them in the channel:
-* the OSA core, the sampling select in front of the CDAC and the
-* comparator's clock. The core sits in a bench cell of CP = 100 pF with VR
-* and its bias, the CDAC holds its code at zero with en_cm low, and each
-* output carries its own wire estimate.
+* the OSA core, the common-mode channel with CM_EN high, the sampling
+* select in front of the CDAC and the comparator's clock. The core sits in
+* a bench cell of CP = 100 pF with VR and its bias, the CDAC holds its code
+* at zero with en_cm low, and each output carries its own wire estimate.
 * The next stages take their own supply, so power_uw and idle_na stay the
 * generator's.
 .include loads.inc
+.include ../spice/cm_channel.spice
 
 xdut vdd 0 clk en_rst en_osa en_sample en_sar ph1 ph1b ph2 ph2b ph3 ph3b
 + xon xonb tx_drv rst rstb sample sampleb cmp_clk cph1 cph1b cph2 cph2b
@@ -52,6 +53,8 @@ vlo     lo        0          0
 xcell   tx ap an sense_cell cpar=100p
 xcore   vddl 0 vr ibias tx ap an outp outn lo ph1 ph1b ph2 ph2b ph3 ph3b
 + xon xonb tx_drv rst rstb cph1 cph1b cph2 cph2b blank blankb osa_core
+xcm     vddl 0 ibias vddl vddl ap an outcp outcn ph2 ph2b ph3 ph3b xon xonb rst rstb
++ cph1 cph1b cph2 cph2b cm_channel
 xselect vddl 0 sample sampleb lo outcp outcn topp topn sample_diff sample_diffb
 + sample_select
 xdac    vddl 0 outn outp topp topn sample_diff sample_diffb lo lo lo lo lo lo lo

@@ -83,11 +83,17 @@ CONVERSION_STEPS = 32
 # run came within 0.02 % of gain, and one run lost a latch state at step 14
 # and was still recovering at step 30 (design note 3.21).
 MISMATCH_STEPS = {100e-12: 32, 10e-12: 4}
+# At CP = 1 pF four steps gave a gain error of -0.206 % against -0.210 %
+# after 32 (ss_cold, common-mode channel on), so those runs stop there too.
+LOW_CP = 1e-12
+LOW_CP_STEPS = 4
 
 
 def osa_steps(bench, cp):
     """OSA steps of a run before its sample."""
-    return MISMATCH_STEPS[cp] if bench == "mismatch" else CONVERSION_STEPS
+    if bench == "mismatch":
+        return MISMATCH_STEPS[cp]
+    return LOW_CP_STEPS if cp <= LOW_CP else CONVERSION_STEPS
 
 
 def control(steps):

@@ -120,6 +120,16 @@ def test_only_the_mismatch_rows_take_fewer_steps():
     assert frontend.MISMATCH_STEPS[10e-12] < frontend.MISMATCH_STEPS[100e-12] <= 32
 
 
+def test_only_the_1pf_held_runs_of_the_other_benches_take_fewer_steps():
+    steps = {}
+    for case, values in channel.BENCHES["unequal"].items():
+        if case.startswith("held_"):
+            text = frontend.deck("unequal", case, values, "h.spice", CELLS, (9.34, 9.34))
+            steps[case] = int(re.search(r"osa_steps=(\d+)", text)[1])
+    assert steps == {"held_pos_100_90": 32, "held_neg_100_90": 32, "held_pos_1": 4, "held_neg_1": 4}
+    assert frontend.osa_steps("convert", 10e-12) == 32
+
+
 def test_mismatch_run_at_an_unknown_parasitic_fails():
     with pytest.raises(KeyError):
         frontend.osa_steps("mismatch", 50e-12)
