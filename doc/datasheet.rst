@@ -145,8 +145,8 @@ through 50 Ohm.
      - digital
      - low or high
      - High adds the common-mode conversion, 51 CLK periods in all, low
-       gives the 42 of the differential one; latched at START. Hold it low
-       in this release (see below)
+       gives the 42 of the differential one and powers the common-mode
+       channel down; latched at START
    * - TX
      - output
      - analog
@@ -224,13 +224,12 @@ high. The thresholds are derived in section 3.18 of the design notes.
 
 The band is 107 to 148 with RANGE low and 118 to 137 with RANGE high.
 
-The common-mode channel (amplifier, network and bias) is built and
-characterised on the front end (design notes section 6), and the logic
-runs the common-mode pass, but the channel's top level does not yet
-connect the common-mode channel to the pins and the second sampling pair.
-With CM_EN high the second pass then reads undriven nodes, so CM_CODE and
-STATUS carry no measurement, and every bench of this datasheet runs with
-CM_EN low.
+CM_EN must be high for the common-mode start-up time (row cm_startup)
+before START. With CM_EN low at START the common-mode channel is powered
+down, a conversion takes 42 CLK periods, and CM_CODE and STATUS read 0.
+Unequal plate parasitics are held up to C_cm = 250 fF, where CM_CODE
+reaches 255; a larger C_cm reads as fully touched, and the sense pins'
+common mode is then no longer held.
 
 3. Operating conditions
 =======================

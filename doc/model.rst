@@ -51,7 +51,11 @@ The common-mode channel is modelled by its held output alone, V_CM = VR (C1
 + C2) / C_CM with the nominal C_CM, which the CDAC samples in cycle 41 while
 en_cm is high, for the logic bench's second SAR pass. The model bench, the
 sweeps and ``model_run.sv`` run with CM_EN low, so their conversions are the
-differential ones of 42 cycles.
+differential ones of 42 cycles, and the model leaves out the common-mode
+loop's hold on the sense pins, which at CP1 = CP2 moves the differential
+output by under 0.1 LSB (design note 6.7). The model bench's transistor
+conversion runs the channel's normal mode, CM_EN high, so the agreement
+row compares the model with the channel as it is used.
 
 The ports of ``noocel_model`` are listed below.
 

@@ -58,13 +58,14 @@ The layout is shown in `doc/osa_core_layout.png`, made by
 `make layout-png`.
 
 The common-mode channel holds the sense pins' common mode and measures
-C_cm = (C1 + C2) / 2, so that a finger can be told from water. Its
-amplifier, network and bias are built and run on the front end
-(`cm_frontend`, `cm_loop`, `cm_startup`), and the logic runs its
-conversion pass and decides STATUS when CM_EN is high at START. It is not
-yet connected in `spice/noocel.spice`, so the channel is run and signed
-off with CM_EN low, and the items still open are listed in
-`signoff/pending`.
+C_cm = (C1 + C2) / 2, so that a finger can be told from water. It meets
+the core at its pins in `spice/noocel.spice`, and with CM_EN high at START
+the logic converts its outputs in a second SAR pass and decides STATUS.
+CM_EN high is the channel's normal mode, in which every conversion bench
+runs; the `cm_off` bench converts with CM_EN low. Unequal plate parasitics
+are held up to C_cm = 250 fF, where the common-mode code reaches its top;
+a larger C_cm reads as fully touched, and the sense pins' common mode is
+then no longer held.
 
 The stage inverts, so the CDAC takes vinp from OUTN, and positive dC gives
 codes above 128. The ideal code is 127.5 + VR dC / (C_D LSB), with C_D
