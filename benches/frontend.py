@@ -23,10 +23,13 @@ BENCHES = {
         "neg": (UNTOUCHED, POSITIVE, 100e-12, 0),
         "pos_10p": (POSITIVE, UNTOUCHED, 10e-12, 0),
     },
+    # The gain's mismatch, C_D against C_X, does not depend on CP, so the
+    # mismatch bench reads it at 10 pF, where four OSA steps settle; only the
+    # shift needs a 100 pF run.
     "mismatch": {
         "pos": (POSITIVE, UNTOUCHED, 100e-12, 0),
-        "neg": (UNTOUCHED, POSITIVE, 100e-12, 0),
         "pos_10p": (POSITIVE, UNTOUCHED, 10e-12, 0),
+        "neg_10p": (UNTOUCHED, POSITIVE, 10e-12, 0),
     },
     "traces": {
         "pos": (POSITIVE, UNTOUCHED, 100e-12, 2000),
@@ -144,12 +147,13 @@ def figures(bench, results):
             pos, neg = results[f"pos_{ohms}"], results[f"neg_{ohms}"]
             lines.append((f"gain_error_pct_{ohms}", channel.gain_error_pct(pos["held"], neg["held"], 40e-15, pos["cd"])))
         return lines
-    pos, neg = results["pos"], results["neg"]
+    pos = results["pos"]
     lines.append(("cd_ff", pos["cd"] * 1e15))
     for case, result in results.items():
         lines.append((f"held_{case}_mv", result["held"] * 1e3))
     lines.append(("cm_mv", pos["cm"] * 1e3))
-    lines.append(("gain_error_pct", channel.gain_error_pct(pos["held"], neg["held"], 40e-15, pos["cd"])))
+    gain_pos, gain_neg = (results["pos_10p"], results["neg_10p"]) if bench == "mismatch" else (pos, results["neg"])
+    lines.append(("gain_error_pct", channel.gain_error_pct(gain_pos["held"], gain_neg["held"], 40e-15, gain_pos["cd"])))
     if "pos_10p" in results:
         lines.append(("shift_lsb", shift_lsb(pos["held"], results["pos_10p"]["held"])))
     return lines

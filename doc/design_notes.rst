@@ -1225,6 +1225,27 @@ tolerance.
 Run: the -40 fF deck of mismatch sample 9 from the CI run of ecb3a42,
 rerun by hand at the default tolerance and at reltol = 1e-4.
 
+3.27 Run time with the common-mode channel
+------------------------------------------
+Symptom: with the common-mode channel in every conversion and front-end
+run, the benches took about a third more CPU time at tt than without it,
+and the new rows added conversions and held-output runs at every corner.
+One sample of the mismatch bench took 6.9 CPU minutes (two samples with
+``--samples 2``), and the unequal bench 21.9 CPU minutes at ss_cold.
+Cause: a conversion with CM_EN high runs 51 cycles instead of 42 and
+carries a second amplifier, and every 100 pF held-output run needs 32 OSA
+steps on the sparse solver, at about 4 CPU minutes.
+Fix: the 1 pF held runs of ``low_cp_gain`` sample after four OSA steps,
+which read -0.206 % against -0.210 % after 32 steps at ss_cold. The
+mismatch bench reads the gain's mismatch from a +/-40 fF pair at 10 pF
+after four steps instead of a pair at 100 pF, because the mismatch that
+the row guards, C_D against C_X, does not depend on CP, and the gain
+error at 100 pF is judged at every corner by ``gain_error`` on the drawn
+core. Only the shift row keeps a 100 pF run in each sample.
+Run: the 1 pF pair rerun by hand from the unequal bench's ss_cold decks
+with four steps, and ``signoff sim signoff/noocel.toml mismatch --corner
+tt --samples 2``.
+
 4. Crossings of the corners
 ===========================
 

@@ -65,6 +65,17 @@ def test_frontend_figures():
     assert found["cm_mv"] == pytest.approx(1.0)
 
 
+def test_mismatch_gain_from_the_10pf_pair_alone():
+    results = {"pos": {"held": -0.150, "cm": 0.0, "cd": 180e-15},
+               "pos_10p": {"held": -0.198, "cm": 0.0, "cd": 180e-15},
+               "neg_10p": {"held": 0.198, "cm": 0.0, "cd": 180e-15}}
+    found = dict(frontend.figures("mismatch", results))
+    assert found["gain_error_pct"] == pytest.approx(-1.0)
+    assert found["shift_lsb"] == pytest.approx(-0.048 / channel.LSB)
+    results["pos_10p"], results["neg_10p"] = results["neg_10p"], results["pos_10p"]
+    assert dict(frontend.figures("mismatch", results))["gain_error_pct"] == pytest.approx(-199.0)
+
+
 def test_trace_sweep_figures_in_both_orders():
     results = {}
     for ohms, error in ((0, 0.01), (500, -0.02), (1000, 0.0), (2000, 0.03)):
@@ -114,8 +125,8 @@ def test_only_the_mismatch_rows_take_fewer_steps():
             steps[bench, case] = int(re.search(r"osa_steps=(\d+)", text)[1])
     mismatch = {key: value for key, value in steps.items() if key[0] == "mismatch"}
     assert mismatch == {("mismatch", "pos"): frontend.MISMATCH_STEPS[100e-12],
-                        ("mismatch", "neg"): frontend.MISMATCH_STEPS[100e-12],
-                        ("mismatch", "pos_10p"): frontend.MISMATCH_STEPS[10e-12]}
+                        ("mismatch", "pos_10p"): frontend.MISMATCH_STEPS[10e-12],
+                        ("mismatch", "neg_10p"): frontend.MISMATCH_STEPS[10e-12]}
     assert {value for key, value in steps.items() if key[0] != "mismatch"} == {32}
     assert frontend.MISMATCH_STEPS[10e-12] < frontend.MISMATCH_STEPS[100e-12] <= 32
 
@@ -244,7 +255,7 @@ def runs_with_logs(monkeypatch, logs):
 
 def test_run_with_a_stray_sample_is_run_again_at_the_tight_tolerance(tmp_path, monkeypatch):
     decks = runs_with_logs(monkeypatch, [log_for(vop=0.7, stray=1.7), log_for(vop=0.8)])
-    result = frontend.run_case("mismatch", "neg", frontend.BENCHES["mismatch"]["neg"], "h.spice", CELLS, (9.34, 9.34), tmp_path)
+    result = frontend.run_case("mismatch", "neg_10p", frontend.BENCHES["mismatch"]["neg_10p"], "h.spice", CELLS, (9.34, 9.34), tmp_path)
     assert len(decks) == 2
     assert "reltol" not in decks[0] and ".options method=gear reltol=1e-4" in decks[1]
     assert result["held"] == pytest.approx(-0.2)
@@ -253,7 +264,7 @@ def test_run_with_a_stray_sample_is_run_again_at_the_tight_tolerance(tmp_path, m
 def test_stray_sample_that_stays_fails(tmp_path, monkeypatch):
     runs_with_logs(monkeypatch, [log_for(stray=1.7), log_for(stray=1.7)])
     with pytest.raises(channel.RunFailed, match="sample rose during the OSA steps"):
-        frontend.run_case("mismatch", "neg", frontend.BENCHES["mismatch"]["neg"], "h.spice", CELLS, (9.34, 9.34), tmp_path)
+        frontend.run_case("mismatch", "neg_10p", frontend.BENCHES["mismatch"]["neg_10p"], "h.spice", CELLS, (9.34, 9.34), tmp_path)
 
 
 def test_clean_run_is_not_run_again(tmp_path, monkeypatch):
