@@ -185,7 +185,7 @@ def deck(bench, case, values, header, netlist, unit, cm, core=""):
         f'.include "{header}"',
         f'.include "{netlist}"',
         core,
-        f".param c1val={c1} c2val={c2} cpval={base} rtval=0",
+        f".param c1val={c1} c2val={c2} cpval={base} rtval=0 osa_steps={frontend.CONVERSION_STEPS}",
         f".param cd_unit_w={unit[0]} cd_unit_l={unit[1]}",
         f'.include "{ROOT}/benches/loads.inc"',
         f'.include "{ROOT}/benches/frontend.inc"',

@@ -129,3 +129,17 @@ def test_bare_run_needs_no_common_mode_measures():
     found = dict(cm_frontend.figures("bare", {case: result for case in cm_frontend.BENCHES["bare"]}))
     assert "power_uw" not in found and "cm_error_p1_1_lsb" not in found
     assert found["held_error_p100_10_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+def test_deck_gives_the_osa_steps_of_a_conversion(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    for bench, case in (("on", "p10_100"), ("bare", "p1_1")):
+        values = cm_frontend.BENCHES[bench][case]
+        text = cm_frontend.deck(bench, case, values, "header.spice", netlist, (9.34, 9.34), (11.0, 10.5))
+        assert f"osa_steps={cm_frontend.frontend.CONVERSION_STEPS}" in text
+        assert "ccpx2 an 0 9e-11" in text if case == "p10_100" else "ccpx1 ap 0 1e-18" in text
