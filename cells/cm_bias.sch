@@ -73,7 +73,7 @@ N 560 -230 660 -230 {lab=pgate}
 C {devices/lab_pin.sym} 560 -370 0 0 {name=l23 lab=vddc}
 C {devices/lab_pin.sym} 560 -230 0 0 {name=l24 lab=pgate}
 T {diode, 1 um fingers} 580 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -300 0 0 {name=MP2 W=3 L=2 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -300 0 0 {name=MP2 W=4 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -300 0 0 {name=l25 lab=pgate}
 C {devices/lab_pin.sym} 880 -300 0 1 {name=l26 lab=vddc}
 N 880 -330 880 -370 {lab=vddc}
@@ -82,4 +82,4 @@ N 780 -370 880 -370 {lab=vddc}
 N 780 -230 880 -230 {lab=ibc}
 C {devices/lab_pin.sym} 780 -370 0 0 {name=l27 lab=vddc}
 C {devices/lab_pin.sym} 780 -230 0 0 {name=l28 lab=ibc}
-T {1.5 uA into the amplifier's bias diode} 800 -420 0 0 0.2 0.2 {}
+T {2 uA into the amplifier's bias diode: the ph2 loop gm} 800 -420 0 0 0.2 0.2 {}

@@ -48,34 +48,34 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -800 0 0 {name=CSP1 model=cap_mim_m3_1 W=1
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -800 0 0 {name=CSP2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -800 0 0 {name=CSP3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -800 0 0 {name=CSP4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-N 840 -830 840 -870 {lab=sp}
+N 840 -830 840 -870 {lab=tp}
 N 840 -770 840 -730 {lab=bc}
-N 920 -830 920 -870 {lab=sp}
+N 920 -830 920 -870 {lab=tp}
 N 920 -770 920 -730 {lab=bc}
-N 1000 -830 1000 -870 {lab=sp}
+N 1000 -830 1000 -870 {lab=tp}
 N 1000 -770 1000 -730 {lab=bc}
-N 1080 -830 1080 -870 {lab=sp}
+N 1080 -830 1080 -870 {lab=tp}
 N 1080 -770 1080 -730 {lab=bc}
-N 780 -870 1080 -870 {lab=sp}
+N 780 -870 1080 -870 {lab=tp}
 N 780 -730 1080 -730 {lab=bc}
-C {devices/lab_pin.sym} 780 -870 0 0 {name=l9 lab=sp}
+C {devices/lab_pin.sym} 780 -870 0 0 {name=l9 lab=tp}
 C {devices/lab_pin.sym} 780 -730 0 0 {name=l10 lab=bc}
-T {sense, 1 pF a pin} 800 -920 0 0 0.2 0.2 {}
+T {sense, 1 pF a pin, behind its isolation} 800 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -800 0 0 {name=CSN1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -800 0 0 {name=CSN2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -800 0 0 {name=CSN3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -800 0 0 {name=CSN4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-N 1240 -830 1240 -870 {lab=sn}
+N 1240 -830 1240 -870 {lab=tn}
 N 1240 -770 1240 -730 {lab=bc}
-N 1320 -830 1320 -870 {lab=sn}
+N 1320 -830 1320 -870 {lab=tn}
 N 1320 -770 1320 -730 {lab=bc}
-N 1400 -830 1400 -870 {lab=sn}
+N 1400 -830 1400 -870 {lab=tn}
 N 1400 -770 1400 -730 {lab=bc}
-N 1480 -830 1480 -870 {lab=sn}
+N 1480 -830 1480 -870 {lab=tn}
 N 1480 -770 1480 -730 {lab=bc}
-N 1180 -870 1480 -870 {lab=sn}
+N 1180 -870 1480 -870 {lab=tn}
 N 1180 -730 1480 -730 {lab=bc}
-C {devices/lab_pin.sym} 1180 -870 0 0 {name=l11 lab=sn}
+C {devices/lab_pin.sym} 1180 -870 0 0 {name=l11 lab=tn}
 C {devices/lab_pin.sym} 1180 -730 0 0 {name=l12 lab=bc}
 T {sense, 1 pF a pin} 1200 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -800 0 0 {name=CDA1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -86,27 +86,29 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 -800 0 0 {name=CDB1 model=cap_mim_m3_1 W=
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 -800 0 0 {name=CDB2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 -800 0 0 {name=CDB3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -800 0 0 {name=CDB4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-N 1640 -830 1640 -870 {lab=vss}
+N 1640 -830 1640 -870 {lab=ta}
 N 1640 -770 1640 -730 {lab=bd}
-N 1720 -830 1720 -870 {lab=vss}
+N 1720 -830 1720 -870 {lab=ta}
 N 1720 -770 1720 -730 {lab=bd}
-N 1800 -830 1800 -870 {lab=vss}
+N 1800 -830 1800 -870 {lab=ta}
 N 1800 -770 1800 -730 {lab=bd}
-N 1880 -830 1880 -870 {lab=vss}
+N 1880 -830 1880 -870 {lab=ta}
 N 1880 -770 1880 -730 {lab=bd}
-N 1960 -830 1960 -870 {lab=vss}
+N 1960 -830 1960 -870 {lab=tb}
 N 1960 -770 1960 -730 {lab=bd}
-N 2040 -830 2040 -870 {lab=vss}
+N 2040 -830 2040 -870 {lab=tb}
 N 2040 -770 2040 -730 {lab=bd}
-N 2120 -830 2120 -870 {lab=vss}
+N 2120 -830 2120 -870 {lab=tb}
 N 2120 -770 2120 -730 {lab=bd}
-N 2200 -830 2200 -870 {lab=vss}
+N 2200 -830 2200 -870 {lab=tb}
 N 2200 -770 2200 -730 {lab=bd}
-N 1580 -870 2200 -870 {lab=vss}
+N 1580 -870 1880 -870 {lab=ta}
+N 1940 -870 2200 -870 {lab=tb}
+C {devices/lab_pin.sym} 1940 -870 0 0 {name=l115 lab=tb}
 N 1580 -730 2200 -730 {lab=bd}
-C {devices/lab_pin.sym} 1580 -870 0 0 {name=l13 lab=vss}
+C {devices/lab_pin.sym} 1580 -870 0 0 {name=l13 lab=ta}
 C {devices/lab_pin.sym} 1580 -730 0 0 {name=l14 lab=bd}
-T {dummy of the sense pair, same units} 1600 -920 0 0 0.2 0.2 {}
+T {dummy of the sense pair, same units and switches} 1600 -920 0 0 0.2 0.2 {}
 T {Return and feedback} 3000 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -500 0 0 {name=CXP1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -500 0 0 {name=CXP2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -148,27 +150,39 @@ C {devices/lab_pin.sym} 820 -570 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l20 lab=rd}
 T {dummy return: meets both at the midpoint} 840 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -500 0 0 {name=CFP1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -500 0 0 {name=CFP2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 N 1280 -530 1280 -570 {lab=sp}
 N 1280 -470 1280 -430 {lab=outcn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -500 0 0 {name=CFP2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 N 1360 -530 1360 -570 {lab=sp}
 N 1360 -470 1360 -430 {lab=outcn}
-N 1220 -570 1360 -570 {lab=sp}
-N 1220 -430 1360 -430 {lab=outcn}
-C {devices/lab_pin.sym} 1220 -570 0 0 {name=l21 lab=sp}
-C {devices/lab_pin.sym} 1220 -430 0 0 {name=l22 lab=outcn}
-T {feedback, equal to the return} 1240 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -500 0 0 {name=CFN1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -500 0 0 {name=CFN2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-N 1520 -530 1520 -570 {lab=sn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -500 0 0 {name=CFP3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+N 1440 -530 1440 -570 {lab=sp}
+N 1440 -470 1440 -430 {lab=outcn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -500 0 0 {name=CFP4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+N 1520 -530 1520 -570 {lab=sp}
 N 1520 -470 1520 -430 {lab=outcn}
-N 1600 -530 1600 -570 {lab=sn}
-N 1600 -470 1600 -430 {lab=outcn}
-N 1460 -570 1600 -570 {lab=sn}
-N 1460 -430 1600 -430 {lab=outcn}
-C {devices/lab_pin.sym} 1460 -570 0 0 {name=l23 lab=sn}
-C {devices/lab_pin.sym} 1460 -430 0 0 {name=l24 lab=outcn}
-T {feedback, equal to the return} 1480 -620 0 0 0.2 0.2 {}
+N 1220 -570 1520 -570 {lab=sp}
+N 1220 -430 1520 -430 {lab=outcn}
+C {devices/lab_pin.sym} 1220 -570 0 0 {name=l300 lab=sp}
+C {devices/lab_pin.sym} 1220 -430 0 0 {name=l301 lab=outcn}
+T {feedback, twice the return: ph2 loop twice as wide} 1240 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -500 0 0 {name=CFN1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+N 1760 -530 1760 -570 {lab=sn}
+N 1760 -470 1760 -430 {lab=outcn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -500 0 0 {name=CFN2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+N 1840 -530 1840 -570 {lab=sn}
+N 1840 -470 1840 -430 {lab=outcn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -500 0 0 {name=CFN3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+N 1920 -530 1920 -570 {lab=sn}
+N 1920 -470 1920 -430 {lab=outcn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -500 0 0 {name=CFN4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+N 2000 -530 2000 -570 {lab=sn}
+N 2000 -470 2000 -430 {lab=outcn}
+N 1700 -570 2000 -570 {lab=sn}
+N 1700 -430 2000 -430 {lab=outcn}
+C {devices/lab_pin.sym} 1700 -570 0 0 {name=l302 lab=sn}
+C {devices/lab_pin.sym} 1700 -430 0 0 {name=l303 lab=outcn}
+T {mirror of CFP} 1720 -620 0 0 0.2 0.2 {}
 T {Return switches} 3000 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -200 0 0 {name=S4PN W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 400 -200 0 0 {name=l25 lab=xon}
@@ -428,3 +442,82 @@ N 1140 770 1200 770 {lab=vss}
 C {devices/lab_pin.sym} 1140 630 0 0 {name=l113 lab=sn}
 C {devices/lab_pin.sym} 1140 770 0 0 {name=l114 lab=vss}
 T {wire estimate} 1160 580 0 0 0.2 0.2 {}
+T {Sense isolation} 3000 900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1000 0 0 {name=SIPN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 400 1000 0 0 {name=l200 lab=xonb}
+C {devices/lab_pin.sym} 440 1000 0 1 {name=l201 lab=vss}
+N 440 970 440 930 {lab=sp}
+N 440 1030 440 1070 {lab=tp}
+N 340 930 440 930 {lab=sp}
+N 340 1070 440 1070 {lab=tp}
+C {devices/lab_pin.sym} 340 930 0 0 {name=l202 lab=sp}
+C {devices/lab_pin.sym} 340 1070 0 0 {name=l203 lab=tp}
+T {minimum, joins the sense to the pin as xon falls} 360 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1000 0 0 {name=SGPN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l204 lab=xon}
+C {devices/lab_pin.sym} 660 1000 0 1 {name=l205 lab=vss}
+N 660 970 660 930 {lab=tp}
+N 660 1030 660 1070 {lab=vss}
+N 560 930 660 930 {lab=tp}
+N 560 1070 660 1070 {lab=vss}
+C {devices/lab_pin.sym} 560 930 0 0 {name=l206 lab=tp}
+C {devices/lab_pin.sym} 560 1070 0 0 {name=l207 lab=vss}
+T {minimum, grounds the sense while xon is high} 580 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1000 0 0 {name=SINN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l208 lab=xonb}
+C {devices/lab_pin.sym} 1020 1000 0 1 {name=l209 lab=vss}
+N 1020 970 1020 930 {lab=sn}
+N 1020 1030 1020 1070 {lab=tn}
+N 920 930 1020 930 {lab=sn}
+N 920 1070 1020 1070 {lab=tn}
+C {devices/lab_pin.sym} 920 930 0 0 {name=l210 lab=sn}
+C {devices/lab_pin.sym} 920 1070 0 0 {name=l211 lab=tn}
+T {mirror of SIPN} 940 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 1000 0 0 {name=SGNN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1000 0 0 {name=l212 lab=xon}
+C {devices/lab_pin.sym} 1240 1000 0 1 {name=l213 lab=vss}
+N 1240 970 1240 930 {lab=tn}
+N 1240 1030 1240 1070 {lab=vss}
+N 1140 930 1240 930 {lab=tn}
+N 1140 1070 1240 1070 {lab=vss}
+C {devices/lab_pin.sym} 1140 930 0 0 {name=l214 lab=tn}
+C {devices/lab_pin.sym} 1140 1070 0 0 {name=l215 lab=vss}
+T {mirror of SGPN} 1160 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 1000 0 0 {name=SIAN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1560 1000 0 0 {name=l216 lab=xonb}
+C {devices/lab_pin.sym} 1600 1000 0 1 {name=l217 lab=vss}
+N 1600 970 1600 930 {lab=vss}
+N 1600 1030 1600 1070 {lab=ta}
+N 1500 930 1600 930 {lab=vss}
+N 1500 1070 1600 1070 {lab=ta}
+C {devices/lab_pin.sym} 1500 930 0 0 {name=l218 lab=vss}
+C {devices/lab_pin.sym} 1500 1070 0 0 {name=l219 lab=ta}
+T {dummy: same gates on bd} 1520 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1000 0 0 {name=SGAN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l220 lab=xon}
+C {devices/lab_pin.sym} 1820 1000 0 1 {name=l221 lab=vss}
+N 1820 970 1820 930 {lab=ta}
+N 1820 1030 1820 1070 {lab=vss}
+N 1720 930 1820 930 {lab=ta}
+N 1720 1070 1820 1070 {lab=vss}
+C {devices/lab_pin.sym} 1720 930 0 0 {name=l222 lab=ta}
+C {devices/lab_pin.sym} 1720 1070 0 0 {name=l223 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 1000 0 0 {name=SIBN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2140 1000 0 0 {name=l224 lab=xonb}
+C {devices/lab_pin.sym} 2180 1000 0 1 {name=l225 lab=vss}
+N 2180 970 2180 930 {lab=vss}
+N 2180 1030 2180 1070 {lab=tb}
+N 2080 930 2180 930 {lab=vss}
+N 2080 1070 2180 1070 {lab=tb}
+C {devices/lab_pin.sym} 2080 930 0 0 {name=l226 lab=vss}
+C {devices/lab_pin.sym} 2080 1070 0 0 {name=l227 lab=tb}
+T {dummy: same gates on bd} 2100 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2380 1000 0 0 {name=SGBN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2360 1000 0 0 {name=l228 lab=xon}
+C {devices/lab_pin.sym} 2400 1000 0 1 {name=l229 lab=vss}
+N 2400 970 2400 930 {lab=tb}
+N 2400 1030 2400 1070 {lab=vss}
+N 2300 930 2400 930 {lab=tb}
+N 2300 1070 2400 1070 {lab=vss}
+C {devices/lab_pin.sym} 2300 930 0 0 {name=l230 lab=tb}
+C {devices/lab_pin.sym} 2300 1070 0 0 {name=l231 lab=vss}
