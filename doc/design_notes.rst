@@ -1355,9 +1355,11 @@ unchanged. A fully differential amplifier, the ``ota`` cell, has its inp on
 the sense side and its inn on a dummy side. Its CMFB is the ``cmfb`` cell
 with its own VCM divider. Both run from vddc, a supply that a PMOS header
 in ``cm_bias`` switches with CM_EN, and an NMOS holds vddc at ground when
-CM_EN is low. The amplifier's bias diode takes 1.5 uA from a PMOS mirror fed
+CM_EN is low. The amplifier's bias diode takes 2 uA from a PMOS mirror fed
 by one 1 um finger (1 uA) on the core's bias diode, so the core's current is
-not shared. All capacitors are 250 fF MIM units of 11 um, repeated.
+not shared. The sense pair reaches the pins through minimum switches that
+close when xon falls; while xon is high its pin side sits on ground
+(note 6.9). All capacitors are 250 fF MIM units of 11 um, repeated.
 
 The sizes and their reasons are listed below.
 
@@ -1368,13 +1370,15 @@ sense, CSP and CSN      4 units a pin (1 pF)  pins' common mode on bc, S1 charge
 dummy sense, CDA, CDB   8 units to ground     bd sees what bc sees, so S1's charge cancels
 return, CXP and CXN     2 units a pin         C_CM = 500 fF at half the swing (note 6.2)
 dummy return, CXD       4 units to ground     meets the return pair at the outputs' midpoint
-feedback, CFP and CFN   2 units a pin         equal to the return, one-step convergence
+feedback, CFP and CFN   4 units a pin         twice the return: ph2 loop 1.4 times wider
 hold, CHS and CHD       2 units (500 fF)      hold loop feedback factor near 0.2
 S1 (ph3), LVT           n 0.42/0.15, p 0.35   minimum charge, opens before the pins float
 S0, S2 (rst)            n 2/0.15, p 4/0.35    reset loop beside S1
 S3 (ph2)                n 1/0.15, p 2/0.35    C_H to vcm in ph2
 S4, S5 (xon, xonb)      n 2/0.15, p 4/0.35    return switches, twice for CXD
-bias                    1.5 uA                about 30 uW for the channel at 1.8 V
+SI, SG (xonb, xon)      n 0.42/0.15 LVT       sense isolation, charge lands as common mode
+SI, SG on ta and tb     n 0.42/0.15 LVT       dummy side, same gates on bd
+bias                    2 uA                  38.2 uW for the channel at 1.8 V
 ======================  ====================  ================================================
 
 In ph3 and ph1 the pins are grounded by the core, S1 closes the hold loop
@@ -1385,7 +1389,9 @@ so they settle at the outputs' common mode and each pin receives
 C_X (OUTCN - OUTCP) / 2 against the excitation's VR C1 or VR C2. The
 amplifier then moves OUTCN through the feedback pair until bc returns to
 its stored level. The stage converges when VR (C1 + C2) = C_X,total x / 2,
-so x = OUTCP - OUTCN = VR (C1 + C2) / 500 fF. The CDAC takes vinp from
+so x = OUTCP - OUTCN = VR (C1 + C2) / 500 fF. With the feedback pair at
+twice the return, x moves by half of its remaining error in each step,
+which leaves well under 1 uV of it after 32 steps. The CDAC takes vinp from
 OUTCP, and its code rises with C_cm.
 
 6.2 Return on the opposite output in ph2
@@ -1433,8 +1439,8 @@ core's ground switch, so bc stores the pins at ground.
 Run: as in 6.2; the held output then read 0.61, 1.16 and 0.04 LSB from
 ideal at (100, 10), (10, 100) and (100, 100) pF.
 
-6.5 Attempts that were not kept
--------------------------------
+6.5 Attempts on the pins' residual
+----------------------------------
 The figures below are from the front-end deck with the core's schematic at
 tt, dC = +40 fF: the held differential output against ideal at the end of
 ph2 in OSA steps 30 to 32, in LSB, and the pins' common mode at the same
@@ -1456,28 +1462,60 @@ channel's inner nodes to pins of unequal voltage when blank fell and gave
 the core's slow ph2 loop a differential transient. The last row shows that
 more bias helps, but it takes 38.3 uW of the 40 uW budget.
 
+The next attempts ran on the extracted core with the schematic common-mode
+channel, in the deck of ``cm_frontend.py`` run by hand with the channel's
+nodes saved. The table gives the held differential output against ideal
+when sample falls after 32 OSA steps, in LSB (the code error has the
+opposite sign, as the CDAC reads OUTN - OUTP), the pins' common mode 20 ns
+before ph2 falls in steps 30 to 32, and the channel's power.
+
+===========================================  =========  ==============  ==============  ============  ======
+Change                                       Corner     (100, 10) pF    (10, 100) pF    Pins (uV)     uW
+===========================================  =========  ==============  ==============  ============  ======
+network of note 6.1 before note 6.9          tt         +0.21           +1.81           -10 to -27    30.3
+feedback pair doubled, 2 uA of bias          tt         +0.43           +1.42           -3 to -13     38.2
+feedback pair tripled, 2 uA of bias          tt         +0.21           +1.12           -3 to -12     38.2
+sense isolation on xon, 1.5 uA (note 6.9)    tt         not run         -1.22           -3 to -5      30.3
+isolation, feedback doubled, 2 uA (kept)     tt         +1.50           -1.01           0 to -3       38.2
+isolation, feedback doubled, 2 uA (kept)     ss_cold    +0.06           +0.49           -11 to -13    29.8
+isolation, feedback doubled, 2 uA (kept)     ff_hot     +1.81           -1.86           +3 to +18     47.3
+isolation, feedback tripled, 2 uA            tt         +1.57           not run         -1 to +2      38.2
+===========================================  =========  ==============  ==============  ============  ======
+
+A wider ph2 loop alone halved the pins' residual but not the held error at
+(10, 100) pF. The isolation brought the pins within the budget at tt and
+held ss_cold within 0.5 LSB, where the network before it read +3.56 LSB
+(note 6.6), but it leaves an error of either sign at tt and ff_hot that
+follows CP1 - CP2 while the pins end near zero (note 6.9).
+
 6.6 Residual common mode on the pins
 ------------------------------------
-Symptom: the pins end ph2 at -12 to -25 uV of common mode in the front-end
-bench with the extracted core at tt, against the 10 uV budget; at
-(10, 100) pF the held output is 1.78 LSB from ideal. At ss_cold the same
-bench reads -9 to -44 uV, and the held output is 3.56 LSB from ideal at
-(10, 100) pF, over the 3 LSB limit, and -1.33 LSB at (100, 10) pF; the
-other cells read within 0.14 LSB, the gain errors -0.28 % at (100, 90) pF
-and -0.21 % at 1 pF, and the common-mode errors within 0.74 LSB.
-Cause: TX raises the pins 90 ns before xon returns the charge. The
-amplifier moves x up by about 12 mV in that time, so the return is too
-large and the pins swing to about -200 uV, from where the ph2 loop, with a
-time constant near 0.7 us, settles for the rest of ph2. The amplifier's
-input at the end of ph2 is still about 20 uV from its level in the hold.
-Fix: not found yet. More bias closes part of it (note 6.5).
+Symptom: the pins ended ph2 at -12 to -25 uV of common mode in the
+front-end bench with the extracted core at tt, against the 10 uV budget; at
+(10, 100) pF the held output was 1.78 LSB from ideal. At ss_cold the same
+bench read -9 to -44 uV, and the held output was 3.56 LSB from ideal at
+(10, 100) pF, over the 3 LSB limit, and -1.33 LSB at (100, 10) pF.
+Cause: traced in step 31 at (10, 100) pF and tt with the channel's nodes
+saved. Three parts add up. The core's ph3 ground switches and its pin
+isolation leave about -4 fC on AP and -5 fC on AN before TX rises, so the
+pins start ph2 near -210 uV. TX then raises the pins 90 ns before xon
+returns the charge, and the amplifier moves x up by about 15 mV in that
+time, so the return overshoots and the pins sit near -180 uV after it.
+Last, the ph2 loop, with a time constant near 1 us, trails the core's own
+differential settling, which on unequal plates moves the pins' common mode
+by some 20 uV/us late in ph2, and the pins end near -20 uV.
+Fix: the sense pair behind an isolation on xon, the feedback pair doubled
+and 2 uA of bias (note 6.9).
 Run: ``signoff sim signoff/noocel.toml cm_frontend --corner tt`` and
-``--corner ss_cold``; ff_hot was not run.
+``--corner ss_cold`` for the symptom, and the front-end deck run by hand at
+tt for the cause.
 
 6.7 Results
 -----------
-The front-end benches run the extracted core with the channel's schematic
-at tt, dC = +40 fF (and -40 fF for the gain pairs), and read the held
+The front-end figures of this note, up to the loop table, are of the
+network before note 6.9; the figures of the network since then are in
+note 6.9. The front-end benches run the extracted core with the channel's
+schematic at tt, dC = +40 fF (and -40 fF for the gain pairs), and read the held
 outputs 20 ns before the sampling switches open in cycle 32. The held
 differential error is the output against -VR dC / C_D in LSB of 7.03 mV,
 and the common-mode error OUTCP - OUTCN against VR (C1 + C2) / C_CM, with
@@ -1519,16 +1557,17 @@ cell on both plates (C1 = C2 = 213.1 fF) it ended the last ph2 at 782.8 mV
 and held 762.7 mV, 20.1 mV (2.9 LSB) lower, against an ideal of 771.3 mV;
 the pins' common mode read -41.7 uV at the end of ph2 (note 6.8).
 
-The loop and start-up rows are listed below (schematic channel; the
-start-up bench runs the extracted core).
+The loop and start-up rows of the network of note 6.9 are listed below
+(schematic channel; the start-up bench runs the extracted core). Before
+it the transfer margins read 80.4, 81.6 and 81.2 deg.
 
 =====================================  =======  =======  =======
 Figure                                 tt       ss_cold  ff_hot
 =====================================  =======  =======  =======
-Phase margin, transfer at 1 pF (deg)   80.4     81.6     81.2
-Phase margin, hold (deg)               89.5     81.4     89.9
-Start-up to 10 mV of vcm (us)          10.16    10.23    10.12
-Output offset from vcm at 60 us (mV)   5.5      8.1      1.6
+Phase margin, transfer at 1 pF (deg)   75.7     78.1     76.3
+Phase margin, hold (deg)               93.2     84.2     93.5
+Start-up to 10 mV of vcm (us)          10.13    7.80     10.11
+Output offset from vcm at 60 us (mV)   4.7      7.2      0.8
 =====================================  =======  =======  =======
 
 Run: ``signoff sim signoff/noocel.toml BENCH --corner C`` with the benches
@@ -1544,5 +1583,43 @@ Cause: not traced yet. Each top plate needs about 1.9 pC to reach its
 output at 0.38 V from the reset level, against a fold current near 5 uA
 at 1.5 uA of bias, so the hold loop slews for a large part of the window.
 Fix: not made. Top plates precharged near the expected level, or more
-bias for the sampling cycle, would shorten the slew.
+bias for the sampling cycle, would shorten the slew. The bias is 2 uA
+since note 6.9, and the load bench has not been rerun with it.
 Run: ``signoff sim signoff/noocel.toml cm_frontend_load --corner tt``.
+
+6.9 Sense isolation on xon
+--------------------------
+Symptom: with the loop made wider alone (feedback pair doubled or tripled,
+2 uA of bias), the pins still ended ph2 at -10 to -13 uV at (10, 100) pF
+and tt, and the held output stayed 1.1 to 1.4 LSB from ideal (note 6.5).
+Cause: the pedestal that the core's switches leave on the pins and the
+amplifier's move between TX and the return (note 6.6) start each ph2 near
+-180 to -290 uV, and a wider loop also moves further before the return.
+Fix: the sense pair's pin side, nodes tp and tn, sits on ground through a
+minimum LVT switch while xon is high and joins the pins through another
+when xon falls, together with the return. The amplifier then sees neither
+TX nor the core's pedestal before the return, and bc stores its level
+against a hard ground, so S1's timing against the core's ground switch no
+longer sets it. The switches' charge reaches the pins as common-mode charge,
+which the loop returns. The dummy side carries the same switches on two
+nodes of its own, so bd takes the same charge. The feedback pair doubled
+and 2 uA of bias stay for the loop's speed. The nominal transfer is
+unchanged, since the return pair, C_CM = 500 fF, still sets x.
+Run: the front-end deck run by hand at tt, ss_cold and ff_hot (note 6.5),
+and the channel and block benches below.
+
+With the isolation the pins end within 3 uV at tt, and the held output at
+(10, 100) and (100, 10) pF reads within 0.5 LSB at ss_cold but -1.0 to
++1.9 LSB at tt and ff_hot, of a sign that follows CP1 - CP2. That part is
+not traced. It acts as a pin common mode at the end of
+ph2 (+14 to +21 uV from the two cells), while the pins read near zero there, and the pins step by about
++35 uV of common mode as ph2 falls, from the core's own switches.
+
+6.10 Front-end deck without its OSA step count
+----------------------------------------------
+Symptom: every case of ``cm_frontend`` stopped in ngspice with "Undefined
+parameter [osa_end]".
+Cause: ``frontend.inc`` takes the number of OSA steps as the parameter
+osa_steps, and the deck of ``cm_frontend.py`` did not give it.
+Fix: the deck gives the 32 steps of a conversion, and a test checks it.
+Run: ``signoff sim signoff/noocel.toml cm_frontend --corner tt``.
