@@ -1611,9 +1611,9 @@ and the channel and block benches below.
 With the isolation the pins end within 3 uV at tt, and the held output at
 (10, 100) and (100, 10) pF reads within 0.5 LSB at ss_cold but -1.0 to
 +1.9 LSB at tt and ff_hot, of a sign that follows CP1 - CP2. That part is
-not traced. It acts as a pin common mode at the end of
-ph2 (+14 to +21 uV from the two cells), while the pins read near zero there, and the pins step by about
-+35 uV of common mode as ph2 falls, from the core's own switches.
+not traced. At tt it acts as a pin common mode of +14 to +21 uV at the end
+of ph2, while the pins read near zero there; they step by about +35 uV of
+common mode as ph2 falls, from the core's own switches.
 
 6.10 Front-end deck without its OSA step count
 ----------------------------------------------
