@@ -41,7 +41,7 @@ N 780 -770 880 -770 {lab=vdd}
 N 780 -630 880 -630 {lab=vddc}
 C {devices/lab_pin.sym} 780 -770 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 780 -630 0 0 {name=l12 lab=vddc}
-T {header, under 10 mV at 17 uA} 800 -820 0 0 0.2 0.2 {}
+T {header, under 10 mV at 21 uA} 800 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -700 0 0 {name=MD W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -700 0 0 {name=l13 lab=cm_enb}
 C {devices/lab_pin.sym} 1100 -700 0 1 {name=l14 lab=vss}
