@@ -1615,6 +1615,28 @@ not traced. At tt it acts as a pin common mode of +14 to +21 uV at the end
 of ph2, while the pins read near zero there; they step by about +35 uV of
 common mode as ph2 falls, from the core's own switches.
 
+The channel benches read as below (schematic common-mode channel with the
+extracted core, conversions with CM_EN high). The code errors are against
+the ideal referred to C_D at the corner; before the isolation the unequal
+bench read +0.07 and -1.93 LSB at tt.
+
+==========================================  =======  =======  =======
+Figure                                      tt       ss_cold  ff_hot
+==========================================  =======  =======  =======
+Code error, (100, 10) pF (LSB)              -0.93    -0.49    -1.09
+Code error, (10, 100) pF (LSB)              +1.07    -0.49    +0.91
+Gain error, (100, 90) pF (%)                -0.14    -0.26    +0.20
+Gain error, 1 pF (%)                        -0.27    -0.21    -0.37
+Common-mode code error, range1 (LSB)        +0.80    not run  not run
+                                            to +0.96
+Wrong statuses, range1                      0        not run  not run
+==========================================  =======  =======  =======
+
+Run: ``signoff sim signoff/noocel.toml unequal --corner C`` at the three
+corners and ``range1 --corner tt``; range1 at ss_cold and ff_hot and the
+front-end benches cm_frontend, cm_frontend_off and cm_frontend_load were
+not rerun with the isolation.
+
 6.10 Front-end deck without its OSA step count
 ----------------------------------------------
 Symptom: every case of ``cm_frontend`` stopped in ngspice with "Undefined
