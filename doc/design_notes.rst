@@ -1666,3 +1666,22 @@ Cause: ``frontend.inc`` takes the number of OSA steps as the parameter
 osa_steps, and the deck of ``cm_frontend.py`` did not give it.
 Fix: the deck gives the 32 steps of a conversion, and a test checks it.
 Run: ``signoff sim signoff/noocel.toml cm_frontend --corner tt``.
+
+6.11 Common-mode code at the extreme corners
+--------------------------------------------
+Symptom: in the channel with the sense isolation of note 6.9, the
+common-mode codes of the untouched, water and finger cells on both plates
+read -2.58, -2.23 and -3.23 LSB from 127.5 + VR (C1 + C2) / (C_CM LSB) at
+ss_cold, +3.14, +4.30 and +2.11 LSB at ff_hot (the finger on its top code),
+and +0.80 to +0.96 LSB at tt. The finger and water drops on one plate read
+-2.4 and -1.9 LSB at ss_cold and +3.6 and +3.7 LSB at ff_hot. The row
+cm_codes allows 3 LSB. The statuses stay right, with the water cell at
+ff_hot one code under the high threshold.
+Cause: not traced. The error is close to an offset of the held
+common-mode output, about -18 mV at ss_cold and +23 mV at ff_hot, whose
+sign changes between the extreme corners, as a switch charge or the
+common-mode feedback's offset would.
+Fix: not made yet.
+Run: ``signoff sim signoff/noocel.toml range1 --corner ss_cold`` and
+``--corner ff_hot``, and ``--corner tt`` with the circuit of note 6.9.
+
