@@ -1648,15 +1648,15 @@ Code error, (100, 10) pF (LSB)              -0.93    -0.49    -1.09
 Code error, (10, 100) pF (LSB)              +1.07    -0.49    +0.91
 Gain error, (100, 90) pF (%)                -0.14    -0.26    +0.20
 Gain error, 1 pF (%)                        -0.27    -0.21    -0.37
-Common-mode code error, range1 (LSB)        +0.80    not run  not run
-                                            to +0.96
-Wrong statuses, range1                      0        not run  not run
+Common-mode code error, range1 (LSB)        +0.80    -3.23    +2.11
+                                            to +0.96 to -2.23 to +4.30
+Wrong statuses, range1                      0        0        0
 ==========================================  =======  =======  =======
 
-Run: ``signoff sim signoff/noocel.toml unequal --corner C`` at the three
-corners and ``range1 --corner tt``; range1 at ss_cold and ff_hot and the
-front-end benches cm_frontend, cm_frontend_off and cm_frontend_load were
-not rerun with the isolation.
+Run: ``signoff sim signoff/noocel.toml unequal --corner C`` and ``range1
+--corner C`` at the three corners; the front-end benches cm_frontend,
+cm_frontend_off and cm_frontend_load were not rerun with the isolation.
+The common-mode codes at ss_cold and ff_hot miss their row (note 6.11).
 
 6.10 Front-end deck without its OSA step count
 ----------------------------------------------

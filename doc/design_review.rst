@@ -402,9 +402,10 @@ exist yet, and the item is then listed in ``signoff/pending``.
        derived over the three MIM scales in design note 3.18. C_CM is not
        switched by RANGE.
      - ``sar_bench`` converts every status at both ranges and cells on
-       either side of each threshold (failures 0). Open: the
-       ``touch_status`` and ``cm_codes`` rows in transistors, which need
-       the common-mode channel in the channel's top level.
+       either side of each threshold (failures 0). The row
+       ``touch_status`` converts the five cells in transistors at the
+       three corners (range1 bench, 0 wrong). Open: ``cm_codes`` reads up
+       to -3.23 LSB at ss_cold and +4.30 LSB at ff_hot (design note 6.11).
    * - CM2
      - A single-ended common-mode output leaves the CDAC's second top
        plate without a low-impedance reference (VCM steps by about 0.3 V
@@ -417,8 +418,10 @@ exist yet, and the item is then listed in ``signoff/pending``.
        gates in ``sample_select``.
      - ``cm_frontend``: OUTCP - OUTCN within 1.08 LSB of VR (C1 + C2) /
        C_CM at tt (design note 6.7); ``sample_select`` bench: both pairs
-       settle within 0.64 mV at the three corners. Open: the hold loses
-       2.9 LSB into the CDAC's load at the finger cell (note 6.8).
+       settle within 0.64 mV at the three corners. In the channel the
+       finger cell's common-mode code reads +0.80 LSB at tt, so the 2.9
+       LSB that the load bench lost (note 6.8) does not appear there.
+       Open: ``cm_codes`` at the extreme corners (note 6.11).
    * - CM3
      - A single-ended amplifier input stores its storage switch's charge
        in full, so (100, 10) pF costs about 4 LSB, of opposite sign at
@@ -426,10 +429,12 @@ exist yet, and the item is then listed in ``signoff/pending``.
      - Serious
      - A matched dummy side with identical switches on the amplifier's
        other input (``cm_network``).
-     - ``cm_frontend`` at tt: (100, 10) and (10, 100) pF read +0.29 and
-       +1.78 LSB from the ideal, against +48.3 and -47.4 with CM_EN low.
-       Open: the pins carry 12 to 25 uV at tt against the 10 uV budget,
-       and (10, 100) pF reads +3.56 LSB at ss_cold (note 6.6).
+     - Row ``unequal_cp_codes``: (100, 10) and (10, 100) pF convert
+       within 1.09 LSB of the ideal at the three corners with the sense
+       isolation of design note 6.9, against +48.3 and -47.4 LSB on the
+       held output with CM_EN low. Open: the pins carry -11 to -13 uV at
+       ss_cold and up to +18 uV at ff_hot against the 10 uV budget
+       (``cm_pin_budget`` in ``signoff/pending``).
    * - CM4
      - CM_EN read live freezes the count above the done cycle or
        digitises a powered-down output.
@@ -470,8 +475,9 @@ exist yet, and the item is then listed in ``signoff/pending``.
        charge of the excitation.
      - Moderate
      - The common-mode loop holds the pins' common mode.
-     - ``cm_frontend`` at tt: -0.28 % at 1 pF with CM_EN high, -1.61 %
-       with it low. Open: the ``low_cp_gain`` row in the channel.
+     - Row ``low_cp_gain`` at the three corners: -0.27, -0.21 and
+       -0.37 % at tt, ss_cold and ff_hot, against -1.61 % at tt with CM_EN
+       low (``cm_frontend_off``).
    * - R16
      - Five of the six leaf schematics join every net by label.
      - Minor
