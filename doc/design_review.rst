@@ -450,8 +450,10 @@ exist yet, and the item is then listed in ``signoff/pending``.
      - The gain comes from two front-end runs to the held output, the
        codes from conversions at the default tolerance, and the 10 pF
        mismatch runs sample after four OSA steps.
-     - README section 4: about 205 CPU minutes measured bench by bench,
-       under the 250 of the previous run; the 140 aimed at are not met.
+     - README section 4: about 345 CPU minutes measured bench by bench
+       with the common-mode channel in every run, and 91 minutes of wall
+       time for the CI run of 46af9c3, over the 250 CPU minutes of the
+       stage before. Open (``ci_time``).
    * - R13
      - The noise estimate reads 18.8 fF rms at CP = 100 pF, where a
        transient check with the OTA's white noise alone read 1.31 fF.
