@@ -14,12 +14,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import channel  # noqa: E402
 import frontend  # noqa: E402
-from channel import LSB, UNTOUCHED, RunFailed, VR  # noqa: E402
+from channel import CM_UNITS, FINGER, LSB, POSITIVE, UNTOUCHED, RunFailed, VR, cm_unit  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-POSITIVE = UNTOUCHED + 40e-15
-FINGER = 213.1e-15
-CM_UNITS = 2
 
 # name: (C1, C2, CP1, CP2)
 CELLS = {
@@ -166,11 +163,6 @@ def figures(bench, results):
 # ============================================================================
 # Runs
 # ============================================================================
-
-def cm_unit(netlist):
-    """(W, L) in um of the return unit of cm_network: the MIM capacitor from sp to rp."""
-    return channel.mim_unit(netlist, "cm_network", ("sp", "rp"), "return unit")
-
 
 def deck(bench, case, values, header, netlist, unit, cm, core=""):
     c1, c2, cp1, cp2, level, load = values

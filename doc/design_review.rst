@@ -450,8 +450,9 @@ exist yet, and the item is then listed in ``signoff/pending``.
      - The gain comes from two front-end runs to the held output, the
        codes from conversions at the default tolerance, and the 10 pF
        mismatch runs sample after four OSA steps.
-     - README section 4: about 345 CPU minutes measured bench by bench
-       with the common-mode channel in every run, and 91 minutes of wall
+     - README section 4: about 345 CPU minutes, measured bench by bench
+       with two benches estimated, with the common-mode channel in every
+       run, and 91 minutes of wall
        time for the CI run of 46af9c3, over the 250 CPU minutes of the
        stage before. Open (``ci_time``).
    * - R13
@@ -477,9 +478,9 @@ exist yet, and the item is then listed in ``signoff/pending``.
        charge of the excitation.
      - Moderate
      - The common-mode loop holds the pins' common mode.
-     - Row ``low_cp_gain`` at the three corners: -0.27, -0.21 and
-       -0.37 % at tt, ss_cold and ff_hot, against -1.61 % at tt with CM_EN
-       low (``cm_frontend_off``).
+     - Row ``low_cp_gain`` in the CI run of 46af9c3: -0.285, -0.211 and
+       -0.341 % at tt, ss_cold and ff_hot, against -1.61 % at tt with
+       CM_EN low (``cm_frontend_off``).
    * - R16
      - Five of the six leaf schematics join every net by label.
      - Minor
