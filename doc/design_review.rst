@@ -486,9 +486,18 @@ exist yet, and the item is then listed in ``signoff/pending``.
      - Minor
      - The new cells (``cm_network``, ``cm_bias``, ``sample_select``) are
        drawn with wires on their signal paths and have symbols. The
-       ``ota`` and ``cmfb`` cells are reused unchanged and keep their
-       labels.
-     - The schematics.
+       ``ota`` and ``cmfb`` sheets are now drawn the same way, with
+       labels kept for supplies, bias, phases and ports, and have
+       symbols. Their devices, sizes and connections are unchanged. The
+       ``clockgen``, ``comparator``, ``cdac`` and ``osa_network`` sheets
+       still join their nets by label and have no symbol. The comparator
+       and osa_network have no wire at all, clockgen has short wires
+       only in its enable settling and blank window stages, and cdac
+       only on its pre-supply node.
+     - The schematics. The netlists of the redrawn ``ota`` and ``cmfb``
+       match those of the label-joined sheets device for device (netgen,
+       schematic against schematic), and the core's LVS in
+       ``signoff/osa_core.toml`` matches with them.
    * - R17
      - While VDD ramps, the CDAC's top plates are pulled to -0.63 V and
        the outputs to -0.48 V, because the bottom plates start at VREFP
