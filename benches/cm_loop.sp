@@ -53,7 +53,7 @@ xtop  outcp outcn vdd topplates_open
 
 * channel with the differential break
 xbias vdd  0 ibias cm_en vddc ibc cm_bias
-xamp  vddc 0 inbc inbd outcp outcn cmfb vbn ibc ota
+xamp  vddc 0 inbc inbd outcp outcn cmfb vbn ibc vcm ota
 xcmfb vddc 0 outcp outcn cmfb vbn vcm cph1 cph1b cph2 cph2b rst cmfb
 xnet  vddc 0 vcm ap an bc bd outcp outcn ph2 ph2b ph3 ph3b xon xonb rst rstb cm_en_q cm_network
 lbc   bc    inbc  1G

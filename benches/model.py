@@ -57,7 +57,8 @@ meas tran held0 find held at=22.4u
 OTA = """
 vvdd  vdd   0  {{vdd}}
 iib   vdd   ibias 5u
-xota  vdd 0 inp inn outp outn cmfb vbn ibias ota
+vvic  vic   0  {{vdd/2}}
+xota  vdd 0 inp inn outp outn cmfb vbn ibias vic ota
 lfp   outp  inn   1G
 lfn   outn  inp   1G
 cinp  inp   injp  1

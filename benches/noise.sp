@@ -62,7 +62,7 @@ ran   anc   an    1k noisy=0
 xtop  outp outn vdd topplates_open
 
 * core, wired as in osa_core: BP drives the OTA's inn and BN its inp
-xota  vdd 0 bn bp outp outn cmfb vbn ibias ota
+xota  vdd 0 bn bp outp outn cmfb vbn ibias vcm ota
 xcmfb vdd 0 outp outn cmfb vbn vcm cph1 cph1b cph2 cph2b rst cmfb
 xnet  vdd 0 vr vcm tx_drv tx ap an bp bn outp outn range ph1 ph1b ph2 ph2b ph3 ph3b
 + xon xonb rst rstb blank blankb osa_network

@@ -57,7 +57,7 @@ xcell tx ap an sense_cell cpar=10p
 xtop  outp outn vdd topplates_open
 
 * core with the differential break
-xota  vdd 0 ibn ibp outp outn cmfb vbn ibias ota
+xota  vdd 0 ibn ibp outp outn cmfb vbn ibias vcm ota
 xcmfb vdd 0 outp outn cmfb vbn vcm cph1 cph1b cph2 cph2b rst cmfb
 xnet  vdd 0 vr vcm tx_drv tx ap an bp bn outp outn range ph1 ph1b ph2 ph2b ph3 ph3b
 + xon xonb rst rstb blank blankb osa_network

@@ -16,7 +16,9 @@ vdd   vdd   0 {vdd}
 iib   0     ibias 5u
 
 * OTA and its loads
-xota  vdd 0 inp inn outp outn cmfb vbn ibias ota
+* the replica tail's gate at the inputs' common mode
+vvic  vic   0 {vdd/2}
+xota  vdd 0 inp inn outp outn cmfb vbn ibias vic ota
 cop   outp  0  2p
 con   outn  0  2p
 

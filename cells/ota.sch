@@ -14,6 +14,7 @@ C {devices/opin.sym} 40 -750 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} 40 -720 0 0 {name=p7 lab=cmfb}
 C {devices/opin.sym} 40 -690 0 0 {name=p8 lab=vbn}
 C {devices/iopin.sym} 40 -660 0 0 {name=p9 lab=ibias}
+C {devices/ipin.sym} 40 -630 0 0 {name=p10 lab=vic}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -360 0 0 {name=MB1 W=5 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -360 0 1 {name=l1 lab=vss}
 C {devices/lab_pin.sym} 400 -470 0 0 {name=l2 lab=ibias}
@@ -98,9 +99,9 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -600 0 0 {name=MNRI W=12.5 L=0.5 nf=2 mu
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -360 0 0 {name=MNRT W=3 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -600 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 2320 -360 0 1 {name=l42 lab=vss}
-C {devices/lab_pin.sym} 2280 -600 0 0 {name=l43 lab=vbnc}
+C {devices/lab_pin.sym} 2280 -600 0 0 {name=l43 lab=vic}
 C {devices/lab_pin.sym} 2280 -360 0 0 {name=l44 lab=ibias}
-T {keeps MNRT drain near the tail} 2350 -645 0 0 0.2 0.2 {}
+T {gate on the inputs' common mode, so MNRT drain sits at the tail} 2350 -645 0 0 0.2 0.2 {}
 T {quarter of half tail} 2350 -405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2680 -820 0 0 {name=MPR W=8 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 -680 0 0 {name=MPRC W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

@@ -38,5 +38,8 @@ T {vbn} 125 -16 0 1 0.2 0.2 {}
 L 4 -150 50 -130 50 {}
 B 5 -152.5 47.5 -147.5 52.5 {name=ibias dir=inout}
 T {ibias} -125 44 0 0 0.2 0.2 {}
+L 4 130 10 150 10 {}
+B 5 147.5 7.5 152.5 12.5 {name=vic dir=in}
+T {vic} 125 4 0 1 0.2 0.2 {}
 T {@symname} -60 -110 0 0 0.3 0.3 {}
 T {@name} 135 -110 0 0 0.2 0.2 {}

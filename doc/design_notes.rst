@@ -1677,11 +1677,100 @@ and +0.80 to +0.96 LSB at tt. The finger and water drops on one plate read
 -2.4 and -1.9 LSB at ss_cold and +3.6 and +3.7 LSB at ff_hot. The row
 cm_codes allows 3 LSB. The statuses stay right, with the water cell at
 ff_hot one code under the high threshold.
-Cause: not traced. The error is close to an offset of the held
-common-mode output, about -18 mV at ss_cold and +23 mV at ff_hot, whose
-sign changes between the extreme corners, as a switch charge or the
-common-mode feedback's offset would.
-Fix: not made yet.
+Cause: an offset of the held common-mode output, about -18 mV at ss_cold
+and +23 mV at ff_hot, traced in note 6.12 to the common-mode charge of the
+core's replica return.
+Fix: three attempts that cancelled the charge at the pins failed, and the
+replica of the core OTA's sink bias was mended at its cause (note 6.12).
 Run: ``signoff sim signoff/noocel.toml range1 --corner ss_cold`` and
 ``--corner ff_hot``, and ``--corner tt`` with the circuit of note 6.9.
+
+6.12 Common-mode charge of the core's replica return
+----------------------------------------------------
+Symptom: a conversion deck of the untouched cell on both plates at RANGE =
+1 and CP = 100 pF held x = OUTCP - OUTCN at 60.75 mV at ss_cold against an
+ideal of 77.88 mV (-2.44 LSB), and 124.11 mV at ff_hot against 100.95 mV
+(+3.29 LSB). With +40 fF at RANGE = 0 the same deck read the common-mode
+code within 0.7 LSB at ss_cold. The integration method does not set it.
+The RANGE = 0 deck held 140.31 mV with the damped trapezoidal rule on KLU,
+139.78 mV with Gear on KLU and 140.44 mV with the damped trapezoidal rule
+on the sparse solver, against 141.7 mV.
+Cause: when xon falls, each C_X bottom plate of the core moves from the
+opposite output to the core's vcm, so the pins take a common-mode charge of
+2 C_X (vcm - V_ocm) besides the differential return, where V_ocm is the
+core outputs' common mode. The core's switched-capacitor CMFB is a
+proportional loop, so V_ocm sits above vcm by the difference between the
+control voltage that the OTA's sinks need and vbn. At the fall of xon in
+OSA steps 16 to 31 this read +6.3 mV at ss_cold and -4.4 mV at ff_hot.
+The common-mode loop returns that charge as if it were sense charge, so x
+moves by -2 C_X (V_ocm - vcm) / C_CM. With 5 C_X
+units at RANGE = 1 that is about -20 mV at ss_cold and +16 mV at ff_hot,
+and a fifth of it at RANGE = 0. With the core's return switches S5 taken
+to an ideal source at (OUTP + OUTN) / 2 instead of vcm, the same decks
+held x at +3.4 mV (ss_cold) and +7.4 mV (ff_hot) from ideal. That rest
+also follows V_ocm - vcm, as the fix below shows.
+
+The first three attempts cancelled the charge with a pair of capacitors on
+each pin, each C_X / 2 (a 6.6 um MIM square, one at RANGE = 0 and five at
+RANGE = 1), whose bottom plates move from a common-mode reference to OUTP
+and to OUTN.
+They were run as hand edits of the same decks with ideal switches.
+
+1. Reference on the common-mode channel's own vcm, switched with xon: x
+   read +27.8 mV from ideal at ss_cold. That vcm lies 6.6 mV (ss_cold) and
+   4.0 mV (ff_hot) below the core's, because the channel's CMFB divider
+   runs from vddc behind the CM_EN header.
+2. Reference on the core's vcm, brought out as a port of the core: x read
+   +8.6 mV (+1.2 LSB) at ss_cold and +1.4 mV (+0.2 LSB) at ff_hot. The
+   differential held output at ff_hot, RANGE = 0 and +40 fF then read
+   -206.1 mV against -229.3 mV without the pair (ideal -229.2 mV), a gain
+   error of -10 %. When xon falls, the pair's plates, charged to vcm, pull
+   OUTP up by 6.9 mV and OUTN down by 4.9 mV while AI floats in the blank
+   window, and the ph2 loop keeps part of that step. Limiting the pair's
+   connection to the blank window read -205.3 mV. With the plates taken to
+   an ideal (OUTP + OUTN) / 2 source instead of the outputs, the held
+   output stayed at -229.3 mV.
+3. As 2, with the plates moved on the fall of ph3 (delayed by about 14 ns)
+   instead of xon: the held output at the end of step 30 read -183.8 mV,
+   further off.
+
+The pair can't take its charge from the outputs without stepping them, so
+the fix goes to the source of V_ocm - vcm instead. The SC CMFB holds
+V_ocm - vcm equal to the control voltage on the sinks minus vbn, and vbn
+comes from a replica that subtracts a quarter of the half tail (MNRT) from
+a quarter of a fold source (MPR). At ss_cold the tail node sat at 0.233 V
+while MNRT's drain sat at 0.325 V, and at ff_hot at 0.520 V against
+0.393 V, because MNRI, which sets MNRT's drain, took its gate from vbnc
+while the input pair's sources follow the inputs' common mode, which the
+network holds at vcm. The replica's current error left the control voltage
+4.8 mV above vbn at ss_cold and 5.6 mV below it at ff_hot.
+
+Fix: MNRI's gate moves to a new input of the ``ota`` cell, vic, which the
+core and the common-mode channel tie to their own vcm. At the pair's
+current density MNRT's drain then follows the tail. With the core's netlist
+edited that way, the RANGE = 1 decks held x within +0.55 mV of ideal at
+ss_cold and at ff_hot, and the differential held output at ff_hot, RANGE =
+0, +40 fF stayed at -229.3 mV. The core's layout script and schematic
+change together; DRC, LVS and the core's start-up row pass
+(``signoff run signoff/osa_core.toml``).
+
+The range1 bench then read as below (extracted core, schematic
+common-mode channel).
+
+==========================================  =======  =======  =======
+Figure                                      tt       ss_cold  ff_hot
+==========================================  =======  =======  =======
+Common-mode code error, range1 (LSB)        TT_CM    -1.23    +0.14
+                                                     to +0.42 to +2.11
+Differential code error, range1 (LSB)       TT_DIFF  -0.54    -0.25
+                                                     to -0.08 to -0.12
+Wrong statuses                              TT_ST    0        0
+==========================================  =======  =======  =======
+
+The +2.11 LSB at ff_hot is the finger cell on its top code (255 against
+252.89).
+Run: hand decks built from ``signoff sim signoff/noocel.toml one --corner
+ss_cold`` with the cell, RANGE, corner and circuit edited, outputs and
+phases saved, at ss_cold and ff_hot; ``signoff sim signoff/noocel.toml
+range1`` at the three corners with the fix.
 

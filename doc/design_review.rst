@@ -404,8 +404,9 @@ exist yet, and the item is then listed in ``signoff/pending``.
      - ``sar_bench`` converts every status at both ranges and cells on
        either side of each threshold (failures 0). The row
        ``touch_status`` converts the five cells in transistors at the
-       three corners (range1 bench, 0 wrong). Open: ``cm_codes`` reads up
-       to -3.23 LSB at ss_cold and +4.30 LSB at ff_hot (design note 6.11).
+       three corners (range1 bench, 0 wrong), and ``cm_codes`` holds the
+       common-mode codes of its cells within 3 LSB once the core OTA's
+       sink replica follows the inputs' common mode (design note 6.12).
    * - CM2
      - A single-ended common-mode output leaves the CDAC's second top
        plate without a low-impedance reference (VCM steps by about 0.3 V
@@ -421,7 +422,8 @@ exist yet, and the item is then listed in ``signoff/pending``.
        settle within 0.64 mV at the three corners. In the channel the
        finger cell's common-mode code reads +0.80 LSB at tt, so the 2.9
        LSB that the load bench lost (note 6.8) does not appear there.
-       Open: ``cm_codes`` at the extreme corners (note 6.11).
+       At the extreme corners the row ``cm_codes`` covers the codes
+       (notes 6.11 and 6.12).
    * - CM3
      - A single-ended amplifier input stores its storage switch's charge
        in full, so (100, 10) pF costs about 4 LSB, of opposite sign at

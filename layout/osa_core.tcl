@@ -13,7 +13,7 @@ set devices {
     oMNRT  nfet_01v8      3     1     3   tr    ibias vss   vss
     oM1    nfet_01v8_lvt  50    0.5   10  f1    bn    tail  vss
     oM2    nfet_01v8_lvt  50    0.5   10  f2    bp    tail  vss
-    oMNRI  nfet_01v8_lvt  12.5  0.5   2   fr    vbnc  tr    vss
+    oMNRI  nfet_01v8_lvt  12.5  0.5   2   fr    vcm   tr    vss
     oM7    nfet_01v8      8     1     8   outn  vbnc  s1    vss
     oM8    nfet_01v8      8     1     8   outp  vbnc  s2    vss
     oM9    nfet_01v8      4     2     4   s1    cmfb  vss   vss

@@ -9,7 +9,7 @@
 .subckt cm_channel vdd vss ibias cm_en cm_en_q ap an outcp outcn ph2 ph2b ph3 ph3b
 + xon xonb rst rstb cph1 cph1b cph2 cph2b
 xbias vdd  vss ibias cm_en vddc ibc cm_bias
-xamp  vddc vss bc bd outcp outcn cmfb vbn ibc ota
+xamp  vddc vss bc bd outcp outcn cmfb vbn ibc vcm ota
 xcmfb vddc vss outcp outcn cmfb vbn vcm cph1 cph1b cph2 cph2b rst cmfb
 xnet  vddc vss vcm ap an bc bd outcp outcn ph2 ph2b ph3 ph3b xon xonb rst rstb cm_en_q
 + cm_network
