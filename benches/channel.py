@@ -94,6 +94,20 @@ HELD_RUNS = {
     "unequal": ("held_pos_100_90", "held_neg_100_90", "held_pos_1", "held_neg_1"),
 }
 
+# Cases whose rows read only the differential code and held output. The
+# logic latches the last differential decision at the end of cycle 40, so
+# with CM_EN high these runs stop there, before the common-mode pass, and
+# are the same simulation as a whole conversion up to that point (design
+# note 3.28). The power row reads the whole conversion of convert's pos.
+# The model bench's reference conversion runs as model's transistor.
+DIFFERENTIAL_RUNS = {
+    "convert": ("neg", "pos_10p"),
+    "unequal": ("pos_100_10", "pos_10_100"),
+    "offset": ("zero",),
+    "fullscale": ("range0_pos", "range1_neg"),
+    "model": ("transistor",),
+}
+
 # Status of the reference paper's table for the five cells, as the logic
 # codes it
 STATUS = {"untouched": 0, "finger": 1, "water": 2, "high": 4, "low": 4}
@@ -173,6 +187,34 @@ foreach bit 2 1 0
 end"""
 
 
+# The differential sample falls at the end of cycle 32, 170 us after
+# START, and the last differential decision is latched 40 us later.
+DIFFERENTIAL_CONTROL = """
+.control
+set xtrtol=7
+save v(vdd) v(xdut.sample) v(xdut.outp) v(xdut.outn) i(vcdrep)
+save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 100n 229u
+let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran icdrep avg i(vcdrep) from=4.2u to=4.8u
+meas tran tsample when v(xdut.sample)=$&vhalf fall=1 td=180u
+let theld = tsample - 20n
+meas tran vop find v(xdut.outp) at=$&theld
+meas tran von find v(xdut.outn) at=$&theld
+let tread = tsample + 40.5u
+foreach bit 7 6 5 4 3 2 1 0
+  meas tran bit$bit find v(code$bit) at=$&tread
+end
+let supply = 2 * vhalf
+print supply
+* the top plates must stay open in the differential SAR cycles
+let tsar = tsample + 2.5u
+let tsarend = tsample + 39.9u
+meas tran sar_sample_max max v(xdut.sample) from=$&tsar to=$&tsarend
+.endc
+"""
+
+
 def control(level):
     """Control block of a conversion with CM_EN at the given level: 51 cycles high, 42 low."""
     cycles = 51 if level else 42
@@ -182,6 +224,7 @@ def control(level):
         look=look, cycles=5 * cycles, sar_window=CM_WINDOW if level else SAR_WINDOW)
 
 
+DIFFERENTIAL_NEEDED = ["icdrep", "vop", "von", "supply", "sar_sample_max"] + [f"bit{bit}" for bit in range(8)]
 NEEDED = ["icdrep", "vop", "von", "tdone", "ivdd", "ivr", "ivrefp", "supply"] + [f"bit{bit}" for bit in range(8)]
 CM_NEEDED = ["vocp", "vocn", "iccrep", "diff_sample_max", "cm_sample_max"] + [f"cmbit{bit}" for bit in range(8)] + [f"statusbit{bit}" for bit in range(3)]
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(?:\s|$)")
@@ -243,6 +286,16 @@ def cd_unit(netlist):
 def word(values, name, bits, supply):
     """Unsigned word of the bits name0 to name{bits - 1}, each judged at half the supply."""
     return sum(1 << bit for bit in range(bits) if values[f"{name}{bit}"] > supply / 2)
+
+
+def differential_pass(values, units):
+    """Code, held output and C_D of a run stopped after the differential SAR pass."""
+    missing = [name for name in DIFFERENTIAL_NEEDED if name not in values]
+    if missing:
+        raise RunFailed(f"measures missing: {', '.join(missing)}")
+    supply = values["supply"]
+    return {"code": word(values, "bit", 8, supply), "held": values["vop"] - values["von"],
+            "cd": -values["icdrep"] * 1e-6 * units, "sar_sample": values["sar_sample_max"]}
 
 
 def conversion(values, units, cm=False):
@@ -387,7 +440,8 @@ def deck(bench, case, values, header, netlist, unit, folder, core=""):
     ]
     # The extra parasitic of one plate goes on its pin.
     lines += [f"cpx{pin} {node} 0 {cp - base}" for pin, node, cp in ((1, "ap", cp1), (2, "an", cp2)) if cp > base]
-    return "\n".join(lines + [control(level), ".end", ""])
+    block = DIFFERENTIAL_CONTROL if case in DIFFERENTIAL_RUNS.get(bench, ()) else control(level)
+    return "\n".join(lines + [block, ".end", ""])
 
 
 def run_ngspice(folder, case):
@@ -415,6 +469,8 @@ def run_case(bench, case, values, header, netlist, unit, base, core=""):
     (folder / "run.sp").write_text(deck(bench, case, values, header, netlist, unit, folder, core))
     text = run_ngspice(folder, case)
     try:
+        if case in DIFFERENTIAL_RUNS.get(bench, ()):
+            return differential_pass(read_values(text), CD_UNITS[values[3]])
         return conversion(read_values(text), CD_UNITS[values[3]], cm_level(bench) == 1)
     except RunFailed as error:
         raise RunFailed(f"{case}: {error}, see {folder}/run.log") from None
@@ -447,9 +503,20 @@ def core_include(netlist_text, schematic_core):
     return f'.include "{SCHEMATIC}"' if schematic_core else ""
 
 
+def worker_count(cases, workers=None):
+    """Cases run side by side: workers or every case, and at most NOOCEL_WORKERS where it is set."""
+    count = workers or len(cases)
+    cap = os.environ.get("NOOCEL_WORKERS")
+    if cap is None:
+        return count
+    if not cap.isdigit() or int(cap) < 1:
+        raise Usage(f"NOOCEL_WORKERS is not a positive whole number: {cap!r}")
+    return min(count, int(cap))
+
+
 def run_all(cases, run_one, workers=None):
     """{case: run_one(case, values)} with the cases run side by side."""
-    with concurrent.futures.ThreadPoolExecutor(workers or len(cases)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(worker_count(cases, workers)) as pool:
         futures = {case: pool.submit(run_one, case, values) for case, values in cases.items()}
         return {case: future.result() for case, future in futures.items()}
 
@@ -491,7 +558,7 @@ def report(tool, figures_of_runs):
     """Prints the figures as 'name = value'; 1 when a run or its reading fails."""
     try:
         lines = figures_of_runs()
-    except (OSError, RunFailed, subprocess.TimeoutExpired) as error:
+    except (OSError, RunFailed, Usage, subprocess.TimeoutExpired) as error:
         print(f"{tool}: {error}", file=sys.stderr)
         return 1
     for name, value in lines:

@@ -395,7 +395,7 @@ def block_runs(header, netlist, base, extra=None, workers=2):
 
 def transistor_conversion(header, netlist, base):
     unit = channel.cd_unit(channel.SCHEMATIC.read_text())
-    return channel.run_case("one", "pos", (POSITIVE, UNTOUCHED, CP_MAIN, 0), header, netlist, unit, base / "transistor")
+    return channel.run_case("model", "transistor", (POSITIVE, UNTOUCHED, CP_MAIN, 0), header, netlist, unit, base)
 
 
 def bench_figures(header, netlist, base):

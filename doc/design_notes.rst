@@ -1246,6 +1246,32 @@ Run: the 1 pF pair rerun by hand from the unequal bench's ss_cold decks
 with four steps, and ``signoff sim signoff/noocel.toml mismatch --corner
 tt --samples 2``.
 
+3.28 Code runs stopped after the differential pass
+-------------------------------------------------
+Symptom: with CM_EN high every conversion ran all 51 cycles to 274 us,
+also where the bench's rows read only the differential code. The offset
+bench ran its 20 samples in about 40 CPU minutes.
+Cause: the common-mode pass, cycles 41 to 50, adds 45 us to each run,
+while the logic latches the last differential decision at the clock edge
+that ends cycle 40 and holds CODE until the next START.
+Fix: the runs whose rows read only CODE, the held output and C_D stop at
+229 us and read the code 40.5 us after the differential sample falls
+(``DIFFERENTIAL_RUNS`` in ``channel.py``). These are the -40 fF and 10 pF
+conversions of convert, both conversions of unequal, the offset samples,
+both fullscale conversions and the model's reference conversion. The deck
+up to that time is the same, with the same 100 ns step limit, so each run
+is the same simulation cut short. The power, the common-mode codes, the
+status and the fast cold sample level keep whole conversions (convert at
++40 fF, range1, fastcold and cm_off).
+The offset bench with two samples read the same figures before and after,
+to every digit that ngspice prints: codes 128 and 127, held outputs of
++0.0131 and -0.6669 mV, the same C_D replica currents and the same highest
+sample level in the SAR cycles (0.39 and 0.37 uV). It took 4.41 CPU
+minutes before and 3.98 after, 2.20 and 1.99 a sample, with one to four further
+ngspice runs of other work on the machine.
+Run: ``signoff sim signoff/noocel.toml offset --corner tt --samples 2``
+on ce88f57 and with the change.
+
 4. Crossings of the corners
 ===========================
 

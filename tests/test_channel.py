@@ -421,10 +421,103 @@ def test_unequal_parasitics_go_on_their_own_pins(tmp_path):
     text = channel.deck("unequal", "pos_10_100", channel.BENCHES["unequal"]["pos_10_100"], "h", NETLIST, UNIT, tmp_path)
     assert "cpval=1e-11" in text
     assert "cpx2 an 0 9e-11" in text and "cpx1" not in text
-    assert "cm_level=1" in text and "tran 100n 274u" in text
+    assert "cm_level=1" in text and "tran 100n 229u" in text
 
 
 def test_cm_off_runs_42_cycles_with_cm_en_low(tmp_path):
     text = channel.deck("cm_off", "pos", channel.BENCHES["cm_off"]["pos"], "h", NETLIST, UNIT, tmp_path)
     assert "cm_level=0" in text and "tran 100n 229u" in text
     assert "tdone - 210u" in text and "cmbit" not in text
+
+
+def test_workers_capped_by_the_environment(monkeypatch):
+    cases = dict.fromkeys("abcde")
+    monkeypatch.delenv("NOOCEL_WORKERS", raising=False)
+    assert channel.worker_count(cases) == 5
+    assert channel.worker_count(cases, 3) == 3
+    monkeypatch.setenv("NOOCEL_WORKERS", "2")
+    assert channel.worker_count(cases) == 2
+    assert channel.worker_count(cases, 3) == 2
+
+
+@pytest.mark.parametrize("cap", ["0", "two", "", "-1"])
+def test_garbled_worker_cap_fails(monkeypatch, cap):
+    monkeypatch.setenv("NOOCEL_WORKERS", cap)
+    with pytest.raises(channel.Usage):
+        channel.worker_count(dict.fromkeys("abc"))
+
+
+def test_garbled_worker_cap_fails_the_bench(monkeypatch, capsys):
+    monkeypatch.setenv("NOOCEL_WORKERS", "x")
+    assert channel.report("channel.py", lambda: channel.run_all({"a": 1}, lambda case, value: value)) == 1
+    assert "NOOCEL_WORKERS" in capsys.readouterr().err
+
+
+def differential_log(code, supply=1.8, vop=0.8, von=1.0, sample=5e-5):
+    """An ngspice log of a run stopped after the differential SAR pass."""
+    lines = ["icdrep              =  -1.8e-07 from=  4.2e-06 to=  4.8e-06",
+             f"vop                 =  {vop:e}",
+             f"von                 =  {von:e}",
+             f"supply = {supply:e}",
+             f"sar_sample_max      =  {sample:e} at=  2.0e-04"]
+    lines += [f"bit{bit}                =  {supply if code >> bit & 1 else 1e-6:e}" for bit in range(8)]
+    return "\n".join(lines)
+
+
+def test_differential_pass_reads_code_held_output_and_replica():
+    result = channel.differential_pass(channel.read_values(differential_log(0b10011100, vop=0.7, von=0.9)), 1)
+    assert result["code"] == 156
+    assert result["held"] == pytest.approx(-0.2)
+    assert result["cd"] == pytest.approx(180e-15)
+    assert channel.differential_pass(channel.read_values(differential_log(0b00000001)), 5)["cd"] == pytest.approx(900e-15)
+    assert channel.differential_pass(channel.read_values(differential_log(1, sample=0.9)), 1)["sar_sample"] == pytest.approx(0.9)
+
+
+def test_differential_pass_without_a_bit_fails():
+    text = "\n".join(line for line in differential_log(156).splitlines() if not line.startswith("bit0"))
+    with pytest.raises(channel.RunFailed, match="bit0"):
+        channel.differential_pass(channel.read_values(text), 1)
+
+
+def test_differential_pass_garbled_value_fails():
+    text = differential_log(156).replace("vop                 =  8.000000e-01", "vop                 =  8.0e-0x1")
+    with pytest.raises(channel.RunFailed, match="garbled"):
+        channel.differential_pass(channel.read_values(text), 1)
+
+
+def test_code_rows_stop_after_the_differential_pass(tmp_path):
+    reference = (channel.POSITIVE, channel.UNTOUCHED, 100e-12, 0)
+    for bench, cases in channel.DIFFERENTIAL_RUNS.items():
+        for case in cases:
+            values = channel.BENCHES[bench][case] if bench in channel.BENCHES else reference
+            text = channel.deck(bench, case, values, "h", NETLIST, UNIT, tmp_path)
+            assert "cm_level=1" in text, (bench, case)
+            assert "tran 100n 229u" in text and "tdone" not in text, (bench, case)
+            assert "let tread = tsample + 40.5u" in text
+            assert "td=180u" in text
+
+
+def test_whole_conversions_where_a_row_reads_the_common_mode_pass_or_the_power(tmp_path):
+    for bench, case in (("convert", "pos"), ("range1", "finger"), ("range1", "high"), ("fastcold", "pos100"), ("one", "pos")):
+        text = channel.deck(bench, case, channel.BENCHES[bench][case], "h", NETLIST, UNIT, tmp_path)
+        assert "tran 100n 274u" in text and "tdone" in text, (bench, case)
+    text = channel.deck("cm_off", "pos", channel.BENCHES["cm_off"]["pos"], "h", NETLIST, UNIT, tmp_path)
+    assert "tran 100n 229u" in text and "tdone" in text
+
+
+def test_convert_figures_with_its_code_runs_stopped_early():
+    whole = channel.conversion(channel.read_values(cm_log_for(156, 0b10010110, 3)), 1, cm=True)
+    neg = channel.differential_pass(channel.read_values(differential_log(99)), 1)
+    shifted = channel.differential_pass(channel.read_values(differential_log(155)), 1)
+    found = channel.figures("convert", {"pos": whole, "neg": neg, "pos_10p": shifted,
+                                        "held_pos": held(-0.2), "held_neg": held(0.2)})
+    names = dict(found)
+    assert names["code_neg"] == 99 and "cm_code_neg" not in names and "cm_code_pos" in names
+    assert [value for name, value in found if name == "code_error_lsb"] == pytest.approx([156 - 155.944, 99 - 99.056], abs=1e-3)
+    assert names["shift_lsb"] == 1
+    assert names["power_uw"] == pytest.approx(whole["power"] * 1e6)
+
+
+def test_model_reference_conversion_stops_after_the_differential_pass():
+    assert channel.DIFFERENTIAL_RUNS["model"] == ("transistor",)
+    assert "model" not in channel.BENCHES and "pos" not in channel.DIFFERENTIAL_RUNS.get("one", ())

@@ -373,3 +373,15 @@ def test_front_end_block_runs_keep_the_conversion_enables():
     text = model.frontend_deck("h.spice", "n.spice", (9.34, 9.34), model.CP_MAIN)
     assert "osa_steps=32" in text
     assert "frontend.inc" in text
+
+
+def test_reference_conversion_stops_after_the_differential_pass(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(model.channel, "cd_unit", lambda _text: (9.34, 9.34))
+    (tmp_path / "core.spice").write_text("")
+    monkeypatch.setattr(model.channel, "SCHEMATIC", tmp_path / "core.spice")
+    monkeypatch.setattr(model.channel, "run_case", lambda *args: calls.append(args) or {"code": 156})
+    assert model.transistor_conversion("h", "n", tmp_path) == {"code": 156}
+    bench, case, values = calls[0][:3]
+    assert case in model.channel.DIFFERENTIAL_RUNS[bench]
+    assert values == (model.POSITIVE, model.UNTOUCHED, 100e-12, 0)
