@@ -81,11 +81,12 @@ print supply
 
 # OSA steps before the sample, 32 as in a conversion
 CONVERSION_STEPS = 32
-# The 10 pF mismatch runs sample after four steps, where the held output
-# has settled to within 0.01 LSB of the 32-step figure. At 100 pF no shorter
-# run came within 0.02 % of gain, and one run lost a latch state at step 14
-# and was still recovering at step 30 (design note 3.21).
-MISMATCH_STEPS = {100e-12: 32, 10e-12: 4}
+# The mismatch runs sample after four steps at 10 pF and 22 at 100 pF, where
+# the held output lies within 0.01 LSB of the 32-step figure. From step 20
+# on the 100 pF output only wanders within the default tolerance's scatter.
+# A run whose latch state is lost in the OSA steps is run again, as in
+# run_case (design notes 3.21 and 3.29).
+MISMATCH_STEPS = {100e-12: 22, 10e-12: 4}
 # At CP = 1 pF four steps gave a gain error of -0.206 % against -0.210 %
 # after 32 (ss_cold, common-mode channel on), so those runs stop there too.
 LOW_CP = 1e-12

@@ -60,6 +60,11 @@ def referred_ff(volts, cd):
     return volts * cd / VR * 1e15
 
 
+def noise_steps(cp):
+    """OSA steps: 4 at 10 pF, where the held output has settled (s = 0.94 a step), and 32 at 100 pF as in a conversion."""
+    return frontend.CONVERSION_STEPS if cp >= 100e-12 else frontend.osa_steps("mismatch", cp)
+
+
 def summary(cp, step, results):
     """One CSV row of a parasitic from {seed: held_output}."""
     held = [result["held"] for result in results.values()]
@@ -67,7 +72,7 @@ def summary(cp, step, results):
     mean, deviation, error = spread(held)
     cd = sum(cds) / len(cds)
     return {"cp_pf": cp * 1e12, "step_ns": step * 1e9, "seeds": len(held),
-            "osa_steps": frontend.osa_steps("mismatch", cp), "cd_ff": cd * 1e15,
+            "osa_steps": noise_steps(cp), "cd_ff": cd * 1e15,
             "mean_mv": mean * 1e3, "spread_mv": deviation * 1e3, "spread_error_mv": error * 1e3,
             "spread_ff": referred_ff(deviation, cd), "spread_error_ff": referred_ff(error, cd)}
 
@@ -152,9 +157,7 @@ def noisy_core(schematic, step, sizes):
 # ============================================================================
 
 def deck(cp, seed, header, netlist, unit, core_path):
-    # OSA steps of the mismatch runs: 4 at 10 pF, where the held output has
-    # settled (s = 0.94 a step), and 32 at 100 pF
-    steps = frontend.osa_steps("mismatch", cp)
+    steps = noise_steps(cp)
     control = frontend.control(steps).replace(".control\n", f".control\nsetseed {seed}\nset num_threads=1\n", 1)
     return "\n".join([
         f"* front-end transient noise, CP = {cp * 1e12:g} pF, seed {seed}",

@@ -1272,6 +1272,41 @@ ngspice runs of other work on the machine.
 Run: ``signoff sim signoff/noocel.toml offset --corner tt --samples 2``
 on ce88f57 and with the change.
 
+3.29 Shorter 100 pF runs of the mismatch bench
+----------------------------------------------
+Symptom: the mismatch bench took 33.3 CPU minutes at tt for its ten
+samples, against a share of 15. Each sample's 100 pF run of 32 OSA steps
+took about 2.2 of its 3.3 minutes.
+Cause: the shift row reads the 100 pF held output, which by note 3.21 has
+come within the default tolerance's own scatter of its 32-step value from
+step 20 on (0.010 to 0.022 LSB from step to step). Steps 23 to 32 only
+add that scatter. Note 3.21 kept 32 steps because the gain row then read
+the 100 pF pair to 0.02 % of gain. That row now reads the 10 pF pair
+(note 3.27).
+Fix: the 100 pF mismatch run samples after 22 OSA steps, the first step
+within 0.035 % of gain and 0.013 LSB of step 32 in every sample of note
+3.21 whose latch states held. A run that loses one is run again by the
+stray sample check of note 3.26. The noise transient keeps 32 steps at
+100 pF.
+The ten samples read as below before and after. The 10 pF runs are
+unchanged, so mismatch_gain reads the same digits. No run was repeated.
+
+========================================  ===================  ===================
+Figure                                    32 steps             22 steps
+========================================  ===================  ===================
+hold_charge_shift, mean -/+ 3 sigma       -1.0404 to +1.0402   -1.0404 to +1.0358
+Largest change of a sample's shift        (reference)          0.0163 LSB (sample 8)
+Held output at 100 pF, samples            -204.32 to -192.84   -204.29 to -192.83
+mismatch_gain, mean -/+ 3 sigma           -0.2588 to +0.2140   -0.2588 to +0.2140
+CPU time of the bench                     33.3 min             26.8 min
+========================================  ===================  ===================
+
+The row is missed in both, at the same lower end. The CPU times were taken
+with two cases of a sample at once (NOOCEL_WORKERS=2) while the other run
+and one to four further ngspice runs of other work shared the machine.
+Run: ``signoff sim signoff/noocel.toml mismatch --corner tt --samples 10``
+on 06d6bc4 with 32 steps and with the change.
+
 4. Crossings of the corners
 ===========================
 
