@@ -1247,7 +1247,7 @@ with four steps, and ``signoff sim signoff/noocel.toml mismatch --corner
 tt --samples 2``.
 
 3.28 Code runs stopped after the differential pass
--------------------------------------------------
+--------------------------------------------------
 Symptom: with CM_EN high every conversion ran all 51 cycles to 274 us,
 also where the bench's rows read only the differential code. The offset
 bench ran its 20 samples in about 40 CPU minutes.
@@ -1267,10 +1267,17 @@ The offset bench with two samples read the same figures before and after,
 to every digit that ngspice prints: codes 128 and 127, held outputs of
 +0.0131 and -0.6669 mV, the same C_D replica currents and the same highest
 sample level in the SAR cycles (0.39 and 0.37 uV). It took 4.41 CPU
-minutes before and 3.98 after, 2.20 and 1.99 a sample, with one to four further
-ngspice runs of other work on the machine.
-Run: ``signoff sim signoff/noocel.toml offset --corner tt --samples 2``
-on ce88f57 and with the change.
+minutes before and 3.98 after, 2.20 and 1.99 a sample, with one to four
+further ngspice runs of other work on the machine. The convert and
+model benches, each run before and after at the same time, also read the
+same figures: codes 156, 99 and 156 at +40 fF, -40 fF and 10 pF, a gain
+error of -0.10574 %, 125.68 uW, and a transistor code of 156 in the model
+bench. The convert bench took 24.8 CPU minutes before and 23.1 after, and
+the model bench 10.8 and 10.1, on a machine slower than in the offset
+pair.
+Run: ``signoff sim signoff/noocel.toml offset --corner tt --samples 2``,
+``convert --corner tt`` and ``model --corner tt`` on ce88f57 and with the
+change.
 
 3.29 Shorter 100 pF runs of the mismatch bench
 ----------------------------------------------
@@ -1306,6 +1313,47 @@ with two cases of a sample at once (NOOCEL_WORKERS=2) while the other run
 and one to four further ngspice runs of other work shared the machine.
 Run: ``signoff sim signoff/noocel.toml mismatch --corner tt --samples 10``
 on 06d6bc4 with 32 steps and with the change.
+
+3.30 Shorter 100 pF held runs on the drawn core, not made
+---------------------------------------------------------
+Symptom: the 100 pF held-output pairs of convert, unequal and traces run
+32 OSA steps at about 4 CPU minutes each, on the drawn core and, except
+traces, at every corner.
+Cause: traced to see whether these runs could stop sooner, as the
+mismatch runs of note 3.29 do. The convert bench's held pair at dC =
++/-40 fF and CP1 = CP2 = 100 pF was run at each corner with the held
+output read at the end of every OSA step. The table lists the gain error
+read after step N less that after step 32, in % of gain.
+
+=====  =========  =========  =========
+Steps  tt         ss_cold    ff_hot
+=====  =========  =========  =========
+20     -0.098     -0.046     +0.315
+22     -0.052     -0.023     +0.441
+24     -0.026     -0.022     +0.511
+26     -0.014     -0.010     +0.519
+28     -0.006     -0.008     -1.356
+30     -0.004     -0.007     -0.483
+=====  =========  =========  =========
+
+The drawn core settles more slowly than the schematic core of note 3.21,
+by about 0.72 a step near step 20 at tt, so 22 steps would move the tt
+gain by 0.05 %. At ff_hot the -40 fF run stepped by -11.7 mV of held
+output in OSA step 27 (from +229.29 to +217.60 mV) and was still
+recovering at step 32. Sample stayed below 4 uV in every OSA step, so the
+stray sample check of note 3.26 did not rerun it, and no phase of the
+clock generator had an extra edge. At the fall of xon in that step OUTCP
+fell by 53 mV within one time step of 7.6 ns. The pair read a gain error of
+-0.466 %, where its trend up to step 26 pointed to about +0.05 % and the
+CI run of 46af9c3 read +0.020 %. The cause is not traced.
+Fix: none. The held runs on the drawn core keep 32 steps. At 22 steps
+the tt gain moves by 0.05 %, 28 steps would save only about a tenth of
+each run, and at ff_hot a run of 28 steps would have sampled the
+disturbance near its peak.
+Run: the traces bench with its cells set to the convert bench's held pair
+and a measure of the held output at the end of each step, at tt, ss_cold
+and ff_hot on 06d6bc4; the -40 fF ff_hot deck rerun by hand to 160 us
+with the clock generator's phases and the common-mode outputs saved.
 
 4. Crossings of the corners
 ===========================
