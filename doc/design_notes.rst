@@ -1274,10 +1274,12 @@ same figures: codes 156, 99 and 156 at +40 fF, -40 fF and 10 pF, a gain
 error of -0.10574 %, 125.68 uW, and a transistor code of 156 in the model
 bench. The convert bench took 24.8 CPU minutes before and 23.1 after, and
 the model bench 10.8 and 10.1, on a machine slower than in the offset
-pair.
+pair. The unequal and fullscale benches at tt read the same codes and gain
+errors (codes 155 and 157 with gain errors of -0.13243 and -0.274725 %,
+codes 249 and 7) at 26.9 against 25.7 and 9.90 against 8.49 CPU minutes.
 Run: ``signoff sim signoff/noocel.toml offset --corner tt --samples 2``,
-``convert --corner tt`` and ``model --corner tt`` on ce88f57 and with the
-change.
+and ``convert``, ``model``, ``unequal`` and ``fullscale`` at tt, on
+ce88f57 and with the change.
 
 3.29 Shorter 100 pF runs of the mismatch bench
 ----------------------------------------------

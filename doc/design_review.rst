@@ -452,7 +452,9 @@ exist yet, and the item is then listed in ``signoff/pending``.
        mismatch runs sample after four OSA steps.
      - README section 4: about 345 CPU minutes, measured bench by bench
        with two benches estimated, with the common-mode channel in every
-       run, and 91 minutes of wall
+       run, and about 292 since the stop after the differential pass and
+       the shorter 100 pF mismatch runs (design notes 3.28 and 3.29);
+       91 minutes of wall
        time for the CI run of 46af9c3, over the 250 CPU minutes of the
        stage before. Open (``ci_time``).
    * - R13

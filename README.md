@@ -204,50 +204,52 @@ names the run by the commit and date given or read from git:
 
 ## 4. Run time
 
-Each bench below was timed with /usr/bin/time as the user and system time
-of `signoff sim` of that bench at tt (fastcold at ff_hot and -40 C), which
-runs the bench's cases side by side. The benches ran on this machine while
-other simulations of the project kept further ngspice runs busy, so the
-figures are those of a loaded machine, as in a CI run. Every conversion
-runs with CM_EN high (51 cycles) except that of `cm_off`, and the
-conversions whose rows read only the differential code stop after the
-differential pass (42 cycles, design note 3.28). The environment variable
-NOOCEL_WORKERS caps the cases of a command bench that run at once.
+Each bench below was timed with /usr/bin/time as the user and system
+time of `signoff sim` of that bench at tt (fastcold at ff_hot and -40
+C), which runs the bench's cases side by side. The benches ran on this
+machine while other simulations of the project kept further ngspice runs
+busy, so the figures are those of a loaded machine, as in a CI run.
+Every conversion runs with CM_EN high (51 cycles) except that of
+`cm_off`, and the conversions whose rows read only the differential code
+stop after the differential pass (42 cycles, design note 3.28). The
+environment variable NOOCEL_WORKERS caps the cases of a command bench
+that run at once.
 
 | Bench | Core | CPU time a run | Runs in CI | CPU time in CI |
 |---|---|---|---|---|
 | offset, one conversion a sample | schematic | 1.99 min (1) | 20 | 39.8 min |
 | convert, three conversions and two front-end runs | extracted | 15.5 min (2) | 3 | about 46.5 min (2) |
-| unequal, two conversions and four front-end runs | extracted | 21.9 min at ss_cold (3) | 3 | 65.8 min (3) |
+| unequal, two conversions and four front-end runs | extracted | 20.9 min at ss_cold (3) | 3 | about 62.8 min (3) |
 | range1, five conversions | extracted | not timed alone (4) | 3 | about 39 min (4) |
 | mismatch, one sample | schematic | 2.68 min (1) | 10 | 26.8 min |
 | model | extracted | 6.01 min (2) | 3 | 18.0 min (2) |
-| fullscale, two conversions | extracted | 5.25 min (3) | 3 | 15.8 min (3) |
+| fullscale, two conversions | extracted | 4.50 min (2) | 3 | 13.5 min (2) |
 | clockgen | schematic, extracted core as load | 3.36 min | 4 | 13.4 min |
 | traces, two front-end runs | extracted | 10.1 min | 1 | 10.1 min |
 | fastcold, two conversions at -40 C | extracted | 9.11 min | 1 | 9.1 min |
 | startup | extracted | 0.94 min | 6 (3 for a planted fault) | 5.6 min |
 | cm_off, one conversion with CM_EN low | extracted | 2.62 min | 1 | 2.6 min |
 | sar_flow, osa_core configuration, model_cdac, noise, ota_loop, cmfb_loop, cm_loop, cm_startup, sar_bench | | timed at commit c70d1f7 | | about 5 min |
-| Total, as measured and estimated | | | | about 298 min |
+| Total, as measured and estimated | | | | about 292 min |
 
 (1) Measured at commit 3675f3a with two cases at once (NOOCEL_WORKERS=2)
 beside one to four ngspice runs of other work: offset with two samples,
-mismatch with ten. (2) The earlier figure (16.7 and 6.41 min) less the
-share that the same bench saved when it was run before and after the
-change side by side, as listed below. (3) Measured before the cuts of
-design notes 3.27 and 3.28: the 1 pF runs at four OSA steps save about
-two of unequal's four front-end runs' time, and its two conversions and
-both of fullscale's stop after the differential pass. Neither bench was
-timed since. (4) Five conversions at about 2.6 CPU minutes each, the
-convert bench's figure.
+mismatch with ten. (2) The earlier figure (16.7, 6.41 and 5.25 min) less
+the share that the same bench saved when it was run before and after the
+change side by side, as listed below. (3) The figure measured at ss_cold
+before design notes 3.27 and 3.28 (21.9 min) less the share that the
+stop after the differential pass saved at tt in the pair below. The 1 pF
+runs at four OSA steps of note 3.27 save about two of the bench's four
+front-end runs' time and are not counted. (4) Five conversions at about
+2.6 CPU minutes each, the convert bench's figure.
 
-The benches timed before and after the cuts of design notes 3.28 and 3.29
-are listed below. Each pair ran at the same time on the same load, with
-identical figures in both runs except the mismatch bench's 100 pF held
-outputs and the shift read from them, which moved within their scatter
-(note 3.29). The machine was slower during the convert and model pairs
-than in the earlier measurements of the table above.
+The benches timed before and after the cuts of design notes 3.28 and
+3.29 are listed below. Each pair ran at the same time on the same load,
+with identical figures in both runs except the mismatch bench's 100 pF
+held outputs and the shift read from them, which moved within their
+scatter (note 3.29). The machine was slower during the convert, model,
+unequal and fullscale pairs than in the earlier measurements of the
+table above.
 
 | Bench, at tt | Before | After | Saved |
 |---|---|---|---|
@@ -255,14 +257,15 @@ than in the earlier measurements of the table above.
 | convert | 24.8 min | 23.1 min | 7 % |
 | mismatch, ten samples | 33.3 min | 26.8 min | 20 % |
 | model | 10.8 min | 10.1 min | 6 % |
+| unequal | 26.9 min | 25.7 min | 4 % |
+| fullscale | 9.90 min | 8.49 min | 14 % |
 
-The total counts unequal and fullscale at their figures from before
-their cuts, so it is high by an amount that was not measured. It is
-still over the 250 CPU minutes of the stage before and far over the 140
-minutes that 30 minutes of wall time hold on 8 cores. The
-largest shares left are the held-output runs of 100 pF on the drawn core,
-which need 32 OSA steps (design note 3.30), and the whole conversions of
-range1, unequal and convert.
+The total counts unequal without the cut of its 1 pF runs, so it is high
+by an amount that was not measured. It is still over the 250 CPU minutes
+of the stage before and far over the 140 minutes that 30 minutes of wall
+time hold on 8 cores. The largest shares left are the held-output runs
+of 100 pF on the drawn core, which need 32 OSA steps (design note 3.30),
+and the whole conversions of range1, unequal and convert.
 
 The `.ci/run` of commit 46af9c3 on a fresh clone with 8 cores and an
 empty HOME passed in 91 min of wall time (5459 s), against 50 min 32 s
