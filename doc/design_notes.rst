@@ -1246,6 +1246,117 @@ Run: the 1 pF pair rerun by hand from the unequal bench's ss_cold decks
 with four steps, and ``signoff sim signoff/noocel.toml mismatch --corner
 tt --samples 2``.
 
+3.28 Code runs stopped after the differential pass
+--------------------------------------------------
+Symptom: with CM_EN high every conversion ran all 51 cycles to 274 us,
+also where the bench's rows read only the differential code. The offset
+bench ran its 20 samples in about 40 CPU minutes.
+Cause: the common-mode pass, cycles 41 to 50, adds 45 us to each run,
+while the logic latches the last differential decision at the clock edge
+that ends cycle 40 and holds CODE until the next START.
+Fix: the runs whose rows read only CODE, the held output and C_D stop at
+229 us and read the code 40.5 us after the differential sample falls
+(``DIFFERENTIAL_RUNS`` in ``channel.py``). These are the -40 fF and 10 pF
+conversions of convert, both conversions of unequal, the offset samples,
+both fullscale conversions and the model's reference conversion. The deck
+up to that time is the same, with the same 100 ns step limit, so each run
+is the same simulation cut short. The power, the common-mode codes, the
+status and the fast cold sample level keep whole conversions (convert at
++40 fF, range1, fastcold and cm_off).
+The offset bench with two samples read the same figures before and after,
+to every digit that ngspice prints: codes 128 and 127, held outputs of
++0.0131 and -0.6669 mV, the same C_D replica currents and the same highest
+sample level in the SAR cycles (0.39 and 0.37 uV). It took 4.41 CPU
+minutes before and 3.98 after, 2.20 and 1.99 a sample, with one to four
+further ngspice runs of other work on the machine. The convert and
+model benches, each run before and after at the same time, also read the
+same figures: codes 156, 99 and 156 at +40 fF, -40 fF and 10 pF, a gain
+error of -0.10574 %, 125.68 uW, and a transistor code of 156 in the model
+bench. The convert bench took 24.8 CPU minutes before and 23.1 after, and
+the model bench 10.8 and 10.1, on a machine slower than in the offset
+pair. The unequal and fullscale benches at tt read the same codes and gain
+errors (codes 155 and 157 with gain errors of -0.13243 and -0.274725 %,
+codes 249 and 7) at 26.9 against 25.7 and 9.90 against 8.49 CPU minutes.
+Run: ``signoff sim signoff/noocel.toml offset --corner tt --samples 2``,
+and ``convert``, ``model``, ``unequal`` and ``fullscale`` at tt, on
+ce88f57 and with the change.
+
+3.29 Shorter 100 pF runs of the mismatch bench
+----------------------------------------------
+Symptom: the mismatch bench took 33.3 CPU minutes at tt for its ten
+samples, against a share of 15. Each sample's 100 pF run of 32 OSA steps
+took about 2.2 of its 3.3 minutes.
+Cause: the shift row reads the 100 pF held output, which by note 3.21 has
+come within the default tolerance's own scatter of its 32-step value from
+step 20 on (0.010 to 0.022 LSB from step to step). Steps 23 to 32 only
+add that scatter. Note 3.21 kept 32 steps because the gain row then read
+the 100 pF pair to 0.02 % of gain. That row now reads the 10 pF pair
+(note 3.27).
+Fix: the 100 pF mismatch run samples after 22 OSA steps, the first step
+within 0.035 % of gain and 0.013 LSB of step 32 in every sample of note
+3.21 whose latch states held. A run that loses one is run again by the
+stray sample check of note 3.26. The noise transient keeps 32 steps at
+100 pF.
+The ten samples read as below before and after. The 10 pF runs are
+unchanged, so mismatch_gain reads the same digits. No run was repeated.
+
+========================================  ===================  ===================
+Figure                                    32 steps             22 steps
+========================================  ===================  ===================
+hold_charge_shift, mean -/+ 3 sigma       -1.0404 to +1.0402   -1.0404 to +1.0358
+Largest change of a sample's shift        (reference)          0.0163 LSB (sample 8)
+Held output at 100 pF, samples            -204.32 to -192.84   -204.29 to -192.83
+mismatch_gain, mean -/+ 3 sigma           -0.2588 to +0.2140   -0.2588 to +0.2140
+CPU time of the bench                     33.3 min             26.8 min
+========================================  ===================  ===================
+
+The row is missed in both, at the same lower end. The CPU times were taken
+with two cases of a sample at once (NOOCEL_WORKERS=2) while the other run
+and one to four further ngspice runs of other work shared the machine.
+Run: ``signoff sim signoff/noocel.toml mismatch --corner tt --samples 10``
+on 06d6bc4 with 32 steps and with the change.
+
+3.30 Shorter 100 pF held runs on the drawn core, not made
+---------------------------------------------------------
+Symptom: the 100 pF held-output pairs of convert, unequal and traces run
+32 OSA steps at about 4 CPU minutes each, on the drawn core and, except
+traces, at every corner.
+Cause: traced to see whether these runs could stop sooner, as the
+mismatch runs of note 3.29 do. The convert bench's held pair at dC =
++/-40 fF and CP1 = CP2 = 100 pF was run at each corner with the held
+output read at the end of every OSA step. The table lists the gain error
+read after step N less that after step 32, in % of gain.
+
+=====  =========  =========  =========
+Steps  tt         ss_cold    ff_hot
+=====  =========  =========  =========
+20     -0.098     -0.046     +0.315
+22     -0.052     -0.023     +0.441
+24     -0.026     -0.022     +0.511
+26     -0.014     -0.010     +0.519
+28     -0.006     -0.008     -1.356
+30     -0.004     -0.007     -0.483
+=====  =========  =========  =========
+
+The drawn core settles more slowly than the schematic core of note 3.21,
+by about 0.72 a step near step 20 at tt, so 22 steps would move the tt
+gain by 0.05 %. At ff_hot the -40 fF run stepped by -11.7 mV of held
+output in OSA step 27 (from +229.29 to +217.60 mV) and was still
+recovering at step 32. Sample stayed below 4 uV in every OSA step, so the
+stray sample check of note 3.26 did not rerun it, and no phase of the
+clock generator had an extra edge. At the fall of xon in that step OUTCP
+fell by 53 mV within one time step of 7.6 ns. The pair read a gain error of
+-0.466 %, where its trend up to step 26 pointed to about +0.05 % and the
+CI run of 46af9c3 read +0.020 %. The cause is not traced.
+Fix: none. The held runs on the drawn core keep 32 steps. At 22 steps
+the tt gain moves by 0.05 %, 28 steps would save only about a tenth of
+each run, and at ff_hot a run of 28 steps would have sampled the
+disturbance near its peak.
+Run: the traces bench with its cells set to the convert bench's held pair
+and a measure of the held output at the end of each step, at tt, ss_cold
+and ff_hot on 06d6bc4; the -40 fF ff_hot deck rerun by hand to 160 us
+with the clock generator's phases and the common-mode outputs saved.
+
 4. Crossings of the corners
 ===========================
 
