@@ -1752,17 +1752,17 @@ extracted core, conversions with CM_EN high). The code errors are against
 the ideal referred to C_D at the corner; before the isolation the unequal
 bench read +0.07 and -1.93 LSB at tt.
 
-==========================================  =======  =======  =======
-Figure                                      tt       ss_cold  ff_hot
-==========================================  =======  =======  =======
-Code error, (100, 10) pF (LSB)              -0.93    -0.49    -1.09
-Code error, (10, 100) pF (LSB)              +1.07    -0.49    +0.91
-Gain error, (100, 90) pF (%)                -0.14    -0.26    +0.20
-Gain error, 1 pF (%)                        -0.27    -0.21    -0.37
-Common-mode code error, range1 (LSB)        +0.80    -3.23    +2.11
-                                            to +0.96 to -2.23 to +4.30
-Wrong statuses, range1                      0        0        0
-==========================================  =======  =======  =======
+==========================================  =========  =========  =========
+Figure                                      tt         ss_cold    ff_hot
+==========================================  =========  =========  =========
+Code error, (100, 10) pF (LSB)              -0.93      -0.49      -1.09
+Code error, (10, 100) pF (LSB)              +1.07      -0.49      +0.91
+Gain error, (100, 90) pF (%)                -0.14      -0.26      +0.20
+Gain error, 1 pF (%)                        -0.27      -0.21      -0.37
+Common-mode code error, range1 (LSB)        +0.80      -3.23      +2.11
+                                            to +0.96   to -2.23   to +4.30
+Wrong statuses, range1                      0          0          0
+==========================================  =========  =========  =========
 
 Run: ``signoff sim signoff/noocel.toml unequal --corner C`` and ``range1
 --corner C`` at the three corners; the front-end benches cm_frontend,
@@ -1868,15 +1868,15 @@ change together; DRC, LVS and the core's start-up row pass
 The range1 bench then read as below (extracted core, schematic
 common-mode channel).
 
-==========================================  =======  =======  =======
-Figure                                      tt       ss_cold  ff_hot
-==========================================  =======  =======  =======
-Common-mode code error, range1 (LSB)        TT_CM    -1.23    +0.14
-                                                     to +0.42 to +2.11
-Differential code error, range1 (LSB)       TT_DIFF  -0.54    -0.25
-                                                     to -0.08 to -0.12
-Wrong statuses                              TT_ST    0        0
-==========================================  =======  =======  =======
+==========================================  =========  =========  =========
+Figure                                      tt         ss_cold    ff_hot
+==========================================  =========  =========  =========
+Common-mode code error, range1 (LSB)        -0.20      -1.23      +0.14
+                                            to +0.96   to +0.42   to +2.11
+Differential code error, range1 (LSB)       -0.61      -0.54      -0.25
+                                            to +0.68   to -0.08   to -0.12
+Wrong statuses                              0          0          0
+==========================================  =========  =========  =========
 
 The +2.11 LSB at ff_hot is the finger cell on its top code (255 against
 252.89).
