@@ -7,6 +7,7 @@ up to the held output, without the SAR logic, and prints its figures.
 """
 
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -55,11 +56,15 @@ WORKERS = 3
 
 # Even on the sparse solver an enable latch of the clock generator lost its
 # state once in about a hundred runs, and the sample that it let through in
-# an OSA step ruined the held output (design notes 3.21 and 3.26). A run
-# whose sample rises between the second OSA step and the sample cycle is
-# run again at reltol = 1e-4; a pulse that is still there is the circuit's,
-# and the run fails.
+# an OSA step ruined the held output (design notes 3.21 and 3.26), or the
+# sample cycle's edge went missing so that the held output was never read
+# (design note 3.31). A run whose sample rises between the second OSA step
+# and the sample cycle, or whose sample never falls at the end of its last
+# step, is run again at reltol = 1e-4; a fault that is still there is the
+# circuit's, and the run fails.
 RETRY_OPTIONS = ".options method=gear reltol=1e-4"
+# The one ngspice error that a lost sampling edge leaves in the log
+MISSED_SAMPLE = re.compile(r"(?m)^Error: measure\s+tsample\s+when\(WHEN\) : out of interval")
 QUIET_FROM = 30.0
 
 CONTROL = """
@@ -134,6 +139,11 @@ def stray_sample(values):
     return values["sample_stray"] > values["supply"] / 2
 
 
+def missed_sample(log):
+    """True where the run's log shows that sample never fell after its look-out time."""
+    return log.is_file() and bool(MISSED_SAMPLE.search(log.read_text(errors="replace")))
+
+
 def shift_lsb(held_100p, held_10p):
     """Code shift from CP = 10 pF to 100 pF: the CDAC reads OUTN - OUTP, so a code rises as the held output falls."""
     return (held_10p - held_100p) / LSB
@@ -193,17 +203,25 @@ def run_case(bench, case, values, header, netlist, unit, base, core=""):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(bench, case, values, header, netlist, unit, core))
     try:
-        values_read = channel.read_values(channel.run_ngspice(folder, case))
-        if stray_sample(values_read):
+        try:
+            values_read = channel.read_values(channel.run_ngspice(folder, case))
+            fault = "sample rose during the OSA steps" if stray_sample(values_read) else ""
+        except RunFailed:
+            if not missed_sample(folder / "run.log"):
+                raise
+            fault = "sample did not fall at the end of the OSA steps"
+        if fault:
             retry = folder / "retry"
             retry.mkdir(exist_ok=True)
             (retry / "run.sp").write_text(deck(bench, case, values, header, netlist, unit, core, RETRY_OPTIONS))
-            values_read = channel.read_values(channel.run_ngspice(retry, case))
             folder = retry
+            values_read = channel.read_values(channel.run_ngspice(retry, case))
             if stray_sample(values_read):
-                raise RunFailed("sample rose during the OSA steps at reltol = 1e-4 too")
+                raise RunFailed(f"{fault}, and it rose during the OSA steps at reltol = 1e-4")
         return held_output(values_read)
     except RunFailed as error:
+        if str(error).startswith(f"{case}: "):
+            raise  # the run's own failure, which names its case and log
         raise RunFailed(f"{case}: {error}, see {folder}/run.log") from None
 
 

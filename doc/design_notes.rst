@@ -1294,9 +1294,9 @@ the 100 pF pair to 0.02 % of gain. That row now reads the 10 pF pair
 (note 3.27).
 Fix: the 100 pF mismatch run samples after 22 OSA steps, the first step
 within 0.035 % of gain and 0.013 LSB of step 32 in every sample of note
-3.21 whose latch states held. A run that loses one is run again by the
-stray sample check of note 3.26. The noise transient keeps 32 steps at
-100 pF.
+3.21 whose latch states held. A run that loses one is run again at the
+tight tolerance by the checks of notes 3.26 and 3.31. The noise transient
+keeps 32 steps at 100 pF.
 The ten samples read as below before and after. The 10 pF runs are
 unchanged, so mismatch_gain reads the same digits. No run was repeated.
 
@@ -1356,6 +1356,31 @@ Run: the traces bench with its cells set to the convert bench's held pair
 and a measure of the held output at the end of each step, at tt, ss_cold
 and ff_hot on 06d6bc4; the -40 fF ff_hot deck rerun by hand to 160 us
 with the clock generator's phases and the common-mode outputs saved.
+
+3.31 Sampling edge lost in a mismatch run
+----------------------------------------
+Symptom: in the CI run of commit 8ecff35, the mismatch bench failed at
+tt: the 100 pF run of sample 6, sampled after 22 OSA steps, stopped with
+"Error: measure tsample when(WHEN) : out of interval", so no held output
+was read, and hold_charge_shift and mismatch_gain were not measured. The
+other 29 runs read their held outputs.
+Cause: the same deck rerun by hand with sample and the outputs written
+out keeps sample below 0.3 uV from 100 us to the end of the run at 134 us,
+with the OSA steps going on through the sample cycle from 127.5 us: the
+clock generator's en_sample latch never took the sample cycle's enable,
+whose ramp the bench drives as in every other run. This is the lost latch
+state of notes 3.21 and 3.26 with the opposite sign, a missing edge
+instead of an extra one, and the check of note 3.26 could not see it,
+because the run stopped at its first failed measure.
+Fix: a front-end run whose log holds that one error, the sampling edge
+not found after its look-out time, is run once more at reltol = 1e-4, as
+a run with a stray sample is; a run that fails again fails the bench, as
+does any other error (``frontend.py``, ``missed_sample``). Sample 6's
+100 pF deck at reltol = 1e-4 samples at 132.5 us and holds -204.3 mV,
+within the ten samples' -204.3 to -192.8 mV of note 3.29.
+Run: ``signoff sim signoff/noocel.toml mismatch --corner tt`` on 8ecff35,
+and sample 6's 100 pF deck from it rerun by hand at the default tolerance
+with sample, OUTP and OUTN written out and at reltol = 1e-4.
 
 4. Crossings of the corners
 ===========================

@@ -271,3 +271,47 @@ def test_clean_run_is_not_run_again(tmp_path, monkeypatch):
     decks = runs_with_logs(monkeypatch, [log_for(stray=0.01)])
     frontend.run_case("mismatch", "pos", frontend.BENCHES["mismatch"]["pos"], "h.spice", CELLS, (9.34, 9.34), tmp_path)
     assert len(decks) == 1
+
+
+# The error lines of a run whose sample never fell after its look-out time
+# (as in the log of mismatch sample 6 at 100 pF, tt)
+MISSED_LOG = "\n".join(["Error: measure  tsample  when(WHEN) : out of interval",
+                        "Error: RHS \"tsample - 20n\" invalid",
+                        " meas tran tsample when v(sample)=9.000000e-01 fall=1 td=125u failed!",
+                        "sample_stray        =  1.018485e-06 at=  3.750404e-05"])
+
+
+def test_run_whose_sample_never_fell_is_run_again_at_the_tight_tolerance(tmp_path, monkeypatch):
+    decks = runs_with_logs(monkeypatch, [MISSED_LOG, log_for(vop=0.7)])
+    result = frontend.run_case("mismatch", "pos", frontend.BENCHES["mismatch"]["pos"], "h.spice", CELLS, (9.34, 9.34), tmp_path)
+    assert len(decks) == 2
+    assert "reltol" not in decks[0] and ".options method=gear reltol=1e-4" in decks[1]
+    assert result["held"] == pytest.approx(-0.3)
+
+
+def test_sample_that_never_falls_at_the_tight_tolerance_either_fails(tmp_path, monkeypatch):
+    runs_with_logs(monkeypatch, [MISSED_LOG, MISSED_LOG])
+    with pytest.raises(channel.RunFailed, match="tsample"):
+        frontend.run_case("mismatch", "pos", frontend.BENCHES["mismatch"]["pos"], "h.spice", CELLS, (9.34, 9.34), tmp_path)
+
+
+def test_missed_sample_then_stray_sample_fails(tmp_path, monkeypatch):
+    runs_with_logs(monkeypatch, [MISSED_LOG, log_for(stray=1.7)])
+    with pytest.raises(channel.RunFailed, match="did not fall.*rose during"):
+        frontend.run_case("mismatch", "pos", frontend.BENCHES["mismatch"]["pos"], "h.spice", CELLS, (9.34, 9.34), tmp_path)
+
+
+def test_other_error_is_not_run_again(tmp_path, monkeypatch):
+    decks = runs_with_logs(monkeypatch, [MISSED_LOG.replace("tsample  when", "vop  find"), log_for()])
+    with pytest.raises(channel.RunFailed):
+        frontend.run_case("mismatch", "pos", frontend.BENCHES["mismatch"]["pos"], "h.spice", CELLS, (9.34, 9.34), tmp_path)
+    assert len(decks) == 1
+
+
+def test_missed_sample_reads_only_its_own_error(tmp_path):
+    log = tmp_path / "run.log"
+    assert not frontend.missed_sample(log)
+    log.write_text(MISSED_LOG)
+    assert frontend.missed_sample(log)
+    log.write_text("Error: measure  tsample  when(WHEN) : bad syntax\n")
+    assert not frontend.missed_sample(log)
