@@ -1377,7 +1377,11 @@ not found after its look-out time, is run once more at reltol = 1e-4, as
 a run with a stray sample is; a run that fails again fails the bench, as
 does any other error (``frontend.py``, ``missed_sample``). Sample 6's
 100 pF deck at reltol = 1e-4 samples at 132.5 us and holds -204.3 mV,
-within the ten samples' -204.3 to -192.8 mV of note 3.29.
+within the ten samples' -204.3 to -192.8 mV of note 3.29. In the CI run
+of 12e29b4 three of the thirty runs were run again: sample 6 for the lost
+edge and samples 3 and 7 for a stray sample (1.82 and 1.84 V in OSA steps
+10 and 12), and the three reruns held -204.3, -198.7 and -201.9 mV, among
+the other samples.
 Run: ``signoff sim signoff/noocel.toml mismatch --corner tt`` on 8ecff35,
 and sample 6's 100 pF deck from it rerun by hand at the default tolerance
 with sample, OUTP and OUTN written out and at reltol = 1e-4.
@@ -1910,3 +1914,46 @@ ss_cold`` with the cell, RANGE, corner and circuit edited, outputs and
 phases saved, at ss_cold and ff_hot; ``signoff sim signoff/noocel.toml
 range1`` at the three corners with the fix.
 
+
+6.13 Common-mode amplifier's output level at ff_hot
+---------------------------------------------------
+Symptom: in the CI run of commit 12e29b4, cm_startup read 57.6 us at
+ff_hot against 20 us, where the CI run of 46af9c3 read 10.1 us; tt and
+ss_cold read 7.70 and 7.74 us. The deck rerun by hand with the channel's
+nodes written out shows the common-mode outputs settled by 20 us, but
+1.98 V and 105 C leave their common mode 6.46 mV above the channel's vcm,
+and each clock edge of the idle channel kicks them by up to 7.3 mV more,
+to 13.8 mV, so the last exit from the 10 mV band falls at 57.6 us.
+Cause: the amplifier is the ``ota`` cell, whose sink replica takes MNRI's
+gate from the new vic input since note 6.12, tied here to the channel's
+vcm. Its switched-capacitor CMFB is proportional, so the outputs sit off
+vcm by the control voltage that the sinks need less the replica's vbn.
+With vic on vcm, MNRT's drain (0.557 V) now follows the tail (0.559 V),
+yet the control voltage sits 6.34 mV above vbn at ff_hot, -0.42 mV at tt
+and -6.87 mV at ss_cold (the outputs' offsets at 60 us). The same ff_hot
+deck at 27 C reads +6.35 mV, so the spread follows the process corner and
+not leakage. With MNRI's gate on the cell's own vbnc, as before note
+6.12, the ff_hot deck read -0.79 mV and settled at 10.1 us: MNRT's lower
+drain there happened to offset the rest of the replica's error at the
+amplifier's 2 uA.
+Attempts, each a hand edit of the ff_hot deck of that CI run (schematic
+common-mode channel, extracted core), and of the tt and ss_cold decks
+where said:
+
+1. vic 30 mV below and above vcm: +5.74 and +7.17 mV, 55.1 and 57.6 us.
+2. vic on the amplifier's vbn: -4.85 mV and 10.2 us at ff_hot, but
+   -8.53 mV and 12.6 us at tt and -11.2 mV with the outputs never inside
+   10 mV at ss_cold.
+3. vic on the amplifier's bias node ibc: -7.24 mV and 12.6 us at ff_hot,
+   further off than 2 in the direction that failed ss_cold.
+
+Fix: none yet. The row is listed in ``signoff/pending`` with these
+figures. The ways left are an amplifier cell for the common-mode channel
+whose replica keeps MNRI on vbnc (the core keeps vic), or a CMFB that
+integrates instead of a proportional one, and a smaller kick from the
+idle channel's CMFB switches; each needs the common-mode rows run again
+at the three corners.
+Run: ``signoff sim signoff/noocel.toml cm_startup --corner ff_hot`` on
+12e29b4 (57.6 us), and its ff_hot, tt and ss_cold decks from the CI run
+rerun by hand with the outputs, vcm, cmfb, vbn, the tail and MNRT's drain
+written out, as edited above.
