@@ -1908,7 +1908,13 @@ Wrong statuses                              0          0          0
 ==========================================  =========  =========  =========
 
 The +2.11 LSB at ff_hot is the finger cell on its top code (255 against
-252.89).
+252.89). The fix also moved the unequal-parasitic codes: in the CI run of
+0a446bf the unequal bench read -0.93 and +2.07 LSB at tt, -0.49 at
+ss_cold and -0.09 and +0.91 LSB at ff_hot, against -0.93 and +1.07,
+-0.49 and -1.09 and +0.91 before, so the (10, 100) pF code at tt moved by
+one code, within the row's 3 LSB. The core's outputs now sit nearer vcm
+at the fall of xon, and the residual of note 6.9 that follows CP1 - CP2
+is still not traced (``cm_pin_budget`` in ``signoff/pending``).
 Run: hand decks built from ``signoff sim signoff/noocel.toml one --corner
 ss_cold`` with the cell, RANGE, corner and circuit edited, outputs and
 phases saved, at ss_cold and ff_hot; ``signoff sim signoff/noocel.toml
@@ -1933,9 +1939,9 @@ yet the control voltage sits 6.34 mV above vbn at ff_hot, -0.42 mV at tt
 and -6.87 mV at ss_cold (the outputs' offsets at 60 us). The same ff_hot
 deck at 27 C reads +6.35 mV, so the spread follows the process corner and
 not leakage. With MNRI's gate on the cell's own vbnc, as before note
-6.12, the ff_hot deck read -0.79 mV and settled at 10.1 us: MNRT's lower
-drain there happened to offset the rest of the replica's error at the
-amplifier's 2 uA.
+6.12, the decks read -0.79 mV at ff_hot, -4.70 mV at tt and -7.24 mV at
+ss_cold, and settled at 10.1, 10.1 and 7.8 us: MNRT's lower drain there
+offsets part of the rest of the replica's error at the amplifier's 2 uA.
 Attempts, each a hand edit of the ff_hot deck of that CI run (schematic
 common-mode channel, extracted core), and of the tt and ss_cold decks
 where said:
@@ -1948,8 +1954,9 @@ where said:
    further off than 2 in the direction that failed ss_cold.
 
 Fix: none yet. The row is listed in ``signoff/pending`` with these
-figures. The ways left are an amplifier cell for the common-mode channel
-whose replica keeps MNRI on vbnc (the core keeps vic), or a CMFB that
+figures. The ways left are an amplifier for the common-mode channel whose
+replica keeps MNRI on vbnc (the core keeps vic), which the hand decks
+above show meeting the row at the three corners, or a CMFB that
 integrates instead of a proportional one, and a smaller kick from the
 idle channel's CMFB switches; each needs the common-mode rows run again
 at the three corners.

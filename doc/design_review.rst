@@ -433,8 +433,9 @@ exist yet, and the item is then listed in ``signoff/pending``.
        other input (``cm_network``).
      - Row ``unequal_cp_codes``: (100, 10) and (10, 100) pF convert
        within 1.09 LSB of the ideal at the three corners with the sense
-       isolation of design note 6.9, against +48.3 and -47.4 LSB on the
-       held output with CM_EN low. Open: the pins carry -11 to -13 uV at
+       isolation of design note 6.9, and within -0.93 to +2.07 LSB with
+       the sink replica of note 6.12 (CI run of 0a446bf), against +48.3
+       and -47.4 LSB on the held output with CM_EN low. Open: the pins carry -11 to -13 uV at
        ss_cold and up to +18 uV at ff_hot against the 10 uV budget
        (``cm_pin_budget`` in ``signoff/pending``).
    * - CM4
@@ -455,10 +456,10 @@ exist yet, and the item is then listed in ``signoff/pending``.
      - README section 4: about 345 CPU minutes, measured bench by bench
        with two benches estimated, with the common-mode channel in every
        run, and about 292 since the stop after the differential pass and
-       the shorter 100 pF mismatch runs (design notes 3.28 and 3.29);
-       91 minutes of wall
-       time for the CI run of 46af9c3, over the 250 CPU minutes of the
-       stage before. Open (``ci_time``).
+       the shorter 100 pF mismatch runs (design notes 3.28 and 3.29),
+       over the 250 CPU minutes of the stage before; 91 minutes of wall
+       time for the CI run of 46af9c3 and 70 min 34 s for that of
+       0a446bf. Open (``ci_time``).
    * - R13
      - The noise estimate reads 18.8 fF rms at CP = 100 pF, where a
        transient check with the OTA's white noise alone read 1.31 fF.
