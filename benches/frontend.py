@@ -217,7 +217,7 @@ def run_case(bench, case, values, header, netlist, unit, base, core=""):
             folder = retry
             values_read = channel.read_values(channel.run_ngspice(retry, case))
             if stray_sample(values_read):
-                raise RunFailed(f"{fault}, and it rose during the OSA steps at reltol = 1e-4")
+                raise RunFailed(f"{fault}; run again at reltol = 1e-4, sample rose during the OSA steps")
         return held_output(values_read)
     except RunFailed as error:
         if str(error).startswith(f"{case}: "):
